@@ -1,0 +1,31 @@
+* gigrail testbench harness: reference, trim pins and the 100 pF load; each bench ties sense to out
+.param code=16
+.param vref=0.6
+
+* reference through its 20 kOhm source
+Vref refsrc 0 {vref}
+Rref refsrc ref 20k
+
+* trim pins at the digital level through 1 kOhm
+.param bit4={floor(code/16)-2*floor(code/32)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+Vt4 t4d 0 {vdig*bit4}
+Vt3 t3d 0 {vdig*bit3}
+Vt2 t2d 0 {vdig*bit2}
+Vt1 t1d 0 {vdig*bit1}
+Vt0 t0d 0 {vdig*bit0}
+Rt4 t4d t4 1k
+Rt3 t3d t3 1k
+Rt2 t2d t2 1k
+Rt1 t1d t1 1k
+Rt0 t0d t0 1k
+
+xdut ref sense out ib t4 t3 t2 t1 t0 vdd 0 gigrail
+Cload out 0 100p
+
+* load: demand from v(demand) at 1 V per A; it fades out below about 50 mV so out is never pulled negative
+* (tanh is bounded, so the operating point search can't run away through the fade)
+Bload out 0 I=v(demand)*0.5*(1+tanh((v(out)-0.05)/0.01))

@@ -1,0 +1,41 @@
+* gigrail_comp: Miller capacitor with nulling resistor, output capacitor, bleed
+.subckt gigrail_comp gate out vss
+
+* Rz: one bleed unit, so Rz = Rb/12 tracks the bleed over process and temperature
+XRZ gate zc vss rhigh w=2u l=1.3u
+
+* Cc 60 pF: 12 tiles of 5 pF (57.74 um square, under the 8 pF PCell limit), bottom plate on out
+* 60 rather than 80 pF puts the ss_hot crossover at 200 kHz and settling under 4 us; PM stays above 80 deg
+XCC1 zc out cap_cmim w=57.74u l=57.74u
+XCC2 zc out cap_cmim w=57.74u l=57.74u
+XCC3 zc out cap_cmim w=57.74u l=57.74u
+XCC4 zc out cap_cmim w=57.74u l=57.74u
+XCC5 zc out cap_cmim w=57.74u l=57.74u
+XCC6 zc out cap_cmim w=57.74u l=57.74u
+
+* Co 50 pF: 10 tiles
+XCO1 out vss cap_cmim w=57.74u l=57.74u
+XCO2 out vss cap_cmim w=57.74u l=57.74u
+XCO3 out vss cap_cmim w=57.74u l=57.74u
+XCO4 out vss cap_cmim w=57.74u l=57.74u
+XCO5 out vss cap_cmim w=57.74u l=57.74u
+XCO6 out vss cap_cmim w=57.74u l=57.74u
+XCO7 out vss cap_cmim w=57.74u l=57.74u
+XCO8 out vss cap_cmim w=57.74u l=57.74u
+XCO9 out vss cap_cmim w=57.74u l=57.74u
+XCO10 out vss cap_cmim w=57.74u l=57.74u
+
+* Rb 12 kOhm: 12 units of 1 kOhm (rhigh 2 um x 1.3 um) in series, 50 uA at 0.6 V
+XRB1 out b1 vss rhigh w=2u l=1.3u
+XRB2 b1 b2 vss rhigh w=2u l=1.3u
+XRB3 b2 b3 vss rhigh w=2u l=1.3u
+XRB4 b3 b4 vss rhigh w=2u l=1.3u
+XRB5 b4 b5 vss rhigh w=2u l=1.3u
+XRB6 b5 b6 vss rhigh w=2u l=1.3u
+XRB7 b6 b7 vss rhigh w=2u l=1.3u
+XRB8 b7 b8 vss rhigh w=2u l=1.3u
+XRB9 b8 b9 vss rhigh w=2u l=1.3u
+XRB10 b9 b10 vss rhigh w=2u l=1.3u
+XRB11 b10 b11 vss rhigh w=2u l=1.3u
+XRB12 b11 vss vss rhigh w=2u l=1.3u
+.ends gigrail_comp

@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+"""Figures from the data files that the LDO benches write with wrdata."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+NOT_FINITE = {"nan", "inf", "infinity"}
+BAND = 0.01
+EDGE = 0.01
+TAIL = 0.1
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# wrdata tables
+
+def read_table(path):
+    """Scale name and {name: column} of a file written by wrdata with wr_singlescale and wr_vecnames.
+
+    A complex vector is written as two columns under the same name, real part first.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror or error}") from error
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0].split()
+    if not names or any(NUMBER.match(name) for name in names):
+        raise MeasureError(f"{path}: the first line is not a header of vector names (set wr_vecnames)")
+    scale = names[0]
+    layout = []
+    index = 1
+    while index < len(names):
+        name = names[index]
+        width = 1
+        while index + width < len(names) and names[index + width] == name:
+            width += 1
+        if name == scale:
+            raise MeasureError(f"{path}: the scale {scale} repeats (set wr_singlescale)")
+        if width > 2 or any(name == seen for seen, _, _ in layout):
+            raise MeasureError(f"{path}: vector {name} is written more than once")
+        layout.append((name, index, width))
+        index += width
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header names {len(names)}")
+        for field in fields:
+            if not NUMBER.match(field):
+                bare = field.lstrip("+-").lower()
+                what = "not a finite number" if bare in NOT_FINITE else "unreadable number"
+                raise MeasureError(f"{path}:{number}: {what}: {field}")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+
+    data = np.array(rows)
+    table = {scale: data[:, 0]}
+    for name, start, width in layout:
+        table[name] = data[:, start] if width == 1 else data[:, start] + 1j * data[:, start + 1]
+    return scale, table
+
+
+def signals(folder, filename, scale, names, complex_values=False):
+    path = Path(folder) / filename
+    found, table = read_table(path)
+    if found != scale:
+        raise MeasureError(f"{path}: scale is {found}, expected {scale}")
+    result = [table[scale]]
+    for name in names:
+        if name not in table:
+            raise MeasureError(f"{path}: no column {name} (has {', '.join(sorted(table))})")
+        if np.iscomplexobj(table[name]) != complex_values:
+            kind = "complex" if complex_values else "real"
+            raise MeasureError(f"{path}: {name} is not a {kind} vector")
+        result.append(table[name])
+
+    axis = result[0]
+    if len(axis) < 3:
+        raise MeasureError(f"{path}: only {len(axis)} rows")
+    if scale == "frequency":
+        if axis[0] <= 0 or np.any(np.diff(axis) <= 0):
+            raise MeasureError(f"{path}: frequency is not positive and increasing")
+    elif np.any(np.diff(axis) < 0):
+        raise MeasureError(f"{path}: {scale} goes backwards")
+    return result
+
+
+def crossing(x, y, index, level):
+    """Where y passes level between samples index-1 and index, linear in x."""
+    y0, y1 = y[index - 1], y[index]
+    if y1 == y0:
+        return x[index]
+    return x[index - 1] + (level - y0) / (y1 - y0) * (x[index] - x[index - 1])
+
+
+# loop: Middlebrook double injection
+
+def loop(freq, vx, vy, ix, iy):
+    # The deck cuts the loop at the sense line. x is the side the regulator drives (out), y the side
+    # that feeds the amplifier (sense). ix and iy are the injected current's shares flowing from the
+    # cut into x and into y.
+    with np.errstate(all="ignore"):
+        tv = -vx / vy
+        ti = ix / iy
+        gain = (tv * ti - 1) / (tv + ti + 2)
+        magnitude = np.abs(gain)
+        decibels = 20 * np.log10(magnitude)
+    bad = ~np.isfinite(decibels)
+    if bad.any():
+        raise MeasureError(f"loop gain is not finite at {freq[bad][0]:.4g} Hz")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop phase at {freq[0]:.4g} Hz is {phase[0]:.1f} deg, not near 0: "
+                           "the loop has the wrong sign or x and y are swapped")
+    # Unwrapping guesses across every gap, so a jump near 180 deg could be counted either way.
+    jumps = np.abs(np.diff(phase))
+    if jumps.max() > 90:
+        where = int(np.argmax(jumps))
+        raise MeasureError(f"loop phase moves {jumps[where]:.0f} deg between {freq[where]:.4g} and "
+                           f"{freq[where + 1]:.4g} Hz: the sweep needs more points per decade")
+
+    logf = np.log10(freq)
+    if magnitude[0] < 1:
+        raise MeasureError(f"loop gain is below 1 at the lowest frequency ({freq[0]:.4g} Hz)")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise MeasureError(f"loop gain stays above 1 up to {freq[-1]:.4g} Hz: no crossover in the sweep")
+    cross = below[0]
+    crossover = 10 ** crossing(logf, decibels, cross, 0.0)
+    margin = 180 + np.interp(math.log10(crossover), logf[cross - 1:cross + 1], phase[cross - 1:cross + 1])
+
+    notes = []
+    under = np.nonzero(phase <= -180)[0]
+    if len(under):
+        at = crossing(logf, phase, under[0], -180.0)
+        gain_margin = -np.interp(at, logf[under[0] - 1:under[0] + 1], decibels[under[0] - 1:under[0] + 1])
+    else:
+        gain_margin = -decibels[-1]
+        notes.append(f"gain_margin: lower bound, the phase stayed above -180 deg up to {freq[-1]:.4g} Hz")
+
+    figures = {
+        "dc_gain": decibels[0],
+        "crossover": crossover / 1e3,
+        "phase_margin": margin,
+        "gain_margin": gain_margin,
+    }
+    return figures, notes
+
+
+# transients
+
+def pulse_edges(time, signal, name):
+    """Indices and times of the up edge and the following down edge of a pulse.
+
+    The pulse is taken from where the signal first sits at its low level, so a record may open
+    elsewhere (a supply starting at the corner's level) and move there first.
+    """
+    low = signal.min()
+    high = signal.max()
+    step = high - low
+    if not step > 1e-3 * np.max(np.abs(signal)):
+        raise MeasureError(f"{name} never rises above its starting level")
+    rise_level = low + EDGE * step
+    fall_level = high - EDGE * step
+
+    settled = int(np.argmax(signal <= rise_level))
+    above = np.nonzero(signal[settled:] > rise_level)[0]
+    if not len(above):
+        raise MeasureError(f"{name} never rises above its low level")
+    rise = settled + int(above[0])
+    top = rise + int(np.argmax(signal[rise:] >= fall_level))
+    after = np.nonzero(signal[top:] < fall_level)[0]
+    if not len(after):
+        raise MeasureError(f"{name} does not come back down after its rising edge")
+    fall = top + int(after[0])
+    return rise, fall, crossing(time, signal, rise, rise_level), crossing(time, signal, fall, fall_level)
+
+
+def settle_time(time, vout, first, last, start, stop, what):
+    """Time from start until vout last lies outside the band around vout[last], judged on first..last."""
+    final = vout[last]
+    band = BAND * abs(final)
+    deviation = np.abs(vout[first:last + 1] - final)
+
+    # The end value stands in for the final value, so it must already be steady. A record cut off
+    # during a slow tail can still sit inside the full band over its last tenth, so we ask for half.
+    tail = time[first:last + 1] >= start + (1 - TAIL) * (stop - start)
+    if tail.any() and deviation[tail].max() > band / 2:
+        raise MeasureError(f"{what}: vout still moves {deviation[tail].max() * 1e3:.3g} mV in the last "
+                           "tenth of the record: run longer")
+
+    outside = np.nonzero(deviation > band)[0]
+    if not len(outside):
+        return 0.0
+    index = first + int(outside[-1])
+    edge = final + band * np.sign(vout[index] - final)
+    return crossing(time, vout, index + 1, edge) - start
+
+
+def loadstep(time, vout, iload):
+    rise, fall, rise_time, fall_time = pulse_edges(time, iload, "iload")
+    end = len(time) - 1
+    figures = {
+        "undershoot": (vout[rise - 1] - vout[rise:fall].min()) * 1e3,
+        "overshoot": (vout[fall:].max() - vout[fall - 1]) * 1e3,
+        "settle_step": settle_time(time, vout, rise, fall - 1, rise_time, fall_time, "load step") * 1e6,
+        "settle_release": settle_time(time, vout, fall, end, fall_time, time[end], "load release") * 1e6,
+    }
+    return figures, []
+
+
+def linestep(time, vout, vdd):
+    rise, fall, _, _ = pulse_edges(time, vdd, "vdd")
+    up = np.abs(vout[rise:fall] - vout[rise - 1]).max() * 1e3
+    down = np.abs(vout[fall:] - vout[fall - 1]).max() * 1e3
+    notes = [f"vdd up: {up:.4g} mV", f"vdd down: {down:.4g} mV"]
+    return {"deviation": max(up, down)}, notes
+
+
+def holds(time, iload):
+    """(first, last) sample indices of every stretch where iload holds still for 1 % of the record."""
+    # Staircase steps are found between holds, not at a threshold, because their sizes are unknown
+    # here and ngspice's tiny timesteps at ramp corners make a sample-to-sample test unreliable.
+    tolerance = 1e-5 * np.max(np.abs(iload))
+    shortest = 0.01 * (time[-1] - time[0])
+    iload = iload.tolist()
+    found = []
+    first = 0
+    while first < len(iload):
+        last = first
+        while last + 1 < len(iload) and abs(iload[last + 1] - iload[first]) <= tolerance:
+            last += 1
+        if time[last] - time[first] >= shortest:
+            found.append((first, last))
+        first = last + 1
+    return found
+
+
+def ringing(time, vout, iload):
+    span = iload.max() - iload.min()
+    if not span > 1e-3 * np.max(np.abs(iload)):
+        raise MeasureError("iload has no steps")
+    stretches = holds(time, iload)
+
+    worst = None
+    notes = []
+    for (_, before), (after, last) in zip(stretches, stretches[1:]):
+        low, high = iload[before], iload[after]
+        step = high - low
+        if step <= 1e-3 * span:
+            continue
+        level = low + EDGE * step
+        start = before + 1 + int(np.argmax(iload[before + 1:after + 1] > level))
+        final = vout[last]
+        window = vout[start:last + 1]
+        dip = int(np.argmin(window))
+        first_peak = final - window[dip]
+        if not first_peak > 0:
+            raise MeasureError(f"vout does not dip after the step to {high * 1e3:.4g} mA")
+        second_peak = max(0.0, window[dip:].max() - final)
+        value = 100 * second_peak / first_peak
+        notes.append(f"step to {high * 1e3:.4g} mA: ringing {value:.3g} %")
+        worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise MeasureError("no upward step found in iload")
+    return {"ringing": worst}, notes
+
+
+def ringing_files(folder):
+    """The worst of the benches' single-kick records ringing_1.txt, ringing_2.txt, ..."""
+    paths = sorted(Path(folder).glob("ringing_*.txt"))
+    if not paths:
+        raise MeasureError(f"{folder}: no ringing_*.txt")
+    worst = None
+    notes = []
+    for path in paths:
+        figures, found = ringing(*signals(folder, path.name, "time", ["vout", "iload"]))
+        notes += found
+        worst = figures["ringing"] if worst is None else max(worst, figures["ringing"])
+    return {"ringing": worst}, notes
+
+
+def dropout(vin, vout, gate):
+    """Input, less output, where the output has fallen 2 % below its level at the top of the sweep."""
+    if vin[-1] - vin[0] < 0.3:
+        raise MeasureError(f"the input sweep {vin[0]:.3g}..{vin[-1]:.3g} V is too short")
+    target = (1 - 0.02) * vout[-1]
+    low = np.nonzero(vout < target)[0]
+    if not len(low) or low[-1] == len(vout) - 1:
+        raise MeasureError("the output never falls 2 % below its nominal level in the sweep")
+    index = int(low[-1]) + 1
+    vin_low = crossing(vin, vout, index, target)
+    gate_low = np.interp(vin_low, vin[index - 1:index + 1], gate[index - 1:index + 1])
+    return {"dropout": (vin_low - target) * 1e3, "gate_floor": gate_low}, [f"input at dropout: {vin_low:.4g} V"]
+
+
+def startup(time, vout, vdd):
+    target = vdd[-1]
+    if not target > 0 or vdd[0] > EDGE * target:
+        raise MeasureError("vdd does not rise from zero in the record")
+    rise = int(np.argmax(vdd > EDGE * target))
+    start = crossing(time, vdd, rise, EDGE * target)
+    end = len(time) - 1
+    figures = {
+        "peak": vout.max() * 1e3,
+        "settle": settle_time(time, vout, rise, end, start, time[end], "start-up") * 1e6,
+    }
+    return figures, []
+
+
+def loop_files(folder):
+    freq, vx, vy = signals(folder, "loop_v.txt", "frequency", ["vx", "vy"], True)
+    other, ix, iy = signals(folder, "loop_i.txt", "frequency", ["ix", "iy"], True)
+    if len(freq) != len(other) or not np.allclose(freq, other, rtol=1e-6, atol=0):
+        raise MeasureError("loop_v.txt and loop_i.txt are not on the same frequencies")
+    return loop(freq, vx, vy, ix, iy)
+
+
+KINDS = {
+    "loop": loop_files,
+    "loadstep": lambda folder: loadstep(*signals(folder, "loadstep.txt", "time", ["vout", "iload"])),
+    "linestep": lambda folder: linestep(*signals(folder, "linestep.txt", "time", ["vout", "vdd"])),
+    "ringing": ringing_files,
+    "dropout": lambda folder: dropout(*signals(folder, "dropout.txt", "v-sweep", ["vout", "gate"])),
+    "startup": lambda folder: startup(*signals(folder, "startup.txt", "time", ["vout", "vdd"])),
+}
+
+
+def measure(kind, folder):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such folder")
+    figures, notes = KINDS[kind](folder)
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return {name: float(value) for name, value in figures.items()}, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.py", description="Print the figures of one LDO bench.")
+    parser.add_argument("kind", choices=list(KINDS))
+    parser.add_argument("--dir", help="bench folder, $SIGNOFF_DIR when not given")
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: no bench folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures, notes = measure(args.kind, folder)
+    except MeasureError as error:
+        print(f"measure: {args.kind}: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
