@@ -4,8 +4,9 @@
 * Rz: one bleed unit, so Rz = Rb/12 tracks the bleed over process and temperature
 XRZ gate zc vss rhigh w=2u l=1.3u
 
-* Cc 60 pF: 12 tiles of 5 pF (57.74 um square, under the 8 pF PCell limit), bottom plate on out
-* 60 rather than 80 pF puts the ss_hot crossover at 200 kHz and settling under 4 us; PM stays above 80 deg
+* Cc 30 pF: 6 tiles of 5 pF (57.74 um square, under the 8 pF PCell limit), bottom plate on out
+* 30 rather than 80 pF: the gate must follow a 0.12 V/us supply ramp at start-up, which costs
+* the pair Cc*dV/dt; with 80 pF the output peaked near 700 mV. PM at 0 mA stays above 70 deg.
 XCC1 zc out cap_cmim w=57.74u l=57.74u
 XCC2 zc out cap_cmim w=57.74u l=57.74u
 XCC3 zc out cap_cmim w=57.74u l=57.74u

@@ -1,0 +1,44 @@
+# Gigrail: divider-less PMOS-pass LDO for IHP SG13G2
+
+PYTHON ?= python3
+CONFIG := signoff/gigrail.toml
+BENCHES := op loadreg linereg dropout loop ringing psrr loadstep linestep noise startup trim
+SIM := build/signoff/gigrail.sim
+
+.PHONY: all tables trim-cell test unit signoff headroom clean
+
+# main job: every bench of the whole circuit at tt, then the results table
+all: tables
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
+	done
+	@echo
+	@head -2 $(SIM).op/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 $(SIM).$$bench/spec/table.md; done
+
+tables:
+	$(PYTHON) tools/gmid.py build
+
+trim-cell:
+	$(PYTHON) tools/make_trim.py
+
+# common-mode window at V_ref = 0.5 V (ss_cold) and 0.7 V (ss_hot, 1.08 V), recorded in runs/
+headroom:
+	$(PYTHON) tools/headroom.py --out runs/headroom.md
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+# every configuration in signoff/, whole; open rows are listed in signoff/pending
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+	@echo
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
