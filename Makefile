@@ -10,7 +10,7 @@ SIM := build/signoff/gigrail.sim
 # main job: every bench of the whole circuit at tt, then the results table
 all: tables
 	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
 	@echo
 	@head -2 $(SIM).op/spec/table.md

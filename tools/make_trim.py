@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 BITS = 5
-UNIT = "w=0.5u l=16u ng=1"
+UNIT = "w=0.5u l=17u ng=1"
 SWITCH = "w=0.5u l=0.13u ng=1"
 INVERTER_P = "w=0.6u l=0.13u ng=1"
 INVERTER_N = "w=0.3u l=0.13u ng=1"
@@ -17,7 +17,7 @@ def netlist():
         "* Typed out by tools/make_trim.py; change the script and run it again.",
         f".subckt gigrail_trim {code} mirr gate nbias vdd vss",
         "",
-        "* unit sink: 0.5/16 copy of the 8/1 bias diode, about 60 nA, so one code step is 1.3 mV",
+        "* unit sink: 0.5/17 copy of the 8/1 bias diode, about 60 nA, so one code step is 1.3 mV",
         "* code inverters",
     ]
     for bit in range(BITS):

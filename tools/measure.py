@@ -112,14 +112,19 @@ def crossing(x, y, index, level):
 
 # loop: Middlebrook double injection
 
-def loop(freq, vx, vy, ix, iy):
+def loop_gain(vx, vy, ix, iy):
     # The deck cuts the loop at the sense line. x is the side the regulator drives (out), y the side
     # that feeds the amplifier (sense). ix and iy are the injected current's shares flowing from the
     # cut into x and into y.
     with np.errstate(all="ignore"):
         tv = -vx / vy
         ti = ix / iy
-        gain = (tv * ti - 1) / (tv + ti + 2)
+        return (tv * ti - 1) / (tv + ti + 2)
+
+
+def loop(freq, vx, vy, ix, iy):
+    gain = loop_gain(vx, vy, ix, iy)
+    with np.errstate(all="ignore"):
         magnitude = np.abs(gain)
         decibels = 20 * np.log10(magnitude)
     bad = ~np.isfinite(decibels)
@@ -326,12 +331,16 @@ def startup(time, vout, vdd):
     return figures, []
 
 
-def loop_files(folder):
+def loop_signals(folder):
     freq, vx, vy = signals(folder, "loop_v.txt", "frequency", ["vx", "vy"], True)
     other, ix, iy = signals(folder, "loop_i.txt", "frequency", ["ix", "iy"], True)
     if len(freq) != len(other) or not np.allclose(freq, other, rtol=1e-6, atol=0):
         raise MeasureError("loop_v.txt and loop_i.txt are not on the same frequencies")
-    return loop(freq, vx, vy, ix, iy)
+    return freq, vx, vy, ix, iy
+
+
+def loop_files(folder):
+    return loop(*loop_signals(folder))
 
 
 KINDS = {

@@ -16,7 +16,7 @@ import ngspice  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 
 TARGET = 0.6
-NOMINAL_STEP = 1.25e-3  # design's nominal step, volts per code, never the measured one
+NOMINAL_STEP = 1.25e-3  # design step per code; the schematic gives 1.24 to 1.36 mV at 27 C
 NO_TRIM = 16
 LOWEST, HIGHEST = 0, 31
 LIGHT, FULL = 0.0, 5e-3
