@@ -37,9 +37,9 @@ holds the output within 1.2 mV there, so the edge shows in the bias, not yet in 
 
 Moderate inversion was also chosen for dropout. In dropout M2 takes the tail in triode, and the
 lowest gate voltage the amplifier can reach is about V_sense - V_GS2 + V_DS2. A larger V_GS2 lowers
-this floor. The floor is 0.33 V at tt and 0.40 V at ff_hot, above the 0.33 V that the plan gave the
-amplifier, so the pass device was widened instead (below). This is listed as open in
-``signoff/pending``.
+this floor. The floor is 0.33 V at tt and 0.40 V at ff_hot, above the error amplifier's 0.33 V
+budget in "Gigrail architecture" (Blocks), so the pass device was widened instead (below). This is
+listed as open in ``signoff/pending``.
 
 Pass device
 -----------
@@ -50,9 +50,10 @@ V_SG gives 2.7 uA/um and 4.9 mA. The dropout at 5 mA is 291 mV at ss_hot and 263
 
 We chose L = 0.3 um rather than the minimum because the ratio of on-current at ss_hot to
 off-current at ff_hot is best from 0.3 um up, and 0.3 um keeps the gate capacitance near 5 pF.
-The off-current at ff_hot with the gate at vdd - 0.15 V is 25 uA, which is a third of the 74 uA
-bleed there and misses the plan's quarter. It does no harm in the runs. At ff_hot and no load the
-gate settles about 190 mV below vdd (exploratory run), with headroom for M4 to pull it higher.
+The off-current at ff_hot with the gate at vdd - 0.15 V is 25 uA (gm/ID tables), a third of the
+74 uA bleed there, which misses the quarter that "Gigrail architecture" (Blocks) allows. It does no
+harm in the runs. At ff_hot and no load the gate settles about 190 mV below vdd (exploratory run),
+with headroom for M4 to pull it higher.
 
 Bleed, output pole and the right-half-plane zero
 ------------------------------------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the specification and the
-plan. They worked concrete cases by hand and reported only faults they could show. A second
-reading of the plan added one more case. Every fix below is in the design, and no limit was eased.
+The architecture ("Gigrail architecture") was reviewed before any design work, by reviewers who
+had only the specification and the architecture. They worked concrete cases by hand and reported
+only faults they could show. A second reading of the architecture added one more case. Every fix below is in the design, and no limit was eased.
 The runs named are on the schematic; ``2026-12-25-66cff7e`` is recorded in ``runs/``.
 
 .. list-table::
@@ -30,7 +30,7 @@ The runs named are on the schematic; ``2026-12-25-66cff7e`` is recorded in ``run
        passes too little current hot.
      - serious
      - Pair in moderate inversion (10/4 um) for a lower floor, and MP sized at the worst corner,
-       1.8 mm/0.3 um. The floor still misses the plan's 0.33 V at ss_hot and ff_hot, which is open.
+       1.8 mm/0.3 um. The floor still misses its 0.33 V budget at ss_hot and ff_hot, which is open.
      - Row ``dropout`` at all corners (291 mV worst, ss_hot). The dropout bench prints the gate
        floor, row ``gate_floor`` (0.40 V at ff_hot, open).
    * - 3
