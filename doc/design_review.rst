@@ -23,7 +23,8 @@ The runs named are on the schematic; ``2026-12-25-66cff7e`` is recorded in ``run
      - Rz in series with Cc, one 1 kOhm unit of the 12-unit bleed string, so Rz = Rb/12 tracks the
        bleed and keeps the zero in the left half plane.
      - Rows ``phase_margin`` (70.9 deg worst, ss_cold, 0 mA) and ``ringing`` (no overshoot) at all
-       five corners. The planted fault "Rz shorted" is not built yet.
+       five corners. The planted fault "Rz shorted" is not built. An exploratory run with Rz
+       shorted still gave 62.4 deg at ss_cold, 0 mA, so that slip would fail no row.
    * - 2
      - Dropout at hot corners. In dropout M2 is in triode and the gate floor is
        V_sense - V_GS2 + V_DS2, near 0.45 V with the reference design's sizes, so an MP sized cold
