@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/gigrail.toml
-BENCHES := op loadreg linereg dropout loop ringing psrr loadstep linestep noise startup trim
+BENCHES := $(shell $(PYTHON) -c "import tomllib; print(*(bench['name'] for bench in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 SIM := build/signoff/gigrail.sim
 
 .PHONY: all tables trim-cell test unit signoff headroom clean
