@@ -3,9 +3,4 @@
 XBIAS ib tail nbias gate vdd vss gigrail_bias
 XEA ref sense gate mirr tail vdd vss gigrail_ea
 XTRIM t4 t3 t2 t1 t0 mirr gate nbias vdd vss gigrail_trim
-
-* wire load estimate
-CWG gate vss 50f
-CWM mirr vss 20f
-CWT tail vss 20f
 .ends gigrail_core

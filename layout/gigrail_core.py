@@ -1,0 +1,1166 @@
+#!/usr/bin/env python3
+"""Draws gigrail_core (bias, error amplifier and trim array) into build/gds/gigrail_core.gds."""
+
+import argparse
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+GDS = ROOT / "build/gds/gigrail_core.gds"
+KIT = "ihp-sg13g2"
+
+# layer, datatype
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+
+# rules the drawing keeps to (um)
+GRID = 0.005
+VIA_SIZE = 0.19
+VIA_PAD = {1: 0.31, 2: 0.38, 3: 0.38, 4: 0.38, 5: 0.38}   # 0.05 around the via, and M1.d / Mn.d areas
+CONT_SIZE = 0.16
+POLY_PAD = 0.30         # contact with 0.07 of poly around it
+CONT_M1_PAD = 0.32      # M1.d needs 0.09 um2 of metal on a lone contact
+POLY_SPACE = 0.18
+TAP_OFFSET = 0.32       # gate pad centre beyond the poly end, so its Metal1 clears the strips
+WIRE = 0.30
+SUPPLY = 1.2
+
+# w and l (um) and fingers, kept equal to cells/gigrail_ea.spice and cells/gigrail_bias.spice
+SIZES = {
+    "M1": (10, 4, 2), "M2": (10, 4, 2),
+    "M3": (200, 2, 20), "M4": (200, 2, 20),
+    "MB": (8, 1, 1), "MT": (8, 1, 1),
+    "MKN": (1, 2, 1), "MKR": (4, 1, 1), "MKV": (8, 4, 1), "MKU": (0.15, 20, 1),
+    "MIP": (0.3, 0.13, 1), "MIN": (0.15, 0.13, 1), "MS": (2, 0.13, 1),
+    "XRN": (0.5, 20),
+}
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def mos(kind, w, l, ng):
+    return (kind, {"w": um(w), "l": um(l), "ng": str(ng)})
+
+
+def devices():
+    pair_w, pair_l, pair_ng = SIZES["M1"]
+    mirror_w, mirror_l, mirror_ng = SIZES["M3"]
+    if SIZES["M2"] != SIZES["M1"] or SIZES["M4"] != SIZES["M3"] or SIZES["MT"] != SIZES["MB"]:
+        raise LayoutError("the matched devices M1/M2, M3/M4 and MB/MT must have equal sizes")
+    if pair_ng % 2 or mirror_ng % 2 or SIZES["MB"][2] != 1:
+        raise LayoutError("the rows want an even finger count for M1..M4 and one finger for MB and MT")
+    unit_w, unit_l, _ = SIZES["MB"]
+    resistor_w, resistor_l = SIZES["XRN"]
+    found = {
+        "pair": mos("nmos", pair_w / pair_ng * (2 * pair_ng + 2), pair_l, 2 * pair_ng + 2),
+        "mirror": mos("pmos", mirror_w / mirror_ng * (2 * mirror_ng + 2), mirror_l, 2 * mirror_ng + 2),
+        "bias_end": mos("nmos", 2 * unit_w, unit_l, 2),
+        "bias_mid": mos("nmos", unit_w, unit_l, 1),
+        "xrn": ("rhigh", {"w": um(resistor_w), "l": um(resistor_l), "b": "0"}),
+        "ptap": ("ptap1", {}),
+        "ntap_bar": ("ntap1", {"w": "4u", "l": "0.78u"}),
+        "ntap": ("ntap1", {}),
+    }
+    for name, kind in (("MKN", "nmos"), ("MKR", "pmos"), ("MKV", "nmos"), ("MKU", "pmos"),
+                       ("MIP", "pmos"), ("MIN", "nmos"), ("MS", "pmos")):
+        found[name.lower()] = mos(kind, *SIZES[name])
+    return found
+
+
+# ---- devices from the kit's PCells ----
+
+PCELL_SCRIPT = r"""
+import json
+import pya
+
+specs = json.load(open(SPECS))
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+for name, (kind, params) in specs.items():
+    device = layout.create_cell(kind, "SG13_dev", params)
+    if device is None:
+        raise RuntimeError("the kit has no PCell " + kind)
+    named = layout.create_cell(name)
+    named.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    named.flatten(True)
+keep = [layout.cell(name).cell_index() for name in specs]
+for cell in list(layout.each_cell()):
+    if cell.cell_index() not in keep and cell.is_top():
+        cell.prune_cell()
+layout.write(OUT)
+"""
+
+
+def pcells(specs, work):
+    """One klayout run that draws every device of specs {name: (kind, params)} and returns gdstk cells."""
+    klayout = shutil.which("klayout")
+    if not klayout:
+        raise LayoutError("klayout is not installed")
+    root = os.environ.get("PDK_ROOT")
+    tech = Path(root or "", KIT, "libs.tech/klayout")
+    if not root or not tech.is_dir():
+        raise LayoutError(f"PDK_ROOT does not hold {KIT}")
+    work.mkdir(parents=True, exist_ok=True)
+    spec_file = work / "pcells.json"
+    out = work / "pcells.gds"
+    script = work / "pcells.py"
+    spec_file.write_text(json.dumps(specs, indent=1))
+    script.write_text(f"SPECS = {str(spec_file)!r}\nOUT = {str(out)!r}\n" + PCELL_SCRIPT)
+    if out.exists():
+        out.unlink()
+    env = dict(os.environ, KLAYOUT_PATH=str(tech))
+    done = subprocess.run([klayout, "-zz", "-r", str(script)], env=env, capture_output=True, text=True,
+                          timeout=600)
+    if done.returncode != 0 or not out.is_file():
+        raise LayoutError(f"klayout could not draw the devices:\n{done.stdout}{done.stderr}")
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
+    missing = [name for name in specs if name not in cells]
+    if missing:
+        raise LayoutError("klayout drew no cell for " + ", ".join(missing))
+    # Drop the PCells' own labels and pin shapes, because only the top cell's ports may be pins.
+    for name in specs:
+        cell = cells[name]
+        cell.remove(*cell.labels)
+        cell.remove(*[polygon for polygon in cell.polygons if polygon.datatype == 2])
+    return {name: cells[name] for name in specs}
+
+
+# ---- drawing primitives ----
+
+class Rect:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.x1 = sorted((x0, x1))
+        self.y0, self.y1 = sorted((y0, y1))
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+
+def rects_of(cell, layer, transform):
+    found = {}
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) != layer:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        corners = [transform(x, y) for x, y in ((x0, y0), (x1, y1))]
+        rect = Rect(corners[0][0], corners[0][1], corners[1][0], corners[1][1])
+        found[tuple(round(value, 3) for value in (rect.x0, rect.y0, rect.x1, rect.y1))] = rect
+    return list(found.values())
+
+
+class Placed:
+    """A placed device: its Metal1 strips and poly fingers in the top cell, left to right."""
+
+    def __init__(self, cell, x, y, rotation):
+        (left, bottom), (right, top) = cell.bounding_box()
+        turn = round(rotation / 90) % 4
+        cos, sin = [(1, 0), (0, 1), (-1, 0), (0, -1)][turn]
+
+        def transform(px, py):
+            return (x + px * cos - py * sin, y + px * sin + py * cos)
+
+        def key(rect):
+            return (round(rect.cx, 3), round(rect.cy, 3))
+
+        self.strips = sorted(rects_of(cell, METAL[1], transform), key=key)
+        self.fingers = sorted(rects_of(cell, POLY, transform), key=key)
+        active = rects_of(cell, ACTIV, transform)
+        self.activ = Rect(min(r.x0 for r in active), min(r.y0 for r in active),
+                          max(r.x1 for r in active), max(r.y1 for r in active)) if active else None
+        corners = [transform(px, py) for px, py in ((left, bottom), (right, top))]
+        self.box = Rect(corners[0][0], corners[0][1], corners[1][0], corners[1][1])
+
+
+class Drawing:
+    """The top cell with the primitives that the rows draw with."""
+
+    def __init__(self, name, devices):
+        self.cell = gdstk.Cell(name)
+        self.devices = devices
+        self.used = {}
+        self.drops = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def place(self, name, x, y, rotation=0):
+        """A device with its own origin at (x, y), turned counter-clockwise by `rotation` degrees."""
+        device = self.devices[name]
+        self.used[name] = device
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y)), rotation=math.radians(rotation)))
+        return Placed(device, snap(x), snap(y), rotation)
+
+    def shape(self, name, rotation=0):
+        """A device as it would be placed at the origin, to line up its parts before placing it."""
+        return Placed(self.devices[name], 0.0, 0.0, rotation)
+
+    def via(self, lower, upper, x, y, pads=True):
+        """A via stack from metal `lower` to metal `upper`, centred on (x, y).
+
+        With pads=False only the cuts and 0.05 um of enclosure are drawn, for a via that lands on
+        wires drawn anyway, where a full pad would crowd its neighbours.
+        """
+        for level in range(lower, upper + 1):
+            half = VIA_PAD[level] / 2 if pads else VIA_SIZE / 2 + 0.05
+            self.rect(METAL[level], x - half, y - half, x + half, y + half)
+        for level in range(lower, upper):
+            self.rect(VIA[level], x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+
+    def poly_contact(self, x, y):
+        """A gate contact centred on (x, y): poly pad, contact and a Metal1 pad."""
+        self.rect(POLY, x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
+        self.cont(x, y)
+        half = CONT_M1_PAD / 2
+        self.rect(METAL[1], x - half, y - half, x + half, y + half)
+
+    def cont(self, x, y):
+        self.rect(CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+
+    def hwire(self, level, x0, x1, y, width=WIRE):
+        self.rect(METAL[level], x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, level, x, y0, y1, width=WIRE):
+        self.rect(METAL[level], x - width / 2, y0, x + width / 2, y1)
+
+    def pin(self, level, net, x0, y0, x1, y1):
+        """A port: a pin shape and its text on the same metal, over drawn metal of the net."""
+        self.rect(METAL[level], x0, y0, x1, y1)
+        self.rect(PIN[level], x0, y0, x1, y1)
+        layer, texttype = TEXT[level]
+        self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=layer,
+                                  texttype=texttype))
+
+    def drop(self, net, level, x, y):
+        """A via stack from `level` up to Metal5 at (x, y), to be taken down to the net's channel track."""
+        self.via(level, 5, x, y)
+        self.drops.append((net, x, y))
+
+    def library(self):
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.cell, *self.used.values())
+        return lib
+
+
+# ---- device helpers ----
+
+def strip_nets(fingers, first=None):
+    """The net of every strip of a row of fingers that share one diffusion.
+
+    `fingers` holds (drain, source) for each finger, or None for a dummy, which takes the net of the
+    strip beside it on both sides and so is shorted. The first strip is `first`, or else the source
+    of the first real finger where that works.
+    """
+    real = next(index for index, finger in enumerate(fingers) if finger)
+    drain, source = fingers[real]
+    for start in ([first] if first else [source, drain]):
+        nets = [start] * (real + 1)
+        for finger in fingers[real:]:
+            here = nets[-1]
+            if finger is None:
+                nets.append(here)
+            elif here in finger:
+                nets.append(finger[1] if here == finger[0] else finger[0])
+            else:
+                break
+        else:
+            return nets
+    raise LayoutError(f"no strip order fits the fingers {fingers}")
+
+
+def gate_tap(drawing, finger, side):
+    """A gate contact beyond one end of a finger, joined to it by a poly neck. Returns its centre."""
+    x = finger.cx
+    if side == "top":
+        y = finger.y1 + TAP_OFFSET
+        drawing.rect(POLY, finger.x0, finger.y1 - 0.01, finger.x1, y)
+    else:
+        y = finger.y0 - TAP_OFFSET
+        drawing.rect(POLY, finger.x0, y, finger.x1, finger.y0 + 0.01)
+    drawing.poly_contact(x, y)
+    return x, y
+
+
+def strap(drawing, chosen, side):
+    """A poly bar that joins the chosen fingers one poly space beyond the ends of all of them."""
+    x0, x1 = min(f.x0 for f in chosen), max(f.x1 for f in chosen)
+    if side == "top":
+        end = max(f.y1 for f in chosen)
+        y0, y1 = end + POLY_SPACE, end + POLY_SPACE + POLY_PAD
+        for finger in chosen:
+            drawing.rect(POLY, finger.x0, finger.y1 - 0.01, finger.x1, y0 + 0.01)
+    else:
+        end = min(f.y0 for f in chosen)
+        y0, y1 = end - POLY_SPACE - POLY_PAD, end - POLY_SPACE
+        for finger in chosen:
+            drawing.rect(POLY, finger.x0, y1 - 0.01, finger.x1, finger.y0 + 0.01)
+    drawing.rect(POLY, x0, y0, x1, y1)
+    return Rect(x0, y0, x1, y1)
+
+
+def tie_gate(drawing, finger, strip):
+    """A dummy's gate, contacted below the finger, tied to the strip beside it."""
+    tap_x, tap_y = gate_tap(drawing, finger, "bottom")
+    half = CONT_M1_PAD / 2
+    drawing.rect(METAL[1], strip.x0, tap_y - half, strip.x1, strip.y0 + 0.01)
+    drawing.rect(METAL[1], min(strip.x0, tap_x - half), tap_y - half, max(strip.x1, tap_x + half), tap_y + half)
+
+
+def strip_via(drawing, strip, y):
+    """Via1 on a Metal1 strip at height y."""
+    drawing.via(1, 2, strip.cx, y, pads=False)
+
+
+def extend(drawing, strip, y):
+    """Metal1 strip continued up or down to y."""
+    drawing.rect(METAL[1], strip.x0, min(strip.y0, y), strip.x1, max(strip.y1, y))
+
+
+# ---- rows ----
+
+def mirror_row(drawing, x, y):
+    """M3 and M4 as pairs of fingers around shared drains in ABBA order, with a dummy at each end."""
+    row = drawing.place("mirror", x, y)
+    rail_y = row.activ.y1 + 0.9
+    pairs = SIZES["M3"][2] // 2
+    order = ["A" if index % 4 in (0, 3) else "B" for index in range(2 * pairs)]
+    sides = {"A": ("mirr", "vdd"), "B": ("gate", "vdd")}
+    labels = [None] + [sides[side] for side in order for _ in range(2)] + [None]
+    nets = strip_nets(labels, "vdd")
+    fingers, strips = row.fingers, row.strips
+    top, bottom = row.activ.y1, row.activ.y0
+    height = top - bottom
+    buses = {"gate": bottom + 0.3 * height, "mirr": bottom + 0.7 * height}
+
+    # gate strap, tied to every diode drain
+    gate_strap = strap(drawing, fingers[1:-1], "top")
+    for strip, net in zip(strips, nets):
+        if net == "mirr":
+            extend(drawing, strip, gate_strap.y1)
+            drawing.cont(strip.cx, gate_strap.cy)
+
+    # sources up to the rail, drains to their buses
+    for strip, net in zip(strips, nets):
+        if net == "vdd":
+            extend(drawing, strip, rail_y)
+        else:
+            strip_via(drawing, strip, buses[net])
+    for net, bus_y in buses.items():
+        drawing.hwire(2, strips[0].x0, strips[-1].x1, bus_y, 0.5)
+
+    # dummy gates to vdd
+    for finger, strip in ((fingers[0], strips[0]), (fingers[-1], strips[-1])):
+        tie_gate(drawing, finger, strip)
+
+    # well ties along the top, in the vdd rail
+    tap_y = rail_y + 0.05
+    tap_x = row.activ.x0
+    while tap_x + 4 <= row.activ.x1:
+        drawing.place("ntap_bar", tap_x, tap_y)
+        tap_x += 10
+    rail = Rect(row.activ.x0 - 0.3, rail_y, row.activ.x1 + 0.3, tap_y + 0.83)
+    drawing.rect(METAL[1], rail.x0, rail.y0, rail.x1, rail.y1)
+    drawing.rect(NWELL, row.activ.x0 - 0.31, bottom - 0.31, row.activ.x1 + 0.31, tap_y + 0.78 + 0.31)
+    return {"buses": buses, "rail": rail, "x1": strips[-1].x1}
+
+
+def pair_row(drawing, x, y):
+    """M1 and M2 in one diffusion, ABBA with a dummy at each end."""
+    row = drawing.place("pair", x, y)
+    fingers, strips = row.fingers, row.strips
+    ng = SIZES["M1"][2]
+    if ng == 2:
+        order = ["A", "B", "B", "A"]
+    elif ng % 4 == 0:
+        order = [side for index in range(ng // 2) for side in ["AB", "BA"][index % 2] for _ in range(2)]
+    else:
+        raise LayoutError("the pair row draws 2 fingers a device, or a multiple of 4")
+    sides = {"A": ("mirr", "tail"), "B": ("gate", "tail")}
+    labels = [None] + [sides[side] for side in order] + [None]
+    nets = strip_nets(labels)
+    bottom, top = row.activ.y0, row.activ.y1
+    buses = {"tail": bottom + 0.7, "gate": (bottom + top) / 2, "mirr": top - 0.7}
+    for strip, net in zip(strips, nets):
+        strip_via(drawing, strip, buses[net])
+    for net, bus_y in buses.items():
+        drawing.hwire(2, strips[0].x0, strips[-1].x1, bus_y, 0.4)
+
+    # sense on the A fingers below, ref on the B fingers above
+    real = fingers[1:-1]
+    a_strap = strap(drawing, [f for f, side in zip(real, order) if side == "A"], "bottom")
+    b_strap = strap(drawing, [f for f, side in zip(real, order) if side == "B"], "top")
+    taps = {}
+    for net, bar, finger in (("sense", a_strap, real[order.index("A")]),
+                             ("ref", b_strap, real[order.index("B")])):
+        drawing.cont(finger.cx, bar.cy)
+        drawing.rect(METAL[1], finger.cx - CONT_M1_PAD / 2, bar.cy - CONT_M1_PAD / 2,
+                     finger.cx + CONT_M1_PAD / 2, bar.cy + CONT_M1_PAD / 2)
+        drawing.via(1, 2, finger.cx, bar.cy, pads=False)
+        taps[net] = (finger.cx, bar.cy)
+
+    # LVS drops a dummy only when its drain, gate and source are one net, so these go to mirr.
+    for finger, strip in ((fingers[0], strips[0]), (fingers[-1], strips[-1])):
+        tie_gate(drawing, finger, strip)
+    return {"row": row, "buses": buses, "taps": taps, "x0": strips[0].x0, "x1": strips[-1].x1,
+            "top": b_strap.y1}
+
+
+def bias_row(drawing, x, y, rail_top, gap=1.2):
+    """MT1, MB, MT2 side by side with MB in the middle and a dummy outside each MT."""
+    left = drawing.place("bias_end", x, y)
+    middle = drawing.place("bias_mid", left.activ.x1 + gap, y)
+    right = drawing.place("bias_end", middle.activ.x1 + gap, y)
+    tail = ("tail", "vss")
+    rows = [(left, strip_nets([None, tail], "vss"), left.fingers[1]),
+            (middle, strip_nets([("ib", "vss")], "vss"), middle.fingers[0]),
+            (right, strip_nets([tail, None], "tail"), right.fingers[0])]
+
+    # the three gates on one strap, tied to MB's drain
+    gate_strap = strap(drawing, [finger for _, _, finger in rows], "top")
+    for row, nets, _ in rows:
+        for strip, net in zip(row.strips, nets):
+            if net == "vss":
+                extend(drawing, strip, rail_top)
+            elif net == "ib":
+                extend(drawing, strip, gate_strap.y1)
+                drawing.cont(strip.cx, gate_strap.cy)
+                ib = strip
+    tail_strips = [left.strips[2], right.strips[0]]
+
+    # dummy gates to vss
+    for finger, strip in ((left.fingers[0], left.strips[0]), (right.fingers[1], right.strips[2])):
+        tie_gate(drawing, finger, strip)
+    return {"tail": tail_strips, "ib": ib, "x1": right.activ.x1, "top": gate_strap.y1}
+
+
+def clamp(drawing, x, y, rail_top, ready_y, replica_y):
+    """The start clamp and XRN, the NMOS devices and XRN at y and the PMOS devices in one well above."""
+    well_y = y + 2.6
+
+    # replica leg, MKN under the MKR diode
+    mkn = drawing.place("mkn", x, y)
+    mkr = drawing.place("mkr", mkn.strips[1].cx - drawing.shape("mkr").strips[1].cx, well_y)
+    extend(drawing, mkn.strips[0], rail_top)
+    drawing.rect(METAL[1], mkn.strips[1].x0, mkn.strips[1].y1 - 0.01, mkn.strips[1].x1, mkr.strips[1].y0 + 0.01)
+    finger = mkr.fingers[0]
+    drawing.rect(POLY, finger.x0, finger.y1 - 0.01, mkr.strips[1].x1 + 0.15, finger.y1 + POLY_PAD)
+    drawing.cont(mkr.strips[1].cx, finger.y1 + POLY_PAD / 2)
+    extend(drawing, mkr.strips[1], replica_y + 0.145)
+    strip_via(drawing, mkr.strips[1], replica_y)
+    nbias_x, nbias_y = gate_tap(drawing, mkn.fingers[0], "bottom")
+    drawing.via(1, 2, nbias_x, nbias_y, pads=False)
+
+    # inverter MIN/MIP on one vertical gate, drains joined
+    inverter_x = mkn.activ.x1 + 1.8
+    low = drawing.place("min", inverter_x, y)
+    gate = low.fingers[0]
+    high = drawing.place("mip", gate.cx - drawing.shape("mip").fingers[0].cx, well_y)
+    top_gate = high.fingers[0]
+    drawing.rect(POLY, gate.x0, gate.y1 - 0.01, gate.x1, top_gate.y0 + 0.01)
+    ready_tap = (low.strips[0].x0 - 0.45, ready_y)
+    drawing.rect(POLY, ready_tap[0], ready_y - POLY_PAD / 2, gate.x1, ready_y + POLY_PAD / 2)
+    drawing.poly_contact(*ready_tap)
+    drawing.via(1, 2, *ready_tap, pads=False)
+    extend(drawing, low.strips[0], rail_top)
+    hold = Rect(min(low.strips[1].x0, high.strips[1].x0), low.strips[1].y0,
+                max(low.strips[1].x1, high.strips[1].x1), high.strips[1].y1)
+    drawing.rect(METAL[1], hold.x0, hold.y0, hold.x1, hold.y1)
+
+    # clamp device MS on the inverter output
+    ms = drawing.place("ms", high.activ.x1 + 1.2, well_y)
+    hold_x, hold_y = gate_tap(drawing, ms.fingers[0], "bottom")
+    drawing.rect(METAL[1], hold.x0, hold_y - CONT_M1_PAD / 2, hold_x, hold_y + CONT_M1_PAD / 2)
+
+    # weak pull-up MKU
+    mku = drawing.place("mku", ms.activ.x1 + 1.5, well_y)
+    finger = mku.fingers[0]
+    vss_x = finger.x0 + 0.6
+    drawing.rect(POLY, vss_x - 0.15, finger.y0 - TAP_OFFSET, vss_x + 0.15, finger.y0 + 0.01)
+    drawing.poly_contact(vss_x, finger.y0 - TAP_OFFSET)
+    drawing.vwire(1, vss_x, rail_top, finger.y0 - TAP_OFFSET, 0.2)
+    extend(drawing, mku.strips[1], ready_y - 0.145)
+    strip_via(drawing, mku.strips[1], ready_y)
+
+    # vdd line over the well, with its tie
+    vdd_y = well_y + 0.7
+    for strip in (mkr.strips[0], high.strips[0], ms.strips[0], mku.strips[0]):
+        extend(drawing, strip, vdd_y + 0.145)
+        strip_via(drawing, strip, vdd_y)
+    gate_y = vdd_y + 1.0
+    extend(drawing, ms.strips[1], gate_y + 0.155)
+    drawing.drop("gate", 1, ms.strips[1].cx, gate_y)
+    tie = drawing.place("ntap", mku.activ.cx - drawing.shape("ntap").activ.cx, well_y + 1.2)
+    tie_x, tie_y = tie.activ.cx, tie.activ.cy
+    drawing.via(1, 2, tie_x, tie_y, pads=False)
+    drawing.vwire(2, tie_x, vdd_y, tie_y + 0.145, 0.3)
+    drawing.hwire(2, mkr.strips[0].x0, tie_x + 0.15, vdd_y)
+    drawing.drop("vdd", 2, mku.activ.x0 + 3.0, vdd_y)
+    pmos = [mkr.activ, high.activ, ms.activ, mku.activ]
+    drawing.rect(NWELL, min(r.x0 for r in pmos) - 0.31, well_y - 0.31, max(r.x1 for r in pmos) + 0.31,
+                 max(r.y1 for r in pmos) + 0.31)
+
+    # XRN under MKU, nbias end on the left
+    resistor = drawing.place("xrn", vss_x + 1.2 - drawing.shape("xrn", 90).box.x0, y + 0.2, rotation=90)
+    heads = resistor.strips
+    nbias_head, ib_head = heads[0], heads[-1]
+    drawing.via(1, 2, nbias_head.cx, nbias_head.cy, pads=False)
+    drawing.hwire(2, nbias_x, nbias_head.cx + 0.15, nbias_y)
+    drawing.vwire(2, nbias_head.cx, nbias_y, nbias_head.cy + 0.145)
+    drawing.drop("nbias", 2, mkn.activ.x1 + 0.9, nbias_y)
+    drawing.drop("ib", 1, ib_head.cx, ib_head.cy)
+
+    return {"ready_x1": mku.strips[1].cx + 0.15, "replica_x1": mkr.strips[1].cx + 0.15}
+
+
+def vss_rail(drawing, x0, x1, y):
+    """The vss rail in Metal1 over a ptap every 10 um."""
+    drawing.rect(METAL[1], x0, y, x1, y + 0.8)
+    tap_x = x0 + 0.2
+    while tap_x + 0.78 <= x1:
+        drawing.place("ptap", tap_x, y + 0.01)
+        tap_x += 10
+    return y + 0.8
+
+
+TRACKS = [("vss", SUPPLY), ("ib", 0.4), ("nbias", 0.4), ("mirr", 0.4), ("gate", 0.4), ("vdd", SUPPLY)]
+PORTS_ON_TRACKS = ("vss", "ib", "gate", "vdd")
+
+
+def channel(drawing, y, terminals):
+    """Metal4 tracks above the trim array.
+
+    Drops from the rows come down on Metal5 and the trim pads come up on Metal3, so the two never
+    meet whatever x the trim array puts its pads at.
+    """
+    track_y, gap = {}, 0.5
+    level = y + 1.0
+    for net, width in TRACKS:
+        track_y[net] = (level + width / 2, width)
+        level += width + gap
+    for net, width in TRACKS:
+        ty = track_y[net][0]
+        xs = [x for name, x, _ in drawing.drops if name == net]
+        if net in terminals:
+            xs.append(terminals[net][0])
+        if net in PORTS_ON_TRACKS:
+            xs.append(0.0)
+        if len(xs) < 2:
+            raise LayoutError(f"{net} has one end only in the channel")
+        drawing.hwire(4, min(xs) - 0.3 if min(xs) > 0 else 0.0, max(xs) + 0.3, ty, width)
+        if net in PORTS_ON_TRACKS:
+            drawing.pin(4, net, 0.0, ty - width / 2, 1.0, ty + width / 2)
+        if net in terminals:
+            tx, pad_y = terminals[net]
+            drop = 1.0 if width > 1 else 0.38
+            drawing.vwire(3, tx, pad_y, ty + 0.2, drop)
+            for offset in ((-0.25, 0.25) if width > 1 else (0.0,)):
+                drawing.via(3, 4, tx + offset, ty, pads=False)
+    for net, x, src_y in drawing.drops:
+        ty = track_y[net][0]
+        drawing.vwire(5, x, ty - 0.19, src_y + 0.19, 0.38)
+        drawing.via(4, 5, x, ty)
+    xs = sorted(x for _, x, _ in drawing.drops)
+    for a, b in zip(xs, xs[1:]):
+        if b - a < 0.38 + 0.3:
+            raise LayoutError(f"two Metal5 drops at x = {a:g} and {b:g} are too close")
+
+
+# ---- trim array ----
+TRIM_DEVICES = {
+    "trim_unit": ("nmos", {"w": "0.5u", "l": "17u", "ng": "1"}),
+    "trim_switch_pair": ("nmos", {"w": "1u", "l": "0.13u", "ng": "2"}),
+    "trim_switch": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
+    "trim_inverter_n": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "trim_inverter_p": ("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
+    "trim_code_tap": ("ptap1", {"w": "0.78u", "l": "0.78u"}),
+    "trim_array_tap": ("ptap1", {"w": "107.13u", "l": "0.78u"}),
+    "trim_well_tap": ("ntap1", {"w": "1u", "l": "1.2u"}),
+}
+
+TRIM_BITS = 5
+
+# unit sinks, bottom row first: d dummy, 0..4 bit, f fixed unit on mirr
+# Each bit is point-symmetric about the centre, and bit 0 and the fixed unit take the two centre places.
+TRIM_ARRAY = (
+    "d4344d",
+    "d4434d",
+    "d3443d",
+    "d2012d",
+    "d21f2d",
+    "d3443d",
+    "d4344d",
+    "d4434d",
+)
+
+# bus lines in each channel, nearest the drain strip first
+TRIM_CHANNEL_NETS = {1: "432", 2: "0143", 3: "f143", 4: "234"}
+
+TRIM_UNIT_LENGTH = 17.68     # PCell active, l = 17 um
+TRIM_UNIT_WIDTH = 0.5
+TRIM_UNIT_PITCH_X = TRIM_UNIT_LENGTH + 0.21
+TRIM_UNIT_PITCH_Y = TRIM_UNIT_WIDTH + 0.21
+TRIM_STRIP_LEFT = (0.07, 0.23)
+TRIM_STRIP_RIGHT = (TRIM_UNIT_LENGTH - 0.23, TRIM_UNIT_LENGTH - 0.07)
+TRIM_ARRAY_LEFT = 0.2
+TRIM_ARRAY_BASE = 7.05
+TRIM_STRAP_CONTACTS = (3.0, 8.84, 14.68)    # along each column's poly
+TRIM_TAP_GAP = 0.17                         # gate strap to the tie's Activ
+
+# code row heights above the bottom edge
+TRIM_VSS_RAIL_Y = 0.20
+TRIM_INVERTER_N_Y = 0.60
+TRIM_INPUT_Y = 1.25
+TRIM_INVERTER_P_Y = 1.60
+TRIM_VDD_RAIL_Y = 2.60
+TRIM_SWITCH_GATE_Y = 3.15
+TRIM_SWITCH_Y = 3.50
+TRIM_GATE_LINE_Y = 3.75
+TRIM_MIRR_LINE_Y = 4.16
+
+# Metal2 lines from the steering switches to the bus lines
+TRIM_LINE_NETS = ("s0", "s1", "s2", "s3", "s4", "sf")
+TRIM_LINE_BASE = 4.70
+TRIM_LINE_PITCH = 0.41
+TRIM_LINE_WIDTH = 0.2
+TRIM_TRACK_WIDTH = 0.21      # Metal1 that takes a via along its length
+
+# inverter origin x for t4..t0, then the always-on switch
+TRIM_SLICE_X = {4: 44.0, 3: 46.5, 2: 49.0, 1: 57.5, 0: 60.0}
+TRIM_FIXED_SWITCH_X = 62.5
+TRIM_CODE_TAPS_X = (39.2, 66.0)
+TRIM_WELL_TAPS_X = (42.0, 64.4)
+
+# Metal3 from the top pads down: x, line width, pad width
+TRIM_RISERS = {"vss": (39.6, 0.5, 1.0), "vdd": (41.2, 0.5, 1.0), "gate": (43.0, 0.3, 0.5),
+               "mirr": (65.4, 0.3, 0.5)}
+TRIM_NBIAS_PAD_X = 67.0
+
+
+# Bare cuts land on 0.2 um lines at 0.41 um pitch, where even the core's small pads would
+# come within 0.21 um of the next line.
+def _trim_cut(drawing, level, x, y):
+    half = VIA_SIZE / 2
+    drawing.rect(VIA[level], x - half, y - half, x + half, y + half)
+
+
+def _trim_line_y(net):
+    return TRIM_LINE_BASE + TRIM_LINE_NETS.index(net) * TRIM_LINE_PITCH
+
+
+def _trim_to_line(drawing, x, bottom, net):
+    """Metal1 from a switch strip up to the Metal2 line of its net."""
+    y = _trim_line_y(net)
+    drawing.vwire(1, x, bottom, y + VIA_SIZE / 2 + 0.05, TRIM_TRACK_WIDTH)
+    _trim_cut(drawing, 1, x, y)
+
+
+def _trim_to_metal3(drawing, x, bottom, y):
+    """Metal1 from a switch strip up to a Metal3 line at y."""
+    drawing.vwire(1, x, bottom, y, TRIM_TRACK_WIDTH)
+    drawing.via(1, 2, x, y)
+    _trim_cut(drawing, 2, x, y)
+
+
+def trim_code_row(drawing, x0, y0):
+    """Code inverters and steering switches between the vss and vdd rails."""
+    n_y = y0 + TRIM_INVERTER_N_Y
+    p_y = y0 + TRIM_INVERTER_P_Y
+    switch_y = y0 + TRIM_SWITCH_Y
+    gate_pad_y = y0 + TRIM_SWITCH_GATE_Y
+    input_y = y0 + TRIM_INPUT_Y
+    vss_rail = (y0 + TRIM_VSS_RAIL_Y - 0.2, y0 + TRIM_VSS_RAIL_Y + 0.2)
+    vdd_rail = (y0 + TRIM_VDD_RAIL_Y - 0.2, y0 + TRIM_VDD_RAIL_Y + 0.2)
+    strips = {"s" + str(bit): [] for bit in range(TRIM_BITS)}
+    strips.update({"sf": [], "gate": [], "mirr": []})
+
+    # substrate ties and vss rail
+    for x in TRIM_CODE_TAPS_X:
+        drawing.place("trim_code_tap", x0 + x, y0 + 0.05)
+    drawing.rect(METAL[1], x0 + TRIM_CODE_TAPS_X[0] + 0.07, vss_rail[0], x0 + TRIM_CODE_TAPS_X[1] + 0.71,
+                 vss_rail[1])
+
+    # n-well, well ties and vdd rail
+    for x in TRIM_WELL_TAPS_X:
+        drawing.place("trim_well_tap", x0 + x, p_y)
+    drawing.rect(NWELL, x0 + TRIM_WELL_TAPS_X[0] - 0.24, p_y - 0.31, x0 + TRIM_WELL_TAPS_X[1] + 1.24,
+                 vdd_rail[1] + 0.25)
+    drawing.rect(METAL[1], x0 + TRIM_RISERS["vdd"][0] - 0.3, vdd_rail[0], x0 + TRIM_WELL_TAPS_X[1] + 0.92,
+                 vdd_rail[1])
+
+    for bit in range(TRIM_BITS):
+        x = x0 + TRIM_SLICE_X[bit]
+        t_line = x + 0.15
+        tb_line = x + 0.66
+
+        # inverter
+        drawing.place("trim_inverter_n", x, n_y)
+        drawing.place("trim_inverter_p", x, p_y)
+        drawing.rect(POLY, x + 0.34, n_y + 0.47, x + 0.47, p_y - 0.17)
+        drawing.poly_contact(x + 0.205, input_y)
+        drawing.rect(METAL[1], x + 0.005, input_y - 0.16, x + 0.205, input_y + 0.16)
+        drawing.rect(METAL[1], x + 0.07, vss_rail[1] - 0.05, x + 0.23, n_y + 0.05)
+        drawing.rect(METAL[1], x + 0.07, p_y + 0.55, x + 0.23, vdd_rail[0] + 0.05)
+        drawing.rect(METAL[1], x + 0.555, n_y + 0.25, x + 0.765, p_y + 0.05)
+        _trim_cut(drawing, 1, t_line, input_y)
+        _trim_cut(drawing, 1, tb_line, input_y)
+
+        # steering pair: gate strip, s<bit>, mirr strip, each finger contacted on its own
+        left = x - 0.255
+        drawing.place("trim_switch_pair", left, switch_y)
+        for finger, line in ((0.34, t_line), (0.85, tb_line)):
+            drawing.rect(POLY, left + finger, gate_pad_y, left + finger + 0.13, switch_y - 0.17)
+            drawing.poly_contact(line, gate_pad_y)
+            _trim_cut(drawing, 1, line, gate_pad_y)
+        strips["gate"].append(left + 0.15)
+        strips[f"s{bit}"].append(left + 0.66)
+        strips["mirr"].append(left + 1.17)
+
+        # code pin and Metal2 up to both gates
+        top = gate_pad_y + VIA_SIZE / 2 + 0.05
+        drawing.vwire(2, t_line, y0, top, TRIM_LINE_WIDTH)
+        drawing.vwire(2, tb_line, input_y - VIA_SIZE / 2 - 0.05, top, TRIM_LINE_WIDTH)
+        drawing.pin(2, f"t{bit}", t_line - 0.1, y0, t_line + 0.1, y0 + 0.5)
+
+    # always-on switch, gate on the vdd rail
+    x = x0 + TRIM_FIXED_SWITCH_X
+    drawing.place("trim_switch", x, switch_y)
+    drawing.rect(POLY, x + 0.34, gate_pad_y, x + 0.47, switch_y - 0.17)
+    drawing.poly_contact(x + 0.405, gate_pad_y)
+    drawing.rect(METAL[1], x + 0.245, vdd_rail[1] - 0.05, x + 0.565, gate_pad_y)
+    strips["mirr"].append(x + 0.15)
+    strips["sf"].append(x + 0.66)
+
+    # gate and mirr collected on Metal3 over the switches
+    for net, y in (("gate", y0 + TRIM_GATE_LINE_Y), ("mirr", y0 + TRIM_MIRR_LINE_Y)):
+        for strip in strips[net]:
+            _trim_to_metal3(drawing, strip, switch_y, y)
+        points = strips[net] + [x0 + TRIM_RISERS[net][0]]
+        drawing.hwire(3, min(points) - 0.15, max(points) + 0.15, y, TRIM_LINE_WIDTH)
+    for net in TRIM_LINE_NETS:
+        for strip in strips[net]:
+            _trim_to_line(drawing, strip, switch_y, net)
+
+    # supplies up to Metal3
+    drawing.via(1, 3, x0 + TRIM_RISERS["vdd"][0], y0 + TRIM_VDD_RAIL_Y)
+    drawing.via(1, 3, x0 + TRIM_RISERS["vss"][0], y0 + TRIM_VSS_RAIL_Y)
+    return {net: strips[net] for net in TRIM_LINE_NETS}
+
+
+def trim_units(drawing, x0, y0):
+    """Unit sinks with dummies at both row ends, sources to vss columns, drains to bus lines."""
+    base = y0 + TRIM_ARRAY_BASE
+    columns = [x0 + TRIM_ARRAY_LEFT + column * TRIM_UNIT_PITCH_X for column in range(6)]
+    bus_x = {}
+    for column, nets in TRIM_CHANNEL_NETS.items():
+        for order, net in enumerate(nets):
+            if column % 2:
+                bus_x[column, "s" + net] = columns[column] + TRIM_STRIP_RIGHT[0] - 0.45 - 0.5 * order
+            else:
+                bus_x[column, "s" + net] = columns[column] + TRIM_STRIP_LEFT[1] + 0.45 + 0.5 * order
+
+    for row in range(len(TRIM_ARRAY)):
+        for column in range(6):
+            drawing.place("trim_unit", columns[column], base + row * TRIM_UNIT_PITCH_Y)
+    top_active = base + (len(TRIM_ARRAY) - 1) * TRIM_UNIT_PITCH_Y + TRIM_UNIT_WIDTH
+    band = (top_active + 0.10, top_active + 0.46)
+    rail = band[1] + TRIM_TAP_GAP + 0.09
+
+    # drains: Metal1 into the channel, then Via1 and Via2 onto the bus line
+    reach = {}
+    for row, pattern in enumerate(TRIM_ARRAY):
+        y = base + row * TRIM_UNIT_PITCH_Y + TRIM_UNIT_WIDTH / 2
+        for column in range(1, 5):
+            net = "s" + pattern[column]
+            x = bus_x[column, net]
+            end = VIA_SIZE / 2 + 0.05
+            if column % 2:
+                drawing.hwire(1, x - end, columns[column] + TRIM_STRIP_RIGHT[1], y, TRIM_TRACK_WIDTH)
+            else:
+                drawing.hwire(1, columns[column] + TRIM_STRIP_LEFT[0], x + end, y, TRIM_TRACK_WIDTH)
+            drawing.via(1, 2, x, y)
+            drawing.via(2, 3, x, y, pads=False)
+            reach[column, net] = y
+
+    # bus lines down to the Metal2 line of their net
+    for (column, net), top in reach.items():
+        x = bus_x[column, net]
+        line = _trim_line_y(net)
+        drawing.vwire(3, x, line - VIA_SIZE / 2 - 0.05, top + VIA_SIZE / 2 + 0.05, TRIM_LINE_WIDTH)
+        _trim_cut(drawing, 2, x, line)
+
+    # vss columns on the outer strips and the source junctions, up to the tie rail
+    vss_columns = [(columns[0] + TRIM_STRIP_LEFT[0], columns[0] + TRIM_STRIP_LEFT[1]),
+                   (columns[5] + TRIM_STRIP_RIGHT[0], columns[5] + TRIM_STRIP_RIGHT[1])]
+    for column in (0, 2, 4):
+        vss_columns.append((columns[column] + TRIM_STRIP_RIGHT[0], columns[column + 1] + TRIM_STRIP_LEFT[1]))
+    for left, right in vss_columns:
+        drawing.rect(METAL[1], left, base, right, rail + 0.1)
+
+    # Gate straps over the top row. The dummies get their own strap on vss, because LVS drops a
+    # dummy only when every terminal is on one net.
+    strap_y = (band[0] + band[1]) / 2
+    for first, last in ((0, 0), (1, 4), (5, 5)):
+        drawing.rect(POLY, columns[first] + 0.34, band[0], columns[last] + TRIM_UNIT_LENGTH - 0.34, band[1])
+    for column in range(6):
+        for offset in TRIM_STRAP_CONTACTS:
+            x = columns[column] + offset
+            drawing.rect(CONT, x - CONT_SIZE / 2, strap_y - CONT_SIZE / 2, x + CONT_SIZE / 2,
+                         strap_y + CONT_SIZE / 2)
+            drawing.rect(METAL[1], x - 0.16, strap_y - 0.16, x + 0.16, strap_y + 0.16)
+            if column in (0, 5):
+                drawing.rect(METAL[1], x - 0.16, strap_y, x + 0.16, rail + 0.1)
+            else:
+                _trim_cut(drawing, 1, x, strap_y)
+    drawing.hwire(2, columns[1] + TRIM_STRAP_CONTACTS[0] - 0.5, columns[4] + TRIM_STRAP_CONTACTS[-1] + 0.5,
+                  strap_y, TRIM_LINE_WIDTH)
+    return bus_x, band
+
+
+def trim_bus_lines(drawing, strips, bus_x):
+    """Metal2 lines that join each bit's bus lines to its steering pair."""
+    reach = {net: list(points) for net, points in strips.items()}
+    for (_, net), x in bus_x.items():
+        reach[net].append(x)
+    end = VIA_SIZE / 2 + 0.05
+    for net, points in reach.items():
+        drawing.hwire(2, min(points) - end, max(points) + end, _trim_line_y(net), TRIM_LINE_WIDTH)
+
+
+def trim_top_rail(drawing, x0, y0, band):
+    """Substrate tie over the array with its vss rail, and the Metal3 pads on the top edge."""
+    tap_y = band[1] + TRIM_TAP_GAP
+    right = x0 + TRIM_ARRAY_LEFT + 5 * TRIM_UNIT_PITCH_X + TRIM_UNIT_LENGTH
+    drawing.place("trim_array_tap", x0 + TRIM_ARRAY_LEFT, tap_y)
+    drawing.rect(METAL[1], x0 + TRIM_ARRAY_LEFT + 0.07, tap_y + 0.09, right - 0.07, tap_y + 0.69)
+    drawing.via(1, 3, x0 + TRIM_RISERS["vss"][0], tap_y + 0.39)
+    top = tap_y + 0.81
+
+    bottoms = {"vss": TRIM_VSS_RAIL_Y - 0.19, "vdd": TRIM_VDD_RAIL_Y - 0.19, "gate": TRIM_GATE_LINE_Y - 0.1,
+               "mirr": TRIM_MIRR_LINE_Y - 0.1}
+    terminals = {}
+    for net, (x, width, pad) in TRIM_RISERS.items():
+        x += x0
+        height = 0.6 if pad >= 1 else 0.5
+        drawing.rect(METAL[3], x - pad / 2, top - height, x + pad / 2, top)
+        drawing.vwire(3, x, y0 + bottoms[net], top, width)
+        terminals[net] = (x, round(top - height / 2, 3))
+
+    # nbias pad down to the strap's Metal2 line
+    x = x0 + TRIM_NBIAS_PAD_X
+    strap_y = (band[0] + band[1]) / 2
+    drawing.rect(METAL[3], x - 0.25, top - 0.5, x + 0.25, top)
+    drawing.vwire(3, x, strap_y - VIA_SIZE / 2 - 0.05, top, 0.3)
+    _trim_cut(drawing, 2, x, strap_y)
+    terminals["nbias"] = (x, round(top - 0.25, 3))
+    return top, terminals
+
+
+def trim_block(drawing, x0, y0):
+    """The whole of gigrail_trim with its lower-left corner at (x0, y0), and its pads on the top edge."""
+    polygons = len(drawing.cell.polygons)
+    references = len(drawing.cell.references)
+
+    strips = trim_code_row(drawing, x0, y0)
+    bus_x, band = trim_units(drawing, x0, y0)
+    trim_bus_lines(drawing, strips, bus_x)
+    top, terminals = trim_top_rail(drawing, x0, y0, band)
+
+    boxes = [polygon.bounding_box() for polygon in drawing.cell.polygons[polygons:]]
+    boxes += [reference.bounding_box() for reference in drawing.cell.references[references:]]
+    x_min = min(box[0][0] for box in boxes)
+    y_min = min(box[0][1] for box in boxes)
+    x_max = max(box[1][0] for box in boxes)
+    y_max = max(box[1][1] for box in boxes)
+    if x_min < x0 - 1e-6 or y_min < y0 - 1e-6 or y_max > top + 1e-6:
+        raise LayoutError(f"trim block drawn outside its box: {x_min}, {y_min}, {y_max}")
+    return {"box": (x0, y0, round(x_max, 3), round(top, 3)), "terminals": terminals}
+
+
+# ---- our own measure of two kit rules on the drawn GDS ----
+
+LU_B = 20.0
+SAMPLE = 0.1
+# metal: (wide above, space beside a wide line over a run above 1 um)
+WIDE = {1: (0.30, 0.22), 2: (0.39, 0.24), 3: (0.39, 0.24), 4: (0.39, 0.24), 5: (0.39, 0.24)}
+WIDE_RUN = 1.0
+VERY_WIDE, VERY_WIDE_SPACE = 10.0, 0.6
+
+
+class RuleError(LayoutError):
+    pass
+
+
+def flat(cell, layer):
+    return cell.get_polygons(layer=layer[0], datatype=layer[1])
+
+
+def segment_distance(points, segments):
+    """Distance from each point to the nearest of the segments (x0, y0, x1, y1)."""
+    px, py = points[:, :1], points[:, 1:]
+    x0, y0, x1, y1 = (segments[:, index][None, :] for index in range(4))
+    dx, dy = x1 - x0, y1 - y0
+    length = np.maximum(dx * dx + dy * dy, 1e-12)
+    along = np.clip(((px - x0) * dx + (py - y0) * dy) / length, 0, 1)
+    return np.sqrt((px - x0 - along * dx) ** 2 + (py - y0 - along * dy) ** 2).min(axis=1)
+
+
+def edges(polygons):
+    """Every edge as (x0, y0, x1, y1, turn), turn +1 for a counter-clockwise polygon, else -1."""
+    found = []
+    for polygon in polygons:
+        points = polygon.points
+        following = np.roll(points, -1, axis=0)
+        area = np.sum(points[:, 0] * following[:, 1] - following[:, 0] * points[:, 1])
+        turn = 1.0 if area > 0 else -1.0
+        for start, end in zip(points, following):
+            found.append((*start, *end, turn))
+    return np.array(found).reshape(-1, 5)
+
+
+def samples(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    xs = np.arange(x0, x1 + SAMPLE / 2, SAMPLE)
+    ys = np.arange(y0, y1 + SAMPLE / 2, SAMPLE)
+    grid = np.array([(x, y) for x in xs for y in ys])
+    inside = np.array(gdstk.inside(grid, [polygon]))
+    return np.vstack([grid[inside], polygon.points])
+
+
+def latch_up_ties(cell):
+    """LU.b: the largest distance from any N+ area outside a well to a substrate tie, and where."""
+    active = flat(cell, ACTIV)
+    psd = flat(cell, PSD)
+    well = flat(cell, NWELL)
+    n_plus = gdstk.boolean(gdstk.boolean(active, psd, "not"), well, "not")
+    ties = gdstk.boolean(gdstk.boolean(active, psd, "and"), well, "not")
+    if not n_plus:
+        raise RuleError("the drawing holds no N+ area outside a well")
+    if not ties:
+        raise RuleError("the drawing holds no substrate tie")
+    tie_edges = edges(ties)[:, :4]
+    worst, where = -1.0, None
+    for area in n_plus:
+        points = samples(area)
+        distance = segment_distance(points, tie_edges)
+        distance[np.array(gdstk.inside(points, ties))] = 0.0
+        index = int(np.argmax(distance))
+        if distance[index] > worst:
+            worst, where = float(distance[index]), tuple(points[index])
+    return worst, where
+
+
+def facing(wide, others, width):
+    """Smallest space between an edge of the wide parts and a facing edge of any metal shape."""
+    best = None
+    for axis in (0, 1):
+        # edges across the other axis: x = const for axis 0, y = const for axis 1
+        def split(found):
+            constant = np.isclose(found[:, axis], found[:, axis + 2])
+            chosen = found[constant]
+            low = np.minimum(chosen[:, 1 - axis], chosen[:, 3 - axis])
+            high = np.maximum(chosen[:, 1 - axis], chosen[:, 3 - axis])
+            # an edge's direction and its polygon's turn tell its outward side
+            sign = np.sign(chosen[:, 3 - axis] - chosen[:, 1 - axis]) * (1 if axis == 0 else -1) * chosen[:, 4]
+            return chosen[:, axis], low, high, sign
+
+        place, low, high, outward = split(wide)
+        other_place, other_low, other_high, other_outward = split(others)
+        for index in range(len(place)):
+            run = np.minimum(high[index], other_high) - np.maximum(low[index], other_low)
+            gap = (other_place - place[index]) * outward[index]
+            ok = (other_outward == -outward[index]) & (gap > 1e-6) & (run > WIDE_RUN)
+            if not ok.any():
+                continue
+            candidates = np.nonzero(ok)[0]
+            chosen = candidates[int(np.argmin(gap[candidates]))]
+            needed = VERY_WIDE_SPACE if width >= VERY_WIDE and run[chosen] >= VERY_WIDE else None
+            entry = (float(gap[chosen]), float(run[chosen]), needed)
+            if best is None or entry[0] < best[0]:
+                best = entry
+    return best
+
+
+def wide_spacing(cell, level):
+    """Smallest space beside a wide line of one metal, with the rule for its width and run."""
+    threshold, space = WIDE[level]
+    shapes = gdstk.boolean(flat(cell, METAL[level]), [], "or")
+    if not shapes:
+        return None
+    others = edges(shapes)
+    worst = None
+    for shape in shapes:
+        reach = threshold / 2 + GRID / 2
+        wide = gdstk.offset(gdstk.offset([shape], -reach, join="miter", precision=1e-4), reach, join="miter",
+                            precision=1e-4)
+        wide = [gdstk.Polygon(np.round(part.points / GRID) * GRID)
+                for part in gdstk.boolean(wide, [shape], "and", precision=1e-4)]
+        if not wide:
+            continue
+        (x0, y0), (x1, y1) = shape.bounding_box()
+        width = min(x1 - x0, y1 - y0)
+        found = facing(edges(wide), others, width)
+        if found is None:
+            continue
+        gap, run, needed = found
+        needed = needed or space
+        if worst is None or gap - needed < worst[0] - worst[2]:
+            worst = (gap, run, needed)
+    return worst
+
+
+def measure(path):
+    """Both rules on the GDS at path; returns printable lines and whether every figure holds."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such GDS")
+    try:
+        library = gdstk.read_gds(str(path))
+    except Exception as error:
+        raise RuleError(f"{path}: unreadable GDS: {error}") from error
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise RuleError(f"{path}: {len(tops)} top cells, expected one")
+    top = tops[0]
+
+    lines = []
+    good = True
+    distance, where = latch_up_ties(top)
+    held = distance <= LU_B
+    good &= held
+    lines.append(f"LU.b: farthest N+ area from a substrate tie {distance:.2f} um at "
+                 f"({where[0]:.2f}, {where[1]:.2f}), limit {LU_B:g} um: {'met' if held else 'MISSED'}")
+    for level in sorted(WIDE):
+        found = wide_spacing(top, level)
+        name = f"Metal{level}"
+        if found is None:
+            lines.append(f"{name}: no wide line beside another shape over a run above {WIDE_RUN:g} um")
+            continue
+        gap, run, needed = found
+        held = gap >= needed - 1e-6
+        good &= held
+        lines.append(f"{name}: smallest space beside a wide line {gap:.3f} um over a run of {run:.2f} um, "
+                     f"rule {needed:g} um: {'met' if held else 'MISSED'}")
+    return lines, good
+
+
+# ---- the core ----
+
+def draw(work):
+    specs = devices()
+    clash = set(specs) & set(TRIM_DEVICES)
+    if clash:
+        raise LayoutError("the trim array reuses device names " + ", ".join(sorted(clash)))
+    drawing = Drawing("gigrail_core", pcells({**specs, **TRIM_DEVICES}, work))
+
+    # trim array at the bottom, channel above it
+    trim = trim_block(drawing, 0.0, 0.0)
+    trim_x1, trim_top = trim["box"][2], trim["box"][3]
+    rail_y = trim_top + 8.5
+    rail_top = rail_y + 0.8
+    device_y = rail_y + 2.6
+
+    # pair, bias, MKV and the clamp in one band over the vss rail
+    pair = pair_row(drawing, 2.0, device_y)
+    bias = bias_row(drawing, pair["row"].activ.x1 + 2.5, device_y, rail_top)
+    mkv = drawing.place("mkv", bias["x1"] + 2.0, device_y)
+    ready_y = device_y + 1.5
+    replica_y = mkv.fingers[0].y1 + TAP_OFFSET
+    parts = clamp(drawing, mkv.activ.x1 + 2.5, device_y, rail_top, ready_y, replica_y)
+
+    # tail line
+    tail_y = pair["buses"]["tail"]
+    for strip in bias["tail"] + [mkv.strips[0]]:
+        strip_via(drawing, strip, tail_y)
+    drawing.hwire(2, pair["x1"] - 0.2, mkv.strips[0].x1, tail_y, 0.4)
+
+    # MKV gate and drain
+    gate_x, gate_y = gate_tap(drawing, mkv.fingers[0], "top")
+    drawing.via(1, 2, gate_x, gate_y, pads=False)
+    drawing.hwire(2, gate_x, parts["replica_x1"], replica_y)
+    strip_via(drawing, mkv.strips[1], ready_y)
+    drawing.hwire(2, mkv.strips[1].x0, parts["ready_x1"], ready_y)
+
+    # mirror over the band, then the rail under it as wide as the widest row
+    band_top = max(pair["top"], bias["top"], replica_y + WIRE / 2)
+    mirror = mirror_row(drawing, 2.0, band_top + 1.2)
+    vss_rail(drawing, 0.5, max(trim_x1, mirror["x1"] + 1.0) - 0.5, rail_y)
+
+    # pair to mirror
+    for net, x in (("gate", pair["x0"] + 20.0), ("mirr", pair["x0"] + 7.0)):
+        low_y, high_y = pair["buses"][net], mirror["buses"][net]
+        drawing.via(2, 3, x, low_y)
+        drawing.via(2, 3, x, high_y)
+        drawing.vwire(3, x, low_y, high_y)
+
+    # ref and sense to the left edge
+    for net, (x, y) in pair["taps"].items():
+        drawing.hwire(2, 0.0, x + 0.15, y)
+        drawing.pin(2, net, 0.0, y - WIRE / 2, 0.6, y + WIRE / 2)
+
+    # drops to the channel
+    drawing.drop("mirr", 2, pair["x0"] + 2.3, pair["buses"]["mirr"])
+    drawing.drop("gate", 2, pair["x0"] + 24.0, pair["buses"]["gate"])
+    drawing.drop("ib", 1, bias["ib"].cx, device_y + 4.0)
+    drawing.drop("vss", 1, bias["x1"] + 1.0, rail_y + 0.4)
+    drawing.drop("vdd", 1, mirror["rail"].x1 - 1.5, mirror["rail"].cy)
+    channel(drawing, trim_top, trim["terminals"])
+    return drawing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(GDS))
+    parser.add_argument("--measure", metavar="GDS", help="only measure the two rules on a GDS already drawn")
+    args = parser.parse_args(argv)
+    try:
+        if args.measure:
+            path = Path(args.measure)
+        else:
+            path = Path(args.out)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            drawing = draw(path.parent / "pcells")
+            drawing.library().write_gds(str(path))
+            (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+            print(f"wrote {path}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+        lines, good = measure(path)
+    except (LayoutError, RuleError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0 if good else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
