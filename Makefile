@@ -5,16 +5,20 @@ CONFIG := signoff/gigrail.toml
 BENCHES := $(shell $(PYTHON) -c "import tomllib; print(*(bench['name'] for bench in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 SIM := build/signoff/gigrail.sim
 
-.PHONY: all tables trim-cell test unit signoff headroom clean
+.PHONY: all gds tables trim-cell test unit signoff headroom crossings clean
 
 # main job: every bench of the whole circuit at tt, then the results table
-all: tables
+all: gds tables
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
 	@echo
 	@head -2 $(SIM).op/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 $(SIM).$$bench/spec/table.md; done
+
+# the drawn core, with our own measure of LU.b and the wide-line spacing
+gds:
+	$(PYTHON) layout/gigrail_core.py
 
 tables:
 	$(PYTHON) tools/gmid.py build
@@ -26,6 +30,11 @@ trim-cell:
 headroom:
 	$(PYTHON) tools/headroom.py --out runs/headroom.md
 
+# each block's shortest bench at the crossings of process, supply, temperature and passives,
+# outside CI; CORE=path takes the core from its extraction
+crossings:
+	$(PYTHON) tools/crossings.py --out runs/crossings.md $(if $(CORE),--core $(CORE))
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
@@ -35,7 +44,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: gds unit signoff
 	@echo
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,10 +1,8 @@
 * gigrail_core alone: supply current with Ib, the pass device as its load and the loop closed at DC
 .include cells/gigrail_pass.spice
-.param code=16
 
-Vdd vdd 0 {vdd}
+.include benches/supply.spice
 Vcore vdd vcore 0
-Iib vcore ib 10u
 
 * reference through its 20 kOhm source
 Vref refsrc 0 0.6
@@ -22,12 +20,11 @@ xcore ref sense gate ib t4 t3 t2 t1 t0 vcore 0 gigrail_core
 xpass gate out vdd gigrail_pass
 Rbleed out 0 12k
 Cout out 0 150p
-Rsense out sense 1
 
 .control
 op
 let vout = v(out)
-let core_current = i(vcore) * 1e6
+let core_current = (i(vcore) + @iib[dc]) * 1e6
 let gate_below_vdd = (v(vdd) - v(gate)) * 1e3
 print vout
 print core_current

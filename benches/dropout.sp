@@ -1,11 +1,8 @@
 * gigrail dropout at 5 mA: input where the output is 2 % below its level at the corner's supply
 .include cells/gigrail.spice
 .include benches/harness.spice
-
-Vdd vdd 0 {vdd}
-Iib vdd ib 10u
-Rsense out sense 1
-Vdemand demand 0 5m
+.include benches/supply.spice
+.param iload=5m
 
 .control
 set wr_singlescale

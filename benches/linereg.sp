@@ -1,12 +1,7 @@
 * gigrail line regulation: 1.08 to 1.32 V input, referred to the output at the corner's supply
 .include cells/gigrail.spice
 .include benches/harness.spice
-.param iload=0
-
-Vdd vdd 0 {vdd}
-Iib vdd ib 10u
-Rsense out sense 1
-Vdemand demand 0 {iload}
+.include benches/supply.spice
 
 .control
 op

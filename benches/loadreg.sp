@@ -1,11 +1,7 @@
 * gigrail load regulation: endpoint change from 0 to 5 mA at nominal input
 .include cells/gigrail.spice
 .include benches/harness.spice
-
-Vdd vdd 0 {vdd}
-Iib vdd ib 10u
-Rsense out sense 1
-Vdemand demand 0 0
+.include benches/supply.spice
 
 .control
 dc vdemand 0 5m 0.25m

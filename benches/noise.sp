@@ -1,11 +1,8 @@
 * gigrail output noise, 10 Hz to 100 kHz, 5 mA, noiseless reference
 .include cells/gigrail.spice
 .include benches/harness.spice
-
-Vdd vdd 0 dc {vdd} ac 1
-Iib vdd ib 10u
-Rsense out sense 1
-Vdemand demand 0 5m
+.include benches/supply.spice
+.param iload=5m
 
 .control
 noise v(out) vdd dec 20 10 100k 1

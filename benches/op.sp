@@ -1,18 +1,26 @@
-* gigrail operating point: output and quiescent current at the lightest load
+* gigrail operating point: output and pass gate at the lightest load, quiescent current after a start-up
 .include cells/gigrail.spice
 .include benches/harness.spice
-.param iload=0
-
-Vdd vdd 0 {vdd}
-Iib vdd ib 10u
-Rsense out sense 1
-Vdemand demand 0 {iload}
+.include benches/supply.spice
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
 op
 let vout = v(out)
-let iq = -i(vdd)*1e6
+let iq_op = -i(vdd) * 1e6
+let gate_headroom = (v(vdd) - v(xdut.gate)) * 1e3
 print vout
-print iq
+print gate_headroom
+print vout iq_op > op_point.txt
+
+* A failed operating point falls back to a transient one without an error, so iq is read at the
+* settled end of a start-up and the op figure is kept beside it as a check.
+tran 20n 60u uic
+let vout = v(out)
+let supply = -i(vdd)
+wrdata op_tran.txt vout supply
 .endc
 .end

@@ -19,7 +19,9 @@ XMKV ready replica tail vss sg13_lv_nmos w=8u l=4u ng=1
 * weak pull-up, about 0.2 uA at 1.2 V
 XMKU ready vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
 XMIP hold ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMIN hold ready vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* strong NMOS: the inverter's threshold sits well below vdd/2, so the clamp catches the output
+* while it still follows a low vdd; with 0.15 um some mismatch samples let it pass 0.6 V and peak at 665 mV
+XMIN hold ready vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 * clamp: hold low pulls the pass gate to vdd against the pair's 20 uA
 XMS gate hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends gigrail_bias

@@ -1,18 +1,20 @@
 * gigrail_comp: Miller capacitor with nulling resistor, output capacitor, bleed
 .subckt gigrail_comp gate out vss
 
-* Rz: one bleed unit, so Rz = Rb/12 tracks the bleed over process and temperature
-XRZ gate zc vss rhigh w=2u l=1.3u
+* Rz 3 kOhm: three bleed units in series, so Rz = Rb/4 tracks the bleed over process and temperature
+* three units rather than one because the smaller Cc needs the zero lower: 64 deg worst at 0 mA,
+* where one unit gave 55 deg and two 60 deg
+XRZ1 gate z1 vss rhigh w=2u l=1.3u
+XRZ2 z1 z2 vss rhigh w=2u l=1.3u
+XRZ3 z2 zc vss rhigh w=2u l=1.3u
 
-* Cc 30 pF: 6 tiles of 5 pF (57.74 um square, under the 8 pF PCell limit), bottom plate on out
-* 30 rather than 80 pF: the gate must follow a 0.12 V/us supply ramp at start-up, which costs
-* the pair Cc*dV/dt; with 80 pF the output peaked near 700 mV. PM at 0 mA stays above 70 deg.
+* Cc 15 pF: 3 tiles of 5 pF (57.74 um square, under the 8 pF PCell limit), bottom plate on out
+* While vdd ramps at start-up the pair must supply Cc*dV/dt to lift the gate, so the output stands
+* about Cc*dV/dt/g_m1 above its final value while Ib is still ramping. At code 11111 on ff_hot
+* (623 mV final) 30 pF peaked at 670 mV and 15 pF peaks at 647 mV.
 XCC1 zc out cap_cmim w=57.74u l=57.74u
 XCC2 zc out cap_cmim w=57.74u l=57.74u
 XCC3 zc out cap_cmim w=57.74u l=57.74u
-XCC4 zc out cap_cmim w=57.74u l=57.74u
-XCC5 zc out cap_cmim w=57.74u l=57.74u
-XCC6 zc out cap_cmim w=57.74u l=57.74u
 
 * Co 50 pF: 10 tiles
 XCO1 out vss cap_cmim w=57.74u l=57.74u

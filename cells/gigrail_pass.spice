@@ -1,8 +1,9 @@
 * gigrail_pass: common-source PMOS pass device
 .subckt gigrail_pass gate out vdd
 
-* 6 mA at V_SD 0.3 V and V_SG = 0.888 V - 0.35 V (the tt gate floor): 3.3 uA/um at L = 0.3 um, tt
-* worst corner ss_hot: 2.7 uA/um, 4.9 mA, enough for the 5 mA dropout row
-* off at ff_hot, gate at vdd - 0.15 V: 14 nA/um, 25 uA, a third of the 74 uA bleed
-XMP out gate vdd vdd sg13_lv_pmos w=1800u l=0.3u ng=180
+* 2.4 mm/0.3 um in 240 fingers of 10 um, sized at fs_hot: the fast pair holds the gate floor at
+* 0.38 V while the slow PMOS is at its weakest, and 2.4 mm gives 285 mV of dropout there (1.8 mm gave 312 mV)
+* L = 0.3 um: the ratio of on-current at fs_hot to off-current at ff_hot is best from 0.3 um up
+* at ff_hot and no load the bleed alone sets the gate 182 mV below vdd, above the 150 mV that M4 needs
+XMP out gate vdd vdd sg13_lv_pmos w=2400u l=0.3u ng=240
 .ends gigrail_pass

@@ -121,6 +121,80 @@ The production trim (``tools/trim.py``) reads the output at 0 and 5 mA, centres 
 reads the computed code and its neighbours. The 0 to 5 mA change at 27 C is 6.1 to 6.4 mV, inside
 the 7 mV that the trim budget allows.
 
+Layout
+------
+
+The core (bias, error amplifier and trim array) is drawn by ``layout/gigrail_core.py``, a gdstk
+script that takes every transistor, tie and the rhigh from the kit's KLayout PCells and places and
+wires them by hand. ``make gds`` writes ``build/gds/gigrail_core.gds``, 107.4 by 47.0 um. The pass
+device and the capacitors stay schematic. The comp block's MIM lies between Metal5 and TopMetal1,
+so the macro's top level must not put the capacitors over the core, whose channel drops use Metal5.
+
+From the bottom up the core holds the trim array with its code row on the bottom edge (pins t4 to
+t0), a channel of Metal4 tracks (vss, ib, nbias, mirr, gate and vdd, with the ports vss, ib, gate
+and vdd at their left ends), a Metal1 vss rail, one band with the pair, the bias row, MKV and the
+start clamp, and the mirror under its vdd rail. Nets leave the rows on Metal5 drops into the
+channel and the trim array's pads come up on Metal3, so the two never cross. ref and sense enter on
+Metal2 at the left edge, next to the pair.
+
+Matching
+~~~~~~~~
+
+The pair is ABBA in one diffusion, with its strips in the order mirr, tail, gate, tail, mirr. Each
+device has one finger in each current direction and the two centroids coincide. sense is strapped
+under the A fingers and ref over the B fingers. The dummy at each end shares its outer strip with
+mirr and has its gate and both strips on mirr. We tried the dummy gates on vss first, but LVS keeps
+a dummy unless all its terminals sit on one net, so it counted two extra devices.
+
+The mirror is one 42-finger row. M3 and M4 come in pairs of fingers around a shared drain, in ABBA
+order repeated five times, so their centroids are equal. One poly strap carries all 40 gates and is
+contacted on every M3 drain. The end dummies are tied wholly to vdd and keep the outer fingers'
+etch and stress like the inner ones.
+
+MB sits between the two MT units in one row, under one poly strap on ib, and each MT shares its
+diffusion with an outer dummy tied to vss.
+
+The 32 trim units lie flat in eight rows of six (0.5/17 um each). Every row has a dummy at both
+ends, and the four units between them are placed so that each bit is point-symmetric about the
+array's centre. Bits 1 to 4 have their centroid exactly at the centre. Bit 0 and the fixed unit
+take the two centre places, half a unit off it. Bottom row first, with d a dummy and f the fixed
+unit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Units
+   * - 0, 6
+     - d 4 3 4 4 d
+   * - 1, 7
+     - d 4 4 3 4 d
+   * - 2, 5
+     - d 3 4 4 3 d
+   * - 3
+     - d 2 0 1 2 d
+   * - 4
+     - d 2 1 f 2 d
+
+The dummies have their own poly strap on vss, for the same reason as the pair's.
+
+Ties
+~~~~
+
+Every N+ area must lie within 20 um of a substrate tie (LU.b), and every P+ area in a well within
+20 um of a well tie (LU.a). The vss rail under the device band carries a ptap every 10 um, 2.6 um
+below the NMOS devices. A ptap runs the whole width of the trim array's top edge and doubles as its
+vss rail, and two more sit at the ends of the code row. The mirror's well has an ntap bar every
+10 um in its vdd rail, the clamp's well one ntap at MKU's middle, and the code inverters' well one
+at each end.
+
+The script reads back the GDS it wrote and prints its own measure of two rules: the largest
+distance from an N+ area outside a well to a substrate tie, and the smallest space beside each wide
+line on Metal1 to Metal5 against the rule for its width and run (0.22 um beside a Metal1 line over
+0.3 um, 0.24 um beside a Metal2 to Metal5 line over 0.39 um, both over a run above 1 um, and 0.6 um
+where width and run pass 10 um). The drawing reads 10.7 um for LU.b and at least 0.5 um beside every
+wide line. The check itself is the kit's KLayout deck, which signoff runs.
+
 Testbenches
 -----------
 

@@ -3,8 +3,11 @@ Design review
 
 The architecture ("Gigrail architecture") was reviewed before any design work, by reviewers who
 had only the specification and the architecture. They worked concrete cases by hand and reported
-only faults they could show. A second reading of the architecture added one more case. Every fix below is in the design, and no limit was eased.
-The runs named are on the schematic; ``2026-12-25-66cff7e`` is recorded in ``runs/``.
+only faults they could show. A second reading of the architecture added one more case. Rows 7 to
+14 cover the work that closed the corners after the first cut: the cases that the review of that
+work showed, and those that its runs found. Every fix below is in the design, and no limit was
+eased. The runs named are on the schematic and recorded in ``runs/``. Figures without a run name
+come from ``2026-12-25-745aac4-corners``.
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +23,28 @@ The runs named are on the schematic; ``2026-12-25-66cff7e`` is recorded in ``run
        times g_m1. Without a nulling resistor the right-half-plane zero and the output pole sit
        near the crossover (estimated 52 to 55 deg, 11 to 15 % ringing).
      - serious
-     - Rz in series with Cc, one 1 kOhm unit of the 12-unit bleed string, so Rz = Rb/12 tracks the
-       bleed and keeps the zero in the left half plane.
-     - Rows ``phase_margin`` (70.9 deg worst, ss_cold, 0 mA) and ``ringing`` (no overshoot) at all
-       five corners. The planted fault "Rz shorted" is not built. An exploratory run with Rz
-       shorted still gave 62.4 deg at ss_cold, 0 mA, so that slip would fail no row.
+     - Rz in series with Cc, built from units of the 12-unit bleed string so that it tracks the
+       bleed and keeps the zero in the left half plane. Since Cc went to 15 pF (row 9) Rz is three
+       units, Rb/4.
+     - Rows ``phase_margin`` (63.9 deg worst, tt, 0 mA) and ``ringing`` (0.17 % worst, ff_hot) at
+       all five corners. The planted fault is Cc returned to vss (row 12).
    * - 2
      - Dropout at hot corners. In dropout M2 is in triode and the gate floor is
        V_sense - V_GS2 + V_DS2, near 0.45 V with the reference design's sizes, so an MP sized cold
        passes too little current hot.
      - serious
      - Pair in moderate inversion (10/4 um) for a lower floor, and MP sized at the worst corner,
-       1.8 mm/0.3 um. The floor still misses its 0.33 V budget at ss_hot and ff_hot, which is open.
-     - Row ``dropout`` at all corners (291 mV worst, ss_hot). The dropout bench prints the gate
-       floor, row ``gate_floor`` (0.40 V at ff_hot, open).
+       now fs_hot (row 7), 2.4 mm/0.3 um. The floor still misses its 0.33 V budget at ss_hot,
+       fs_hot and ff_hot, which is open after three attempts.
+     - Row ``dropout`` at all corners (284.6 mV worst, fs_hot and ss_cold). The dropout bench prints
+       the gate floor, row ``gate_floor`` (0.398 V at ff_hot, open), ``runs/gate_floor.md``.
    * - 3
      - Trim at 27 C, 0 and 5 mA. With 4 V/A of load regulation a die trimmed at 0 mA reads
        15 mV low at 5 mA.
      - moderate
      - The trim centres the mean of its 0 and 5 mA reads, and the 0 to 5 mA change is budgeted at
        7 mV and printed.
-     - Rows ``vout_trimmed`` (596.3 to 603.8 mV) and ``trim_load_change`` (6.4 mV worst) over 10
+     - Rows ``vout_trimmed`` (596.4 to 603.4 mV) and ``trim_load_change`` (5.9 mV worst) over 10
        mismatch samples at tt, ss_cold and ff_hot.
    * - 4
      - Production trim near either end of the code. A correction past 00000 or 11111 wraps to the
@@ -56,14 +60,91 @@ The runs named are on the schematic; ``2026-12-25-66cff7e`` is recorded in ``run
        Cc and MP sits as a diode, holding the output near 0.7 to 0.8 V.
      - moderate
      - Start clamp MS holds the gate at vdd until the tail conducts and the pair has headroom.
-     - Rows ``startup_peak`` (652 mV worst) and ``startup_settle`` (16.5 us worst) with Ib present
-       and 10 us late, at all corners.
+     - Rows ``startup_peak`` (631.8 mV worst) and ``startup_settle`` (14.7 us worst) with Ib present
+       and 10 us late, at all corners. Rows 9 and 10 add the trim ends and mismatch.
    * - 6
      - Trim current against the gate's slew. At code 00000 the mirror copies the whole trim current
        onto the gate, so the load step's pull-down is the tail less that current, and code 11111
        slows the release. Transients were judged only at mid-scale.
      - moderate
-     - The slew is budgeted as (I_tail - full trim imbalance)/Cc, 0.6 V/us. The steering array
-       keeps the imbalance to 1.9 uA against a 20 uA tail.
+     - The slew is budgeted as (I_tail - full trim imbalance)/Cc, 1.2 V/us with the 15 pF Cc. The
+       steering array keeps the imbalance to 1.9 uA against a 20 uA tail.
      - Project rows ``*_trim_ends``: load step and line step at codes 00000 and 11111, same limits,
-       all corners (114 mV undershoot at 00000 against 111 mV at 10000, ss_hot).
+       all corners (96.3 mV undershoot at 00000 against 94.0 mV at 10000, ss_hot).
+   * - 7
+     - Dropout at fs_hot (fast NMOS, slow PMOS, 85 C, 1.08 V). The fast pair raises the gate floor
+       to 0.378 V while the slow PMOS pass device is at its weakest, and with 1.8 mm the dropout was
+       311.7 mV.
+     - serious
+     - fs_hot is a locked corner. MP is 2.4 mm/0.3 um in 240 fingers. Lowering the floor in the
+       pair breaks the ss_cold tail budget and the trim step, so the core keeps its sizes.
+     - Row ``dropout`` (284.6 mV at fs_hot), ``runs/gate_floor.md``, and fs at 1.08 V, -40 and
+       85 C in ``runs/crossings.md``.
+   * - 8
+     - Thin margins. The dropout has 15.4 mV left at fs_hot and at ss_cold, where the start clamp
+       engages during the sweep near 0.87 V and a wider MP buys nothing. The start-up peak had 8 mV
+       left at ff_hot, mid-scale.
+     - moderate
+     - The clamp's threshold is held where the start-up over mismatch needs it (row 10), so the
+       ss_cold dropout stays at 284.6 mV. The mid-scale start-up peak now has 28.2 mV left
+       (631.8 mV, ss_hot), and the trim ends 8.0 mV (row 9).
+     - Rows ``dropout``, ``startup_peak`` and ``startup_peak_trim_ends``, and ss at 1.08 and
+       1.32 V, -40 C (284.6 and 284.3 mV) in ``runs/crossings.md``.
+   * - 9
+     - Start-up at the trim ends. A trimmed die starts up at its own code. At ff_hot and 11111 the
+       output settles at 623 mV and peaked at 670.4 mV against 660 mV, because the gate lags the
+       vdd ramp by Cc * dV/dt / g_m1 while Ib still ramps.
+     - serious
+     - Cc from 30 to 15 pF, Rz from one bleed unit to three so that the phase margin at no load
+       stays above 62 deg.
+     - Project rows ``startup_peak_trim_ends`` (652.0 mV worst, ss_hot, 11111) and
+       ``startup_settle_trim_ends`` (15.1 us worst) at codes 00000 and 11111, Ib with vdd and
+       10 us late, all corners.
+   * - 10
+     - Start-up over mismatch. The clamp compares a replica of the mirror's diode with the tail, and
+       its inverter decides near vdd/2. At ff_hot, mid-scale, two of ten samples peaked above
+       660 mV (665 mV worst) and a third at 656 mV, because the clamp never engaged.
+     - serious
+     - The inverter's NMOS from 0.15 to 1.2 um, which lowers its threshold, so the clamp holds the
+       gate while vdd is low.
+     - Project rows ``startup_peak_mismatch`` (634.2 mV worst, fs_hot) and
+       ``startup_settle_mismatch`` (15.0 us worst, ss_cold), 10 samples, Ib with vdd and 10 us
+       late.
+   * - 11
+     - Trim step at the 01111 to 10000 carry, where sixteen units replace fifteen. Mismatch can
+       make it large enough that the nearest code leaves more than the 0.7 mV residue of the trim
+       budget, or negative.
+     - moderate
+     - None needed: the step is 1.05 to 1.26 mV over 10 samples at ss_cold, which has the largest
+       step. The bound is 0 to 1.4 mV, for a monotonic code and a half step within the residue
+       budget. The 1.2 to 1.4 mV LSB bounds the mean step.
+     - Project row ``trim_carry_step`` (command bench ``tools/trim.py carry``), 27 C and 1.2 V.
+   * - 12
+     - The planted fault "Rz shorted". With the first cut's 30 pF it left 62.4 deg at ss_cold and
+       0 mA and failed no row. With 15 pF an exploratory run gave 48.2 deg at ss_cold, 52.1 at tt and
+       53.9 at ss_hot, but 57.5 at ff_hot and 61.5 at fs_hot, so its catch rests on a few degrees
+       that the next change of Cc or Rz can take away.
+     - moderate
+     - The circuit fault is Cc's plate returned to vss instead of out, which removes the Miller
+       compensation at every corner and load.
+     - ``[[fault]]`` ``cc_to_vss`` (``tests/faults/cc_to_vss.patch``), caught by
+       ``phase_margin``: 15.2 to 38.0 deg at all fifteen points.
+   * - 13
+     - Circuit faults in the drawn core. Once the core's layout is in the models configuration,
+       every bench simulates its extraction, so a patch on the core's SPICE moves no figure and
+       its fault can never be caught.
+     - serious
+     - Circuit faults go into the blocks that stay schematic (``gigrail_comp``, ``gigrail_pass``),
+       or into the layout script with a build that redraws the GDS.
+     - ``cc_to_vss`` patches ``cells/gigrail_comp.spice``.
+   * - 14
+     - Bench lines written in several places. The headroom runs, the trim procedure and its tests
+       each repeated the supply, Ib, sense and load lines, so a bench change would have left them on
+       other lines. The op bench also read iq from ``op``, which ngspice silently replaces with a
+       transient operating point when it fails.
+     - moderate
+     - One include, ``benches/supply.spice``, and one module, ``tools/decks.py``, serve the benches,
+       the tools and ``tools/crossings.py``. iq is read at the settled end of a start-up, with the
+       op figure beside it.
+     - ``tests/test_decks.py``, ``tests/test_trim.py`` on the transistors, and project row
+       ``iq_op_agreement`` (below 1 pA at every corner).

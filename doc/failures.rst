@@ -1,9 +1,11 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix. The figures before a fix
-come from exploratory schematic runs made during sizing, whose scratch scripts were not kept. The
-figures after a fix are those of run ``2026-12-25-66cff7e`` unless stated.
+Each failure met while building the first cut and closing its corners, with its cause and fix.
+The figures before a fix come from exploratory schematic runs made during sizing, whose scratch
+scripts were not kept. The figures after a fix are those of run ``2026-12-25-66cff7e`` for the
+first cut and of run ``2026-12-25-745aac4-corners`` for the corner work, unless stated. Both are
+schematic runs recorded in ``runs/``.
 
 Circuit
 -------
@@ -39,6 +41,37 @@ Headroom clamp broke dropout at ss_cold
     0.95 V. A longer, wider MKV (8/4 um) and a wider replica (4/1 um) lower the threshold, and the
     dropout at ss_cold is 282 mV.
 
+Dropout 312 mV at fs_hot
+    fs_hot (fast NMOS, slow PMOS, 85 C, 1.08 V) replaced ff_cold among the corners, and there the
+    dropout at 5 mA was 311.7 mV with the 1.8 mm pass device. The fast pair holds the gate floor at
+    0.378 V while the slow PMOS is at its weakest. Lowering the floor in the pair takes the tail at
+    ss_cold below its budget (three attempts in ``runs/gate_floor.md``), so we widened MP instead,
+    to 2.4 mm in 240 fingers. The dropout is now 284.6 mV at both fs_hot and ss_cold. At ss_cold the
+    width does not help, because there the start clamp engages during the dropout sweep near 0.87 V.
+    At ff_hot and no load the wider MP puts the gate 182 mV below vdd, against the 150 mV of row
+    ``gate_headroom``.
+
+Start-up peak 670 mV at code 11111
+    A trimmed die starts up at its own code. At ff_hot and code 11111 the output settles at 623 mV,
+    and with vdd and Ib ramped together it peaked at 670.4 mV against 660 mV. While vdd ramps, the
+    pair must supply Cc * dV/dt to lift the gate from a tail that is still ramping with Ib, so the
+    output stands about Cc * dV/dt / g_m1 above its final value. A capacitor from vdd to the gate
+    was tried first and made the peak slightly worse (674 mV with 30 pF), since no current flows in
+    it while the gate tracks vdd. We lowered Cc from 30 to 15 pF, which gave 652.7 mV, and raised
+    Rz from one bleed unit to three to hold the phase margin at no load. One unit gave 55 deg and
+    two 60 deg, and three give 63.9 deg (tt). The worst trim-end peak is now 652.0 mV (ss_hot,
+    11111), and the mid-scale peak 631.8 mV (ss_hot). The smaller Cc also halved the line-step
+    movement, to 47.6 mV.
+
+Start-up peak 665 mV over mismatch
+    Ten mismatch samples at ff_hot, mid-scale, peaked between 630 and 665 mV, and two were above
+    660 mV. In those samples the start clamp never engaged. While the output follows a low vdd, the
+    ready node sits just above the tail, and with the inverter's threshold near vdd/2 it stayed just
+    below that threshold. The output then passed 0.6 V before the mirror had the headroom to lift
+    the gate. The inverter's NMOS (MIN) went from 0.15 to 1.2 um, which lowers the threshold, so the
+    clamp now holds the gate while vdd is still low. The worst peak over mismatch is 634.2 mV
+    (fs_hot), and the ss_cold dropout moved by 1.2 mV.
+
 Testbenches and tools
 ---------------------
 
@@ -69,3 +102,42 @@ Noise analysis aborted
     ngspice's ``.noise`` needs an input source with an AC value, and the reference source had none.
     The noise bench names the supply as the input source. Only the output noise is read, so the
     choice does not change the figure.
+
+Quiescent current from a failed operating point
+    When op does not converge, ngspice falls back to a transient operating point without an error,
+    so the op bench's iq could come from a state that no real start-up reaches. The op bench now
+    reads iq as the mean supply current over the last 5 us of a 60 us start-up and prints the op
+    figure beside it. Row ``iq_op_agreement`` bounds their difference, which stayed below 1 pA at
+    every corner and tt sample. signoff first refused that figure as a value without its unit's
+    prefix, so the bench lists it under ``as_printed``.
+
+Bench lines written three times
+    ``tools/headroom.py``, ``tools/trim.py`` and ``tests/test_trim.py`` each wrote the supply, Ib,
+    sense and load lines and gathered the leaf cells on their own, so a change to the benches would
+    have left the trim and the headroom runs on other lines. The lines now live in
+    ``benches/supply.spice``, which the op, regulation, dropout, supply rejection, noise and start-up
+    benches include too, and ``tools/decks.py`` puts cells and bench lines together for every tool.
+
+Layout and extraction
+---------------------
+
+Dummies counted as devices
+    The pair's end dummies were first drawn with their gates on vss, and the trim array's dummies
+    with their gates on the nbias strap. LVS keeps a dummy unless its drain, gate and source are one
+    net, so it counted extra devices in both. The pair's dummies now have every terminal on mirr,
+    the strip they share, and the trim dummies have a poly strap of their own on vss.
+
+Wire loads in the drawn core's schematic
+    With the core drawn, LVS refused its schematic because the estimated wire loads (CWG, CWM and
+    CWT) are ideal capacitors that cannot be drawn. They were removed, and every bench now takes
+    the wiring from the extraction.
+
+Metal2 pads too small
+    The first probe of the drawing flow put a lone Via1 with a 0.29 um Metal2 pad on a strip. It
+    failed Mn.d (0.144 um2 of Metal2) and M2.b beside the next pad. Lone via pads on Metal2 and above
+    are now 0.38 um square, and vias that land on drawn wires take only 0.05 um of enclosure.
+
+Rule measure read 0.201 um for a 0.200 um space
+    Our own wide-line measure first found the wide parts of a line by shrinking and growing it with
+    gdstk's default precision, which moved its edges by 1 nm. The offsets now run at 0.1 nm and the
+    result is snapped to the 5 nm grid, and a test with a 0.200 um space holds it.

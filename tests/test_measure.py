@@ -538,6 +538,76 @@ class Startup(Folder):
             self.figures_of("startup")
 
 
+# quiescent current at the end of a start-up
+
+class OperatingPoint(Folder):
+    final = 82e-6
+
+    def write(self, end=60 * US, tau=3 * US, iq_op=82.0, vout_op=0.6, ripple=0.0):
+        time = np.linspace(0, end, int(round(end / (20e-9))) + 1)
+        # charging current of the output capacitors and a slow tail, then the settled current
+        supply = self.final + 5e-3 * np.exp(-time / (0.2 * US)) + 20e-6 * np.exp(-time / tau)
+        supply += ripple * np.sin(2 * math.pi * time / (1 * US))
+        vout = 0.6 - 0.05 * np.exp(-time / tau)
+        write_table(self.folder / "op_tran.txt", ("time", time), [("vout", vout), ("supply", supply)])
+        (self.folder / "op_point.txt").write_text(f"vout = {vout_op:.10e}\niq_op = {iq_op:.10e}\n")
+        return time, supply
+
+    def test_known_answer(self):
+        time, supply = self.write()
+        figures, notes = self.figures_of("op")
+        late = time >= time[-1] - measure.SETTLED
+        expected = np.trapezoid(supply[late], time[late]) / measure.SETTLED * 1e6
+        self.assertClose(figures["iq"], 82.0, 0.001)
+        self.assertClose(figures["iq"], expected, 1e-6)
+        self.assertEqual(figures["iq_op"], 82.0)
+        self.assertAlmostEqual(figures["iq_difference"], abs(expected - 82.0), delta=1e-9)
+        self.assertIn("0.600000 V from op", notes[0])
+
+    def test_difference_either_way(self):
+        for iq_op in (80.5, 83.5):
+            with self.subTest(iq_op=iq_op):
+                self.write(iq_op=iq_op)
+                figures, _ = self.figures_of("op")
+                self.assertClose(figures["iq_difference"], 1.5, 0.001)
+
+    def test_mean_not_a_sample(self):
+        # a ripple of 1 uA averages out over whole periods; one sample would read up to 1 uA off
+        self.write(ripple=1e-6)
+        figures, _ = self.figures_of("op")
+        self.assertClose(figures["iq"], 82.0, 0.001)
+
+    def test_not_settled(self):
+        self.write(tau=30 * US)
+        with self.assertRaisesRegex(measure.MeasureError, "run longer"):
+            self.figures_of("op")
+
+    def test_record_too_short(self):
+        self.write(end=12 * US)
+        with self.assertRaisesRegex(measure.MeasureError, "shorter than"):
+            self.figures_of("op")
+
+    def test_missing_operating_point(self):
+        self.write()
+        (self.folder / "op_point.txt").unlink()
+        with self.assertRaisesRegex(measure.MeasureError, "cannot read"):
+            self.figures_of("op")
+
+    def test_garbled_operating_point(self):
+        self.write()
+        for text, message in [("vout = 6.0e-01\niq_op = 8.2e+1x\n", "unreadable"), ("vout = 6.0e-01\n", "no iq_op")]:
+            with self.subTest(text=text):
+                (self.folder / "op_point.txt").write_text(text)
+                with self.assertRaisesRegex(measure.MeasureError, message):
+                    self.figures_of("op")
+
+    def test_missing_transient(self):
+        self.write()
+        (self.folder / "op_tran.txt").unlink()
+        with self.assertRaisesRegex(measure.MeasureError, "cannot read"):
+            self.figures_of("op")
+
+
 # command line
 
 class CommandLine(Folder):

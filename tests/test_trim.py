@@ -11,10 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import decks  # noqa: E402
 import ngspice  # noqa: E402
 import trim  # noqa: E402
-
-LEAVES = ["gigrail_core", "gigrail_bias", "gigrail_ea", "gigrail_trim", "gigrail_pass", "gigrail_comp"]
 
 
 class Fake:
@@ -271,6 +270,47 @@ class Procedure(unittest.TestCase):
         self.assertEqual(trim.parse_read("No. of Data Rows : 1\nvout = 6.012345678e-01\n"), 0.6012345678)
 
 
+class CarryStep(unittest.TestCase):
+
+    def test_known_answers(self):
+        for width in (0.5e-3, 1.25e-3, 2.6e-3):
+            with self.subTest(width=width):
+                fake = Fake(3e-3, r_load=-0.8, steps=carry_steps(width))
+                step, means = trim.carry_step(fake)
+                self.assertAlmostEqual(step, width, delta=1e-12)
+                self.assertAlmostEqual(means[0], 0.6 + 3e-3 - 2e-3 - width, delta=1e-12)
+                self.assertEqual(sorted(fake.calls), [(15, 0.0), (15, 5e-3), (16, 0.0), (16, 5e-3)])
+
+    def test_non_monotonic_carry_reads_negative(self):
+        step, _ = trim.carry_step(Fake(0.0, steps=carry_steps(-0.4e-3)))
+        self.assertAlmostEqual(step, -0.4e-3, delta=1e-12)
+
+    def test_reversed_array(self):
+        fake = Fake(0.0, steps=carry_steps(1.1e-3), sign=-1)
+        self.assertAlmostEqual(trim.carry_step(fake, sign=-1)[0], 1.1e-3, delta=1e-12)
+        self.assertAlmostEqual(trim.carry_step(fake)[0], -1.1e-3, delta=1e-12)
+
+    def test_mean_of_both_loads(self):
+        # 1 mV more load regulation at code 16 than at 15 moves the mean by half of it
+        def read(code, iload):
+            return 0.6 + (1.2e-3 if code == 16 else 0.0) - (0.2 if code == 16 else 0.0) * iload
+
+        self.assertAlmostEqual(trim.carry_step(read)[0], 0.7e-3, delta=1e-12)
+
+    def test_missing_and_garbled_reads(self):
+        def raises(code, iload):
+            raise ngspice.SimulationError("run.sp: timestep too small")
+
+        for reader in (lambda code, iload: None, lambda code, iload: math.nan, lambda code, iload: "0.6", raises,
+                       lambda code, iload: trim.parse_read("vout = abc\n")):
+            with self.subTest(reader=reader), self.assertRaises(trim.TrimError):
+                trim.carry_step(reader)
+
+    def test_bad_sign(self):
+        with self.assertRaises(ValueError):
+            trim.carry_step(Fake(0.0), sign=0)
+
+
 class CommandLine(unittest.TestCase):
 
     def run_tool(self, *args, env=None):
@@ -279,7 +319,7 @@ class CommandLine(unittest.TestCase):
 
     def test_missing_environment_fails(self):
         env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        for mode in (["bench"], ["read", "--code", "16", "--iload", "0"]):
+        for mode in (["bench"], ["carry"], ["read", "--code", "16", "--iload", "0"]):
             done = self.run_tool(*mode, env=env)
             self.assertNotEqual(done.returncode, 0)
             self.assertIn("SIGNOFF_HEADER", done.stderr)
@@ -308,6 +348,15 @@ class CommandLine(unittest.TestCase):
         self.assertIn("read of code 16", done.stderr)
         self.assertEqual(done.stdout, "")
 
+    def test_failed_carry_simulation_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            netlist = Path(work, "netlist.spice")
+            netlist.write_text("* no leaf cells\n")
+            done = self.run_tool("carry", env=self.environment(work, netlist))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("read of code 15", done.stderr)
+        self.assertEqual(done.stdout, "")
+
     def test_code_out_of_range_fails(self):
         with tempfile.TemporaryDirectory() as work:
             netlist = Path(work, "netlist.spice")
@@ -331,8 +380,7 @@ class Transistors(unittest.TestCase):
             folder.mkdir()
             header = ngspice.corner_header("tt", 27, mismatch=True, seed=seed)
             (folder / "header.spice").write_text(header + ".param vdd=1.2\n.param vdig=1.2\n")
-            (folder / "netlist.spice").write_text("".join((ROOT / "cells" / f"{leaf}.spice").read_text() + "\n"
-                                                          for leaf in LEAVES))
+            (folder / "netlist.spice").write_text(decks.leaf_netlist())
         self.runs += 1
         return dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                     SIGNOFF_NETLIST=str(folder / "netlist.spice"), SIGNOFF_DIR=str(folder / f"run{self.runs}"),
@@ -355,6 +403,15 @@ class Transistors(unittest.TestCase):
         self.assertTrue(0.55 < first < 0.65, first)
         self.assertLess(abs(again - first), 1e-6)
         self.assertGreater(max(others + [first]) - min(others + [first]), 100e-6)
+
+    def test_carry_bench(self):
+        lines = self.tool(3, "carry").splitlines()
+        named = [line.split(" = ") for line in lines if " = " in line]
+        self.assertEqual([name for name, _ in named], ["carry_step"])
+        step = float(named[0][1])
+        means = [(self.read(3, code, 0.0) + self.read(3, code, 5e-3)) / 2 for code in trim.CARRY]
+        self.assertAlmostEqual(step, (means[1] - means[0]) * 1e3, delta=1e-5)
+        self.assertTrue(0.8 < step < 1.6, step)
 
     def test_bench(self):
         lines = self.tool(3, "bench").splitlines()

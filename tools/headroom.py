@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["gigrail_bias", "gigrail_ea", "gigrail_trim", "gigrail_core", "gigrail_pass", "gigrail_comp", "gigrail"]
 CASES = [
     # corner, process, temperature, supply, passives, reference to record
     ("ss_cold", "ss", -40, 1.08, "wcs", 0.5),
@@ -23,18 +22,14 @@ TAIL_VDSAT = "@n.xdut.xcore.xbias.xmt1.nsg13_lv_nmos[vdss]"
 PAIR_VDSAT = "@n.xdut.xcore.xea.xm1.nsg13_lv_nmos[vdss]"
 
 
-def deck(process, temp, vdd, passives, iload):
-    cells = "".join((ROOT / "cells" / f"{leaf}.spice").read_text() + "\n" for leaf in LEAVES)
+def deck(process, temp, vdd, passives, iload, core=None):
     return "\n".join([
         "* gigrail common-mode window",
         ngspice.corner_header(process, temp, res=passives, cap=passives),
-        f".param vdd={vdd} vdig={vdd}",
-        cells,
-        (ROOT / "benches/harness.spice").read_text(),
-        "Vdd vdd 0 {vdd}",
-        "Iib vdd ib 10u",
-        "Rsense out sense 1",
-        f"Vdemand demand 0 {iload}",
+        decks.leaf_netlist(core),
+        decks.read(decks.TOP),
+        decks.bench_lines(),
+        f".param vdd={vdd} vdig={vdd} iload={iload}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -73,13 +68,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="runs/headroom.md")
     parser.add_argument("--work", default="build/headroom")
+    parser.add_argument("--core", help="a netlist of gigrail_core in place of its schematic")
     args = parser.parse_args(argv)
 
     rows = []
     for corner, process, temp, vdd, passives, record in CASES:
         for iload in (0, 5e-3):
             work = Path(args.work) / f"{corner}_{iload * 1e3:g}mA"
-            ngspice.run(deck(process, temp, vdd, passives, iload), work)
+            ngspice.run(deck(process, temp, vdd, passives, iload, args.core), work)
             scale, table = measure.read_table(work / "window.txt")
             vref = table[scale]
             edges = window(vref, table["vout"])
@@ -108,6 +104,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, decks.DeckError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         sys.exit(1)

@@ -331,6 +331,69 @@ def startup(time, vout, vdd):
     return figures, []
 
 
+# operating point against the settled end of a start-up
+
+SETTLED = 5e-6
+DRIFT = 0.1e-6
+POINT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def point_values(path, names):
+    """The `name = number` lines that ngspice's print wrote to a file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read: {error.strerror or error}") from error
+    found = {}
+    for line in lines:
+        match = POINT.match(line)
+        if not match:
+            continue
+        if not NUMBER.match(match.group(2)):
+            raise MeasureError(f"{path}: unreadable value of {match.group(1)}: {match.group(2)}")
+        found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def average(time, values, start):
+    inside = time >= start
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 samples after {start * 1e6:.3g} us")
+    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def quiescent(time, vout, supply, vout_op, iq_op):
+    """Supply current over the last SETTLED of a start-up, and its distance from the op's figures.
+
+    The record must have settled: the mean current over its last SETTLED may differ by at most
+    DRIFT from that over the SETTLED before.
+    """
+    end = time[-1]
+    if end - time[0] < 3 * SETTLED:
+        raise MeasureError(f"the record is {end * 1e6:.3g} us long, shorter than {3 * SETTLED * 1e6:.3g} us")
+    late = average(time, supply, end - SETTLED)
+    window = (time >= end - 2 * SETTLED) & (time <= end - SETTLED)
+    earlier = average(time[window], supply[window], end - 2 * SETTLED)
+    if abs(late - earlier) > DRIFT:
+        raise MeasureError(f"the supply current still moves {abs(late - earlier) * 1e6:.3g} uA between the "
+                           f"last two {SETTLED * 1e6:g} us of the start-up: run longer")
+    figures = {
+        "iq": late * 1e6,
+        "iq_op": iq_op,
+        "iq_difference": abs(late * 1e6 - iq_op),
+    }
+    return figures, [f"vout: {vout[-1]:.6f} V at the end of the start-up, {vout_op:.6f} V from op"]
+
+
+def operating_point(folder):
+    vout_op, iq_op = point_values(Path(folder) / "op_point.txt", ["vout", "iq_op"])
+    return quiescent(*signals(folder, "op_tran.txt", "time", ["vout", "supply"]), vout_op, iq_op)
+
+
 def loop_signals(folder):
     freq, vx, vy = signals(folder, "loop_v.txt", "frequency", ["vx", "vy"], True)
     other, ix, iy = signals(folder, "loop_i.txt", "frequency", ["ix", "iy"], True)
@@ -344,6 +407,7 @@ def loop_files(folder):
 
 
 KINDS = {
+    "op": operating_point,
     "loop": loop_files,
     "loadstep": lambda folder: loadstep(*signals(folder, "loadstep.txt", "time", ["vout", "iload"])),
     "linestep": lambda folder: linestep(*signals(folder, "linestep.txt", "time", ["vout", "vdd"])),

@@ -11,9 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import ngspice  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
 
 TARGET = 0.6
 NOMINAL_STEP = 1.25e-3  # design step per code; the schematic gives 1.24 to 1.36 mV at 27 C
@@ -128,6 +127,33 @@ def trim(read, sign=+1, step=NOMINAL_STEP, limit=MAX_READS):
     return result
 
 
+# The largest step of a binary array is at the carry, where the sixteen units of t4 replace the
+# fifteen of t3..t0.
+CARRY = (15, 16)
+
+
+def carry_step(read, sign=+1):
+    """Output step from code 01111 to 10000, in volts, each code the mean of its 0 and 5 mA reads.
+
+    It is positive for a monotonic array; sign is -1 for an array whose output falls as the code rises.
+    """
+    if sign not in (+1, -1):
+        raise ValueError(f"step sign must be +1 or -1, not {sign!r}")
+    means = []
+    for code in CARRY:
+        reads = []
+        for iload in (LIGHT, FULL):
+            try:
+                value = read(code, iload)
+            except TrimError:
+                raise
+            except Exception as error:
+                raise TrimError(f"read of code {code} at {iload * 1e3:g} mA failed: {error}") from error
+            reads.append(checked(value, code, iload))
+        means.append(sum(reads) / 2)
+    return sign * (means[1] - means[0]), means
+
+
 # ---- command bench ----
 
 # SIGNOFF_SEED is set only for a mismatch sample; the nominal run has none.
@@ -152,12 +178,11 @@ def setting():
         raise TrimError("environment lacks " + ", ".join(missing))
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    top = ROOT / "cells/gigrail.spice"
-    harness = ROOT / "benches/harness.spice"
-    for path in (header, netlist, top, harness):
+    includes = [header, netlist, decks.TOP, decks.HARNESS, decks.SUPPLY]
+    for path in includes:
         if not path.is_file():
             raise TrimError(f"missing file {path}")
-    return [header, netlist, top, harness], Path(os.environ["SIGNOFF_DIR"]).resolve()
+    return includes, Path(os.environ["SIGNOFF_DIR"]).resolve()
 
 
 def deck(includes, code, iload):
@@ -165,10 +190,6 @@ def deck(includes, code, iload):
     lines += [f".include {path}" for path in includes]
     lines += [
         f".param code={code} iload={iload:g}",
-        "Vdd vdd 0 {vdd}",
-        "Iib vdd ib 10u",
-        "Rsense out sense 1",
-        "Vdemand demand 0 {iload}",
         ".control",
         "set numdgt=12",
         "op",
@@ -211,6 +232,14 @@ def bench(sign):
           f"{os.environ['SIGNOFF_TEMP']} C, seed {os.environ.get('SIGNOFF_SEED', 'none')}")
 
 
+def carry_bench(sign):
+    includes, work = setting()
+    step, means = carry_step(spice_reader(includes, work), sign=sign)
+    print(f"trim carry: code {binary(CARRY[0])} reads {means[0]:.6f} V and {binary(CARRY[1])} "
+          f"{means[1]:.6f} V (mean of {LIGHT * 1e3:g} and {FULL * 1e3:g} mA), seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+    print(f"carry_step = {step * 1e3:.6g}")
+
+
 def single(code, iload):
     if not LOWEST <= code <= HIGHEST:
         raise TrimError(f"code {code} is outside {LOWEST}..{HIGHEST}")
@@ -225,6 +254,7 @@ def main(argv=None):
                         help="sign of the output step per code (-1 for a reversed array)")
     modes = parser.add_subparsers(dest="mode", required=True)
     modes.add_parser("bench", help="trim search on the transistors, as the sign-off command bench")
+    modes.add_parser("carry", help="the output step from code 01111 to 10000, as a command bench")
     one = modes.add_parser("read", help="one read, for debugging")
     one.add_argument("--code", type=int, required=True)
     one.add_argument("--iload", type=float, required=True, help="load current in A")
@@ -233,6 +263,8 @@ def main(argv=None):
     try:
         if args.mode == "bench":
             bench(args.sign)
+        elif args.mode == "carry":
+            carry_bench(args.sign)
         else:
             single(args.code, args.iload)
     except (TrimError, ngspice.SimulationError) as error:

@@ -1,0 +1,3 @@
+* bench whose include is gone
+.include tests/cases/decks/absent.spice
+.end

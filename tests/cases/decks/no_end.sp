@@ -1,0 +1,2 @@
+* bench without its last line
+.include tests/cases/decks/part.spice

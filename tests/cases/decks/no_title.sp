@@ -1,0 +1,2 @@
+.include tests/cases/decks/part.spice
+.end

@@ -1,0 +1,3 @@
+* bench that reaches out of the project
+.include ../elsewhere/part.spice
+.end

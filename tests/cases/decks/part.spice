@@ -1,0 +1,3 @@
+* the included part
+V1 a 0 1
+R1 a b 1k
