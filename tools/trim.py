@@ -77,6 +77,17 @@ def checked(value, code, iload):
     return float(value)
 
 
+def guarded(read, code, iload):
+    """One read, checked; any failure of the reader becomes a TrimError."""
+    try:
+        value = read(code, iload)
+    except TrimError:
+        raise
+    except Exception as error:
+        raise TrimError(f"read of code {code} at {iload * 1e3:g} mA failed: {error}") from error
+    return checked(value, code, iload)
+
+
 def trim(read, sign=+1, step=NOMINAL_STEP, limit=MAX_READS):
     """Pick the code whose mean of the 0 and 5 mA reads is nearest 0.6 V.
 
@@ -93,13 +104,7 @@ def trim(read, sign=+1, step=NOMINAL_STEP, limit=MAX_READS):
             return known[(code, iload)]
         if len(reads) >= limit:
             raise TrimError(f"read limit of {limit} reached before code {code} at {iload * 1e3:g} mA")
-        try:
-            value = read(code, iload)
-        except TrimError:
-            raise
-        except Exception as error:
-            raise TrimError(f"read of code {code} at {iload * 1e3:g} mA failed: {error}") from error
-        value = checked(value, code, iload)
+        value = guarded(read, code, iload)
         known[(code, iload)] = value
         reads.append(Read(code, iload, value))
         return value
@@ -141,16 +146,7 @@ def carry_step(read, sign=+1):
         raise ValueError(f"step sign must be +1 or -1, not {sign!r}")
     means = []
     for code in CARRY:
-        reads = []
-        for iload in (LIGHT, FULL):
-            try:
-                value = read(code, iload)
-            except TrimError:
-                raise
-            except Exception as error:
-                raise TrimError(f"read of code {code} at {iload * 1e3:g} mA failed: {error}") from error
-            reads.append(checked(value, code, iload))
-        means.append(sum(reads) / 2)
+        means.append((guarded(read, code, LIGHT) + guarded(read, code, FULL)) / 2)
     return sign * (means[1] - means[0]), means
 
 
