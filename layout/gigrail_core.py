@@ -598,44 +598,48 @@ def channel(drawing, y, terminals):
 
 # ---- trim array ----
 TRIM_DEVICES = {
-    "trim_unit": ("nmos", {"w": "0.5u", "l": "17u", "ng": "1"}),
+    "trim_leg": ("nmos", {"w": "2u", "l": "11u", "ng": "4"}),
+    "trim_dummy": ("nmos", {"w": "0.5u", "l": "2u", "ng": "1"}),
     "trim_switch_pair": ("nmos", {"w": "1u", "l": "0.13u", "ng": "2"}),
     "trim_switch": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
     "trim_inverter_n": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "trim_inverter_p": ("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
     "trim_code_tap": ("ptap1", {"w": "0.78u", "l": "0.78u"}),
-    "trim_array_tap": ("ptap1", {"w": "107.13u", "l": "0.78u"}),
+    "trim_array_tap": ("ptap1", {"w": "97.63u", "l": "0.78u"}),
     "trim_well_tap": ("ntap1", {"w": "1u", "l": "1.2u"}),
 }
 
 TRIM_BITS = 5
 
-# unit sinks, bottom row first: d dummy, 0..4 bit, f fixed unit on mirr
-# Each bit is point-symmetric about the centre, and bit 0 and the fixed unit take the two centre places.
+# One leg is four 0.5/11 fingers in series in one diffusion, and a unit sink is three legs.
+# Each row holds two legs between short dummies, drains facing the middle. Rows bottom first:
+# d dummy, 0..4 bit, f fixed unit on mirr. Bits 1 to 4 are point-symmetric about the centre, and
+# bit 0 and the fixed unit take the middle rows, each the other's mirror image.
 TRIM_ARRAY = (
-    "d4344d",
-    "d4434d",
-    "d3443d",
-    "d2012d",
-    "d21f2d",
-    "d3443d",
-    "d4344d",
-    "d4434d",
+    "d34d", "d42d", "d34d", "d44d", "d43d", "d24d", "d43d", "d14d",
+    "d43d", "d24d", "d43d", "d43d", "d24d", "d43d", "d44d", "d34d",
+    "d42d", "d34d", "d41d", "d34d", "d42d", "d34d", "d1fd", "d0fd",
+    "d0fd", "d01d", "d43d", "d24d", "d43d", "d14d", "d43d", "d24d",
+    "d43d", "d44d", "d34d", "d42d", "d34d", "d34d", "d42d", "d34d",
+    "d41d", "d34d", "d42d", "d34d", "d44d", "d43d", "d24d", "d43d",
 )
 
-# bus lines in each channel, nearest the drain strip first
-TRIM_CHANNEL_NETS = {1: "432", 2: "0143", 3: "f143", 4: "234"}
+# bus lines beside each leg column's drain strip, nearest first
+TRIM_BUS_NETS = {1: "43210", 2: "4321f"}
 
-TRIM_UNIT_LENGTH = 17.68     # PCell active, l = 17 um
-TRIM_UNIT_WIDTH = 0.5
-TRIM_UNIT_PITCH_X = TRIM_UNIT_LENGTH + 0.21
-TRIM_UNIT_PITCH_Y = TRIM_UNIT_WIDTH + 0.21
+TRIM_LEG_LENGTH = 45.82      # PCell active, four fingers of 11 um
+TRIM_DUMMY_LENGTH = 2.68     # PCell active, l = 2 um
+TRIM_FINGER_WIDTH = 0.5
+TRIM_GAP_X = 0.21
+TRIM_PITCH_Y = TRIM_FINGER_WIDTH + 0.21
 TRIM_STRIP_LEFT = (0.07, 0.23)
-TRIM_STRIP_RIGHT = (TRIM_UNIT_LENGTH - 0.23, TRIM_UNIT_LENGTH - 0.07)
 TRIM_ARRAY_LEFT = 0.2
-TRIM_ARRAY_BASE = 7.05
-TRIM_STRAP_CONTACTS = (3.0, 8.84, 14.68)    # along each column's poly
-TRIM_TAP_GAP = 0.17                         # gate strap to the tie's Activ
+TRIM_BASE_TAP_Y = 7.05
+TRIM_ARRAY_BASE = 8.28       # 0.45 um over the bottom tie's Activ
+TRIM_LEG_CONTACTS = (5.84, 17.22, 28.60, 39.98)    # over each finger of a leg
+TRIM_INNER_STRIPS = (11.53, 22.91, 34.29)          # centres of a leg's inner strips
+TRIM_DUMMY_CONTACT = 1.34
+TRIM_TAP_GAP = 0.17                                # gate strap to the tie's Activ
 
 # code row heights above the bottom edge
 TRIM_VSS_RAIL_Y = 0.20
@@ -777,37 +781,65 @@ def trim_code_row(drawing, x0, y0):
     return {net: strips[net] for net in TRIM_LINE_NETS}
 
 
-def trim_units(drawing, x0, y0):
-    """Unit sinks with dummies at both row ends, sources to vss columns, drains to bus lines."""
-    base = y0 + TRIM_ARRAY_BASE
-    columns = [x0 + TRIM_ARRAY_LEFT + column * TRIM_UNIT_PITCH_X for column in range(6)]
-    bus_x = {}
-    for column, nets in TRIM_CHANNEL_NETS.items():
-        for order, net in enumerate(nets):
-            if column % 2:
-                bus_x[column, "s" + net] = columns[column] + TRIM_STRIP_RIGHT[0] - 0.45 - 0.5 * order
-            else:
-                bus_x[column, "s" + net] = columns[column] + TRIM_STRIP_LEFT[1] + 0.45 + 0.5 * order
+def trim_columns(x0):
+    """Left edge and active length of the four columns: dummy, leg, leg, dummy."""
+    lengths = (TRIM_DUMMY_LENGTH, TRIM_LEG_LENGTH, TRIM_LEG_LENGTH, TRIM_DUMMY_LENGTH)
+    columns, x = [], x0 + TRIM_ARRAY_LEFT
+    for length in lengths:
+        columns.append((x, length))
+        x += length + TRIM_GAP_X
+    return columns
 
+
+def _trim_strip_right(column):
+    x, length = column
+    return (x + length - 0.23, x + length - 0.07)
+
+
+def _trim_strip_left(column):
+    x, _ = column
+    return (x + TRIM_STRIP_LEFT[0], x + TRIM_STRIP_LEFT[1])
+
+
+def trim_units(drawing, x0, y0):
+    """Unit legs between dummies, sources to vss columns, drains to bus lines."""
+    base = y0 + TRIM_ARRAY_BASE
+    columns = trim_columns(x0)
+    bus_x = {}
+    for column, nets in TRIM_BUS_NETS.items():
+        for order, net in enumerate(nets):
+            if column == 1:
+                bus_x[column, "s" + net] = _trim_strip_right(columns[column])[0] - 0.45 - 0.5 * order
+            else:
+                bus_x[column, "s" + net] = _trim_strip_left(columns[column])[1] + 0.45 + 0.5 * order
+
+    # The inner strips of a leg join nothing, so their Metal1 is widened to the 0.09 um2 of M1.d.
     for row in range(len(TRIM_ARRAY)):
-        for column in range(6):
-            drawing.place("trim_unit", columns[column], base + row * TRIM_UNIT_PITCH_Y)
-    top_active = base + (len(TRIM_ARRAY) - 1) * TRIM_UNIT_PITCH_Y + TRIM_UNIT_WIDTH
+        y = base + row * TRIM_PITCH_Y
+        for column, (x, _) in enumerate(columns):
+            if column not in TRIM_BUS_NETS:
+                drawing.place("trim_dummy", x, y)
+                continue
+            drawing.place("trim_leg", x, y)
+            for centre in TRIM_INNER_STRIPS:
+                drawing.rect(METAL[1], x + centre - 0.1, y, x + centre + 0.1, y + TRIM_FINGER_WIDTH)
+    top_active = base + (len(TRIM_ARRAY) - 1) * TRIM_PITCH_Y + TRIM_FINGER_WIDTH
     band = (top_active + 0.10, top_active + 0.46)
     rail = band[1] + TRIM_TAP_GAP + 0.09
+    bottom_rail = y0 + TRIM_BASE_TAP_Y + 0.09
 
-    # drains: Metal1 into the channel, then Via1 and Via2 onto the bus line
+    # drains: Metal1 into the leg, then Via1 and Via2 onto the bus line
     reach = {}
     for row, pattern in enumerate(TRIM_ARRAY):
-        y = base + row * TRIM_UNIT_PITCH_Y + TRIM_UNIT_WIDTH / 2
-        for column in range(1, 5):
+        y = base + row * TRIM_PITCH_Y + TRIM_FINGER_WIDTH / 2
+        for column in TRIM_BUS_NETS:
             net = "s" + pattern[column]
             x = bus_x[column, net]
             end = VIA_SIZE / 2 + 0.05
-            if column % 2:
-                drawing.hwire(1, x - end, columns[column] + TRIM_STRIP_RIGHT[1], y, TRIM_TRACK_WIDTH)
+            if column == 1:
+                drawing.hwire(1, x - end, _trim_strip_right(columns[column])[1], y, TRIM_TRACK_WIDTH)
             else:
-                drawing.hwire(1, columns[column] + TRIM_STRIP_LEFT[0], x + end, y, TRIM_TRACK_WIDTH)
+                drawing.hwire(1, _trim_strip_left(columns[column])[0], x + end, y, TRIM_TRACK_WIDTH)
             drawing.via(1, 2, x, y)
             drawing.via(2, 3, x, y, pads=False)
             reach[column, net] = y
@@ -819,31 +851,34 @@ def trim_units(drawing, x0, y0):
         drawing.vwire(3, x, line - VIA_SIZE / 2 - 0.05, top + VIA_SIZE / 2 + 0.05, TRIM_LINE_WIDTH)
         _trim_cut(drawing, 2, x, line)
 
-    # vss columns on the outer strips and the source junctions, up to the tie rail
-    vss_columns = [(columns[0] + TRIM_STRIP_LEFT[0], columns[0] + TRIM_STRIP_LEFT[1]),
-                   (columns[5] + TRIM_STRIP_RIGHT[0], columns[5] + TRIM_STRIP_RIGHT[1])]
-    for column in (0, 2, 4):
-        vss_columns.append((columns[column] + TRIM_STRIP_RIGHT[0], columns[column + 1] + TRIM_STRIP_LEFT[1]))
+    # vss columns on the dummies' outer strips and on the source junctions, from tie to tie
+    vss_columns = [_trim_strip_left(columns[0]), _trim_strip_right(columns[3]),
+                   (_trim_strip_right(columns[0])[0], _trim_strip_left(columns[1])[1]),
+                   (_trim_strip_right(columns[2])[0], _trim_strip_left(columns[3])[1])]
     for left, right in vss_columns:
-        drawing.rect(METAL[1], left, base, right, rail + 0.1)
+        drawing.rect(METAL[1], left, bottom_rail, right, rail + 0.1)
 
     # Gate straps over the top row. The dummies get their own strap on vss, because LVS drops a
     # dummy only when every terminal is on one net.
     strap_y = (band[0] + band[1]) / 2
-    for first, last in ((0, 0), (1, 4), (5, 5)):
-        drawing.rect(POLY, columns[first] + 0.34, band[0], columns[last] + TRIM_UNIT_LENGTH - 0.34, band[1])
-    for column in range(6):
-        for offset in TRIM_STRAP_CONTACTS:
-            x = columns[column] + offset
-            drawing.rect(CONT, x - CONT_SIZE / 2, strap_y - CONT_SIZE / 2, x + CONT_SIZE / 2,
-                         strap_y + CONT_SIZE / 2)
-            drawing.rect(METAL[1], x - 0.16, strap_y - 0.16, x + 0.16, strap_y + 0.16)
-            if column in (0, 5):
-                drawing.rect(METAL[1], x - 0.16, strap_y, x + 0.16, rail + 0.1)
-            else:
-                _trim_cut(drawing, 1, x, strap_y)
-    drawing.hwire(2, columns[1] + TRIM_STRAP_CONTACTS[0] - 0.5, columns[4] + TRIM_STRAP_CONTACTS[-1] + 0.5,
-                  strap_y, TRIM_LINE_WIDTH)
+    for first, last in ((0, 0), (1, 2), (3, 3)):
+        right = columns[last][0] + columns[last][1]
+        drawing.rect(POLY, columns[first][0] + 0.34, band[0], right - 0.34, band[1])
+    contacts = []
+    for column, (x, _) in enumerate(columns):
+        if column in TRIM_BUS_NETS:
+            contacts += [(x + offset, False) for offset in TRIM_LEG_CONTACTS]
+        else:
+            contacts.append((x + TRIM_DUMMY_CONTACT, True))
+    for x, dummy in contacts:
+        drawing.rect(CONT, x - CONT_SIZE / 2, strap_y - CONT_SIZE / 2, x + CONT_SIZE / 2, strap_y + CONT_SIZE / 2)
+        drawing.rect(METAL[1], x - 0.16, strap_y - 0.16, x + 0.16, strap_y + 0.16)
+        if dummy:
+            drawing.rect(METAL[1], x - 0.16, strap_y, x + 0.16, rail + 0.1)
+        else:
+            _trim_cut(drawing, 1, x, strap_y)
+    gates = [x for x, dummy in contacts if not dummy]
+    drawing.hwire(2, min(gates) - 0.5, max(gates) + 0.5, strap_y, TRIM_LINE_WIDTH)
     return bus_x, band
 
 
@@ -857,13 +892,15 @@ def trim_bus_lines(drawing, strips, bus_x):
         drawing.hwire(2, min(points) - end, max(points) + end, _trim_line_y(net), TRIM_LINE_WIDTH)
 
 
-def trim_top_rail(drawing, x0, y0, band):
-    """Substrate tie over the array with its vss rail, and the Metal3 pads on the top edge."""
+def trim_ties(drawing, x0, y0, band):
+    """Substrate ties under and over the array with their vss rails, and the Metal3 pads on the top edge."""
+    columns = trim_columns(x0)
+    left, right = columns[0][0], columns[-1][0] + columns[-1][1]
     tap_y = band[1] + TRIM_TAP_GAP
-    right = x0 + TRIM_ARRAY_LEFT + 5 * TRIM_UNIT_PITCH_X + TRIM_UNIT_LENGTH
-    drawing.place("trim_array_tap", x0 + TRIM_ARRAY_LEFT, tap_y)
-    drawing.rect(METAL[1], x0 + TRIM_ARRAY_LEFT + 0.07, tap_y + 0.09, right - 0.07, tap_y + 0.69)
-    drawing.via(1, 3, x0 + TRIM_RISERS["vss"][0], tap_y + 0.39)
+    for y in (y0 + TRIM_BASE_TAP_Y, tap_y):
+        drawing.place("trim_array_tap", left, y)
+        drawing.rect(METAL[1], left + 0.07, y + 0.09, right - 0.07, y + 0.69)
+        drawing.via(1, 3, x0 + TRIM_RISERS["vss"][0], y + 0.39)
     top = tap_y + 0.81
 
     bottoms = {"vss": TRIM_VSS_RAIL_Y - 0.19, "vdd": TRIM_VDD_RAIL_Y - 0.19, "gate": TRIM_GATE_LINE_Y - 0.1,
@@ -894,7 +931,7 @@ def trim_block(drawing, x0, y0):
     strips = trim_code_row(drawing, x0, y0)
     bus_x, band = trim_units(drawing, x0, y0)
     trim_bus_lines(drawing, strips, bus_x)
-    top, terminals = trim_top_rail(drawing, x0, y0, band)
+    top, terminals = trim_ties(drawing, x0, y0, band)
 
     boxes = [polygon.bounding_box() for polygon in drawing.cell.polygons[polygons:]]
     boxes += [reference.bounding_box() for reference in drawing.cell.references[references:]]

@@ -256,7 +256,8 @@ class Procedure(unittest.TestCase):
             trim.trim(gap)
 
     def test_garbled_read(self):
-        for value in (math.nan, math.inf, "0.6", "", True, -492.97, 0.0, 2.4):
+        # 93e-6 is the false operating point that one read settled at
+        for value in (math.nan, math.inf, "0.6", "", True, -492.97, 0.0, 93e-6, 0.29, 2.4):
             with self.subTest(value=value), self.assertRaises(trim.TrimError):
                 trim.trim(lambda code, iload: value)
 

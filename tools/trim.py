@@ -52,8 +52,10 @@ class Result:
         return self.mean - TARGET
 
 
-# no output of a 1.32 V macro can read above this; a read past it is a failed simulation
-PLAUSIBLE = 1.5
+# No output of a 1.32 V macro can read above the top bound. A read below the bottom one is a
+# false operating point (one read settled at 93 uV), since the trim reaches only 20 mV either
+# way from an untrimmed output within 580..620 mV.
+PLAUSIBLE = (0.3, 1.5)
 
 
 def binary(code):
@@ -72,8 +74,9 @@ def checked(value, code, iload):
         raise TrimError(f"read for {where} is not a number: {value!r}")
     if not math.isfinite(value):
         raise TrimError(f"read for {where} is {value}")
-    if not 0 < value < PLAUSIBLE:
-        raise TrimError(f"read for {where} is {value:.6g} V, outside 0..{PLAUSIBLE:g} V: a broken read")
+    low, high = PLAUSIBLE
+    if not low < value < high:
+        raise TrimError(f"read for {where} is {value:.6g} V, outside {low:g}..{high:g} V: a broken read")
     return float(value)
 
 
