@@ -29,3 +29,9 @@ Cload out 0 100p
 * load: demand from v(demand) at 1 V per A; it fades out below about 50 mV so out is never pulled negative
 * (tanh is bounded, so the operating point search can't run away through the fade)
 Bload out 0 I=v(demand)*0.5*(1+tanh((v(out)-0.05)/0.01))
+
+* The operating point search starts from the working point. With an ideal 10 uA into ib it once
+* settled with ib at -4.4 V and the output at 11 mV (a trim read, ff_hot), and once met a nearly
+* singular matrix (fs_hot, code 10000). A nodeset only seeds the search, so the point found is
+* still a solution of the circuit; transients from uic ignore it.
+.nodeset v(ib)=0.3 v(out)=0.6

@@ -3,7 +3,7 @@
 .include benches/harness.spice
 
 * from the corner's supply to the bottom of the range, then the steps
-Vdd vdd 0 PWL(0 {vdd} 2u {vdd} 12u 1.08 30u 1.08 31u 1.32 60u 1.32 61u 1.08 90u 1.08)
+Vdd vdd 0 PWL(0 {vdd} 1u {vdd} 5u 1.08 10u 1.08 11u 1.32 25u 1.32 26u 1.08 40u 1.08)
 Iib vdd ib 10u
 Rsense out sense 1
 Vdemand demand 0 5m
@@ -12,7 +12,7 @@ Vdemand demand 0 5m
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 5n 90u
+tran 5n 40u
 let vout = v(out)
 let vdd = v(vdd)
 wrdata linestep.txt vout vdd

@@ -5,13 +5,14 @@
 Vdd vdd 0 {vdd}
 Iib vdd ib 10u
 Rsense out sense 1
-Vdemand demand 0 PWL(0 0 10u 0 11u 5m 40u 5m 41u 0)
+* 15 us after each edge, three times the 5 us settling limit; the record starts from op
+Vdemand demand 0 PWL(0 0 3u 0 4u 5m 19u 5m 20u 0)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 5n 70u
+tran 5n 36u
 let vout = v(out)
 let iload = v(demand)
 wrdata loadstep.txt vout iload

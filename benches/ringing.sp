@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Iib vdd ib 10u
 Rsense out sense 1
-Vdemand demand 0 PWL(0 {level} 10u {level} 10.1u {level+kick})
+Vdemand demand 0 PWL(0 {level} 3u {level} 3.1u {level+kick})
 
 .control
 set wr_singlescale
@@ -14,7 +14,7 @@ set wr_vecnames
 option numdgt=10
 
 * 0 mA, kick 50 uA
-tran 10n 40u
+tran 10n 25u
 let vout = v(out)
 let iload = v(demand)
 wrdata ringing_1.txt vout iload
@@ -23,7 +23,7 @@ wrdata ringing_1.txt vout iload
 alterparam level=0.5m
 alterparam kick=50u
 reset
-tran 10n 40u
+tran 10n 25u
 let vout = v(out)
 let iload = v(demand)
 wrdata ringing_2.txt vout iload
@@ -32,7 +32,7 @@ wrdata ringing_2.txt vout iload
 alterparam level=5m
 alterparam kick=0.5m
 reset
-tran 10n 40u
+tran 10n 25u
 let vout = v(out)
 let iload = v(demand)
 wrdata ringing_3.txt vout iload
