@@ -7,8 +7,9 @@
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* 20 ns steps read the peak and the settling as 10 ns steps do, within 10 uV and 1 ns
-tran 20n 100u uic
+* 20 ns steps read the peak and the settling as 10 ns steps do, within 10 uV and 1 ns. The record
+* holds 60 us, past the 50 us settling limit; a later settling fails the tail check of the measure.
+tran 20n 60u uic
 let vout = v(out)
 let vdd = v(vdd)
 wrdata startup.txt vout vdd
