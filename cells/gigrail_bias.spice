@@ -11,8 +11,9 @@ XMT2 tail ib vss vss sg13_lv_nmos w=8u l=1u ng=1
 XRN ib nbias vss rhigh w=0.5u l=20u
 
 * start clamp: holds the pass gate at vdd until the tail conducts and the pair has headroom
-* replica of the mirror's diode, on a 0.6 uA sense leg of nbias
-XMKN replica nbias vss vss sg13_lv_nmos w=1u l=2u ng=1
+* replica of the mirror's diode, on a 0.6 uA sense leg of ib: on nbias it lagged Ib behind XRN and the
+* trim units' gates, and at sf, 85 C the clamp then never engaged and start-up peaked at 667 mV
+XMKN replica ib vss vss sg13_lv_nmos w=1u l=2u ng=1
 XMKR replica replica vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 * headroom sense: conducts once replica sits a threshold above the tail; its pull-up current returns through the tail
 XMKV ready replica tail vss sg13_lv_nmos w=8u l=4u ng=1

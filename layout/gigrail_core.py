@@ -478,8 +478,8 @@ def clamp(drawing, x, y, rail_top, ready_y, replica_y):
     drawing.cont(mkr.strips[1].cx, finger.y1 + POLY_PAD / 2)
     extend(drawing, mkr.strips[1], replica_y + 0.145)
     strip_via(drawing, mkr.strips[1], replica_y)
-    nbias_x, nbias_y = gate_tap(drawing, mkn.fingers[0], "bottom")
-    drawing.via(1, 2, nbias_x, nbias_y, pads=False)
+    ib_x, ib_y = gate_tap(drawing, mkn.fingers[0], "bottom")
+    drawing.via(1, 2, ib_x, ib_y, pads=False)
 
     # inverter MIN/MIP on one vertical gate, drains joined
     inverter_x = mkn.activ.x1 + 1.8
@@ -530,15 +530,15 @@ def clamp(drawing, x, y, rail_top, ready_y, replica_y):
     drawing.rect(NWELL, min(r.x0 for r in pmos) - 0.31, well_y - 0.31, max(r.x1 for r in pmos) + 0.31,
                  max(r.y1 for r in pmos) + 0.31)
 
-    # XRN under MKU, nbias end on the left
+    # XRN under MKU, ib end on the left, joined to MKN's gate
     resistor = drawing.place("xrn", vss_x + 1.2 - drawing.shape("xrn", 90).box.x0, y + 0.2, rotation=90)
     heads = resistor.strips
-    nbias_head, ib_head = heads[0], heads[-1]
-    drawing.via(1, 2, nbias_head.cx, nbias_head.cy, pads=False)
-    drawing.hwire(2, nbias_x, nbias_head.cx + 0.15, nbias_y)
-    drawing.vwire(2, nbias_head.cx, nbias_y, nbias_head.cy + 0.145)
-    drawing.drop("nbias", 2, mkn.activ.x1 + 0.9, nbias_y)
-    drawing.drop("ib", 1, ib_head.cx, ib_head.cy)
+    ib_head, nbias_head = heads[0], heads[-1]
+    drawing.via(1, 2, ib_head.cx, ib_head.cy, pads=False)
+    drawing.hwire(2, ib_x, ib_head.cx + 0.15, ib_y)
+    drawing.vwire(2, ib_head.cx, ib_y, ib_head.cy + 0.145)
+    drawing.drop("ib", 2, mkn.activ.x1 + 0.9, ib_y)
+    drawing.drop("nbias", 1, nbias_head.cx, nbias_head.cy)
 
     return {"ready_x1": mku.strips[1].cx + 0.15, "replica_x1": mkr.strips[1].cx + 0.15}
 
