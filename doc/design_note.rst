@@ -8,9 +8,10 @@ own 50 pF output capacitor and a 12 kOhm bleed, and the 100 pF load belongs to t
 error amplifier's tail is twice the 10 uA bias current that the user drives into ``ib``.
 
 In normal operation the output sits within a few millivolts of the reference. The gate rests about
-0.3 V below vdd at no load and falls towards 0.5 V at 5 mA. The whole macro draws 82 uA at tt with
-Ib included. All figures below come from the schematic, run ``2026-12-25-66cff7e``
-(``runs/2026-12-25-66cff7e.md``), unless another run is named.
+0.28 V below vdd at no load and falls towards 0.5 V at 5 mA. The whole macro draws 82 uA at tt with
+Ib included. The core (bias, error amplifier and trim) is drawn, and every bench simulates its
+extraction with the schematic pass device and capacitors. Figures below come from that extracted
+core in run ``2026-12-25-d2aa48c`` (``runs/2026-12-25-d2aa48c.md``) unless another run is named.
 
 This note lists each change from the textbook circuit and why we made it.
 
@@ -18,7 +19,7 @@ Unity feedback
 --------------
 
 The output goes straight to M1. There is no divider, so the loop gain is the whole amplifier's gain
-and no divider multiplies the amplifier's noise. The output noise is 19.4 uV from 10 Hz to
+and no divider multiplies the amplifier's noise. The output noise is 19.5 uV from 10 Hz to
 100 kHz at tt, against 30 uV allowed. By hand, the 20 kOhm reference source alone gives 5.8 uV of it.
 
 The price is the common-mode window. The pair's input sits at the output, so its tail rides one
@@ -37,23 +38,24 @@ holds the output within 1.2 mV there, so the edge shows in the bias, not yet in 
 
 Moderate inversion was also chosen for dropout. In dropout M2 takes the tail in triode, and the
 lowest gate voltage the amplifier can reach is about V_sense - V_GS2 + V_DS2. A larger V_GS2 lowers
-this floor. The floor is 0.33 V at tt and 0.40 V at ff_hot, above the error amplifier's 0.33 V
-budget in "Gigrail architecture" (Blocks), so the pass device was widened instead (below). This is
-listed as open in ``signoff/pending``.
+this floor. The floor is 0.33 V at tt, 0.38 V at fs_hot and 0.40 V at ff_hot, above the error
+amplifier's 0.33 V budget in "Gigrail architecture" (Blocks). Three attempts to lower it by a
+smaller pair or wider tail units (``runs/gate_floor.md``) reached 0.35 V at best, and each took the
+tail at ss_cold below its 50 mV of headroom and raised the trim step past 1.4 mV. The core keeps its
+sizes, the pass device was widened instead (below), and the row stays open in ``signoff/pending``.
 
 Pass device
 -----------
 
-MP is 1.8 mm/0.3 um in 180 fingers. At tt the gm/ID tables give 3.3 uA/um at V_SD = 0.3 V and
-V_SG = 0.888 V - 0.35 V, so 1.8 mm carries 6 mA there. The worst corner is ss_hot, where the same
-V_SG gives 2.7 uA/um and 4.9 mA. The dropout at 5 mA is 291 mV at ss_hot and 263 mV at tt.
+MP is 2.4 mm/0.3 um in 240 fingers. The worst corner for dropout is fs_hot, where the fast pair
+holds the gate floor at 0.38 V while the slow PMOS is at its weakest. The first cut's 1.8 mm gave
+312 mV of dropout there, and 2.4 mm gives 285 mV (284.6 mV worst, at ss_cold and fs_hot).
 
-We chose L = 0.3 um rather than the minimum because the ratio of on-current at ss_hot to
-off-current at ff_hot is best from 0.3 um up, and 0.3 um keeps the gate capacitance near 5 pF.
-The off-current at ff_hot with the gate at vdd - 0.15 V is 25 uA (gm/ID tables), a third of the
-74 uA bleed there, which misses the quarter that "Gigrail architecture" (Blocks) allows. It does no
-harm in the runs. At ff_hot and no load the gate settles about 190 mV below vdd (exploratory run),
-with headroom for M4 to pull it higher.
+We chose L = 0.3 um rather than the minimum because the ratio of on-current at fs_hot to
+off-current at ff_hot is best from 0.3 um up. The wider device leaks more at ff_hot, which pushes
+the gate at no load towards vdd, where M4 leaves saturation (its V_DSAT is 133 mV at ff_hot) and
+the loop loses gain. The project row ``gate_headroom`` holds the gate at least 150 mV below vdd at
+no load at every corner. It reads 182 mV at ff_hot, the worst.
 
 Bleed, output pole and the right-half-plane zero
 ------------------------------------------------
@@ -66,22 +68,23 @@ quiescent current.
 Rz
 --
 
-A 1 kOhm nulling resistor sits in series with Cc. It is one unit of the bleed string, which is
-twelve 1 kOhm rhigh units, so Rz = Rb/12 holds over process and temperature. At no load
-Rz * g_m,MP is then about 0.05/(n U_T), between 1.2 and 1.8 at every corner, so the zero stays in
-the left half plane and adds phase. The worst phase margin is 70.9 deg (ss_cold, 0 mA) and the
-ringing after a tenth more load shows no overshoot at any corner.
+A 3 kOhm nulling resistor sits in series with Cc. It is three units of the bleed string, which is
+twelve 1 kOhm rhigh units, so Rz = Rb/4 holds over process and temperature. At no load
+Rz * g_m,MP is then about 0.15/(n U_T), so the zero stays in the left half plane and adds phase
+near the crossover. With the smaller Cc (below) one unit left 55 deg at no load and two 60 deg.
+With three the worst phase margin is 63.7 deg (tt, 0 mA) and the worst ringing after a tenth more
+load is 0.2 % (ff_hot).
 
 Miller capacitor
 ----------------
 
-Cc is 30 pF, not the 80 pF of the reference design. During start-up the gate must follow a supply
-that rises at 0.12 V/us, and the pair has to supply Cc * dV/dt to move it, so the output stands
-about Cc * dV/dt / g_m1 above the reference while vdd rises. With 80 pF the output peaked at 689 mV
-at tt, and with 40 pF at 663 to 666 mV at ss_hot and ff_hot (exploratory runs during sizing, see
-``doc/failures.rst``). With 30 pF the peak is 652 mV at ff_hot. A smaller Cc also raises the
-crossover (419 kHz at ss_hot, 5 mA) and cuts the settling after a load step to about 2 us. The
-phase margin at no load fell from 84 deg with 80 pF to 71 deg.
+Cc is 15 pF (three 5 pF tiles), not the 80 pF of the reference design. During start-up the gate
+must follow a supply that rises at 0.12 V/us, and the pair has to supply Cc * dV/dt to move it, so
+the output stands about Cc * dV/dt / g_m1 above its final value while vdd rises. With 80 pF the
+output peaked at 689 mV at tt. With 30 pF the peak was 652 mV at mid-scale, but a die trimmed to
+code 11111 peaked at 670 mV at ff_hot (``doc/failures.rst``). With 15 pF the worst peak is 631 mV
+at mid-scale and 649 mV at code 11111 (ss_hot). A smaller Cc also raises the crossover (836 kHz at
+ss_hot, 5 mA) and cuts the settling after a load step to 1.4 us.
 
 Start clamp
 -----------
@@ -93,10 +96,21 @@ the gate at vdd until the amplifier can take over.
 The clamp does not release on Ib alone. With Ib ramping up together with vdd, a clamp that let go
 as soon as Ib flowed left MP fully on while the supply was too low for the mirror to lift the
 gate, and the output followed vdd to 0.69 V. The clamp therefore senses headroom. A replica of the
-mirror's diode (MKR), biased from a sense leg of nbias (MKN), sits one V_SG below vdd, and MKV
+mirror's diode (MKR), biased from a sense leg of ib (MKN), sits one V_SG below vdd, and MKV
 compares it with the tail. MKV conducts, and MS lets go, only when the tail conducts and the replica
 is a threshold above it. MKV's weak pull-up current (about 0.2 uA) returns through the tail. With
 Ib present the clamp costs about 0.8 uA, estimated from the mirror ratios.
+
+The inverter between MKV and MS has a strong NMOS (MIN 1.2/0.13 um against MIP 0.3/0.13 um), so
+its threshold sits well below vdd/2 and the clamp catches the output while it still follows a low
+vdd. With the first cut's 0.15 um MIN, two of ten mismatch samples at ff_hot let the output pass
+0.6 V and peak at 665 mV. The project rows on start-up over mismatch (ten samples at fs_hot and
+ss_cold) now read 634 mV and 15.1 us at worst.
+
+MKN's gate sits on ib, not on nbias. nbias reaches Ib through XRN's 60 kOhm and carries the gates
+of the 384 trim fingers, so while Ib ramps it lags, and a replica on it sat near vdd and kept the
+clamp released. At sf, 1.08 V and 85 C, where the fast PMOS replica stands highest above the slow
+NMOS pair's tail, the output then followed vdd and peaked at 667 mV (``doc/failures.rst``).
 
 Note that the clamp sets the top of the common-mode window at ss_cold. Above a reference of about
 0.78 V it holds the gate at vdd and the output drops to zero (``runs/headroom.md``).
@@ -107,18 +121,28 @@ Trim
 The trim array steers 32 unit sinks between the two sides of the mirror. Bit k sends 2^k units to
 the gate node when it is high and to the mirror's diode node when it is low, and one fixed unit is
 always on the diode side, so code 10000 is balanced and the total current does not depend on the
-code. Each unit is a 0.5/17 um copy of the bias diode, about 60 nA. One code step moves the output
-by 1.24 to 1.36 mV at 27 C (1.12 to 1.39 mV between neighbouring codes) and the range is -20.5 to
-+19.2 mV at tt. The switches are NMOS driven by the code and by local inverters.
+code. Each unit copies the bias diode at about 70 nA and is three parallel legs of four 0.5/11 um
+fingers in series. One code step moves the output by 1.26 to 1.30 mV at 27 C over tt, ss, ff and fs
+(1.20 to 1.33 mV between neighbouring codes), and the range is -20.3 to +19.0 mV at tt. The switches
+are NMOS driven by the code and by local inverters.
+
+The largest step is the carry from 01111 to 10000, where the 16 units of bit 4 replace the 15 of
+bits 0 to 3, so it carries the mismatch of 31 units. With one 0.5/17 um finger a unit the carry had
+a spread of 0.16 mV, and about half of all sets of ten samples held a step above 1.4 mV. The unit
+therefore has 7.8 times that area. Its fingers are narrow and short because the step then stays
+flat over process, whereas stacks of longer 0.5/16.5 um fingers let the step at ff fall to 1.21 mV.
+The carry reads 1.15 to 1.32 mV over the ten samples of its row (ss, 27 C), with a spread of
+0.066 mV. These figures come from the extracted core, recorded in "Trim carry step on the
+extracted core".
 
 The trim current takes part of the gate's slew. At code 00000 the mirror copies all 32 units onto
-the gate, so on a load step the gate is pulled down by I_tail minus about 1.9 uA, and code 11111
-slows the release in the same way. We budget the slew as (20 - 1.9) uA / 30 pF = 0.6 V/us, and the
+the gate, so on a load step the gate is pulled down by I_tail minus about 2.2 uA, and code 11111
+slows the release in the same way. We budget the slew as (20 - 2.2) uA / 15 pF = 1.2 V/us, and the
 load and line steps run at both ends of the code as the project's own rows. The undershoot at code
-00000 is 114 mV against 111 mV at 10000 (ss_hot).
+00000 is 97 mV against 95 mV at 10000 (ss_hot).
 
 The production trim (``tools/trim.py``) reads the output at 0 and 5 mA, centres their mean, and
-reads the computed code and its neighbours. The 0 to 5 mA change at 27 C is 6.1 to 6.4 mV, inside
+reads the computed code and its neighbours. The 0 to 5 mA change at 27 C is 5.65 to 5.90 mV, inside
 the 7 mV that the trim budget allows.
 
 Layout
@@ -126,7 +150,7 @@ Layout
 
 The core (bias, error amplifier and trim array) is drawn by ``layout/gigrail_core.py``, a gdstk
 script that takes every transistor, tie and the rhigh from the kit's KLayout PCells and places and
-wires them by hand. ``make gds`` writes ``build/gds/gigrail_core.gds``, 107.4 by 47.0 um. The pass
+wires them by hand. ``make gds`` writes ``build/gds/gigrail_core.gds``, 102.7 by 76.6 um. The pass
 device and the capacitors stay schematic. The comp block's MIM lies between Metal5 and TopMetal1,
 so the macro's top level must not put the capacitors over the core, whose channel drops use Metal5.
 
@@ -154,29 +178,14 @@ etch and stress like the inner ones.
 MB sits between the two MT units in one row, under one poly strap on ib, and each MT shares its
 diffusion with an outer dummy tied to vss.
 
-The 32 trim units lie flat in eight rows of six (0.5/17 um each). Every row has a dummy at both
-ends, and the four units between them are placed so that each bit is point-symmetric about the
-array's centre. Bits 1 to 4 have their centroid exactly at the centre. Bit 0 and the fixed unit
-take the two centre places, half a unit off it. Bottom row first, with d a dummy and f the fixed
-unit:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Units
-   * - 0, 6
-     - d 4 3 4 4 d
-   * - 1, 7
-     - d 4 4 3 4 d
-   * - 2, 5
-     - d 3 4 4 3 d
-   * - 3
-     - d 2 0 1 2 d
-   * - 4
-     - d 2 1 f 2 d
-
-The dummies have their own poly strap on vss, for the same reason as the pair's.
+Each trim unit is three legs, and each leg is four 0.5/11 um fingers in series in one diffusion.
+The 96 legs lie flat in 48 rows of two, drains facing the middle, with a short 0.5/2 um dummy at
+both ends of every row. The dummies have their own poly strap on vss, for the same reason as the
+pair's. The rows are placed so that each of bits 1 to 4 is point-symmetric about the array's centre
+and bit 0 and the fixed unit take the middle rows, each the mirror image of the other. Each bit's
+legs reach their steering switch on a bus line of their own beside the leg columns. The rows,
+bottom first (d a dummy, 0 to 4 a bit, f the fixed unit), are the ``TRIM_ARRAY`` table of the
+script.
 
 Ties
 ~~~~
@@ -184,7 +193,7 @@ Ties
 Every N+ area must lie within 20 um of a substrate tie (LU.b), and every P+ area in a well within
 20 um of a well tie (LU.a). The vss rail under the device band carries a ptap every 10 um, 2.6 um
 below the NMOS devices. A ptap runs the whole width of the trim array's top edge and doubles as its
-vss rail, and two more sit at the ends of the code row. The mirror's well has an ntap bar every
+vss rail, a second runs under the array, and two more sit at the ends of the code row. The mirror's well has an ntap bar every
 10 um in its vdd rail, the clamp's well one ntap at MKU's middle, and the code inverters' well one
 at each end.
 
@@ -192,15 +201,21 @@ The script reads back the GDS it wrote and prints its own measure of two rules: 
 distance from an N+ area outside a well to a substrate tie, and the smallest space beside each wide
 line on Metal1 to Metal5 against the rule for its width and run (0.22 um beside a Metal1 line over
 0.3 um, 0.24 um beside a Metal2 to Metal5 line over 0.39 um, both over a run above 1 um, and 0.6 um
-where width and run pass 10 um). The drawing reads 10.7 um for LU.b and at least 0.5 um beside every
-wide line. The check itself is the kit's KLayout deck, which signoff runs.
+where width and run pass 10 um). The drawing reads 17.5 um for LU.b, at the far end of the
+trim rows, and at least 0.5 um beside every wide line. The check itself is the kit's KLayout deck, which signoff runs.
 
 Testbenches
 -----------
 
 Every bench includes ``benches/harness.spice``, which drives the reference through 20 kOhm and the
-trim pins at the corner's digital level through 1 kOhm, and loads the output with 100 pF. The load
+trim pins at the corner's digital level through 1 kOhm, and loads the output with 100 pF. The
+supply, Ib, the sense line and the load demand are written once, in ``benches/supply.spice``, which
+the decks, the trim procedure, the common-mode window runs and the crossings all include. The load
 current is a behavioural source set by ``v(demand)`` that fades out below about 50 mV. An ideal
 current source was tried first and let ngspice find a false operating point with the output at
 -7 V at the cold corners (``doc/failures.rst``). The loop gain is measured by Middlebrook's double
 injection at the sense line, so the loading of both sides stays in place.
+
+A failed operating point in ngspice falls back to a transient one without an error, so the op
+bench reads the quiescent current at the settled end of a 40 us start-up and keeps the operating
+point's figure beside it. The project row ``iq_op_agreement`` holds the two within 0.5 uA.

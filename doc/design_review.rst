@@ -4,10 +4,12 @@ Design review
 The architecture ("Gigrail architecture") was reviewed before any design work, by reviewers who
 had only the specification and the architecture. They worked concrete cases by hand and reported
 only faults they could show. A second reading of the architecture added one more case. Rows 7 to
-14 cover the work that closed the corners after the first cut: the cases that the review of that
+16 cover the work that closed the corners after the first cut: the cases that the review of that
 work showed, and those that its runs found. Every fix below is in the design, and no limit was
-eased. The runs named are on the schematic and recorded in ``runs/``. Figures without a run name
-come from ``2026-12-25-745aac4-corners``.
+eased. The runs named are recorded in ``runs/``. Figures in the last column without a run name
+come from ``2026-12-25-d2aa48c``, on the extracted core with the schematic pass device and
+capacitors. Figures that describe a failing case before its fix come from the schematic runs
+named in ``doc/failures.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,7 @@ come from ``2026-12-25-745aac4-corners``.
      - Rz in series with Cc, built from units of the 12-unit bleed string so that it tracks the
        bleed and keeps the zero in the left half plane. Since Cc went to 15 pF (row 9) Rz is three
        units, Rb/4.
-     - Rows ``phase_margin`` (63.9 deg worst, tt, 0 mA) and ``ringing`` (0.17 % worst, ff_hot) at
+     - Rows ``phase_margin`` (63.7 deg worst, tt, 0 mA) and ``ringing`` (0.20 % worst, ff_hot) at
        all five corners. The planted fault is Cc returned to vss (row 12).
    * - 2
      - Dropout at hot corners. In dropout M2 is in triode and the gate floor is
@@ -44,7 +46,7 @@ come from ``2026-12-25-745aac4-corners``.
      - moderate
      - The trim centres the mean of its 0 and 5 mA reads, and the 0 to 5 mA change is budgeted at
        7 mV and printed.
-     - Rows ``vout_trimmed`` (596.4 to 603.4 mV) and ``trim_load_change`` (5.9 mV worst) over 10
+     - Rows ``vout_trimmed`` (596.5 to 603.5 mV) and ``trim_load_change`` (5.9 mV worst) over 10
        mismatch samples at tt, ss_cold and ff_hot.
    * - 4
      - Production trim near either end of the code. A correction past 00000 or 11111 wraps to the
@@ -60,7 +62,7 @@ come from ``2026-12-25-745aac4-corners``.
        Cc and MP sits as a diode, holding the output near 0.7 to 0.8 V.
      - moderate
      - Start clamp MS holds the gate at vdd until the tail conducts and the pair has headroom.
-     - Rows ``startup_peak`` (631.8 mV worst) and ``startup_settle`` (14.7 us worst) with Ib present
+     - Rows ``startup_peak`` (631.4 mV worst) and ``startup_settle`` (15.0 us worst) with Ib present
        and 10 us late, at all corners. Rows 9 and 10 add the trim ends and mismatch.
    * - 6
      - Trim current against the gate's slew. At code 00000 the mirror copies the whole trim current
@@ -68,9 +70,9 @@ come from ``2026-12-25-745aac4-corners``.
        slows the release. Transients were judged only at mid-scale.
      - moderate
      - The slew is budgeted as (I_tail - full trim imbalance)/Cc, 1.2 V/us with the 15 pF Cc. The
-       steering array keeps the imbalance to 1.9 uA against a 20 uA tail.
+       steering array keeps the imbalance to 2.2 uA against a 20 uA tail.
      - Project rows ``*_trim_ends``: load step and line step at codes 00000 and 11111, same limits,
-       all corners (96.3 mV undershoot at 00000 against 94.0 mV at 10000, ss_hot).
+       all corners (96.9 mV undershoot at 00000 against 94.7 mV at 10000, ss_hot).
    * - 7
      - Dropout at fs_hot (fast NMOS, slow PMOS, 85 C, 1.08 V). The fast pair raises the gate floor
        to 0.378 V while the slow PMOS pass device is at its weakest, and with 1.8 mm the dropout was
@@ -78,7 +80,7 @@ come from ``2026-12-25-745aac4-corners``.
      - serious
      - fs_hot is a locked corner. MP is 2.4 mm/0.3 um in 240 fingers. Lowering the floor in the
        pair breaks the ss_cold tail budget and the trim step, so the core keeps its sizes.
-     - Row ``dropout`` (284.6 mV at fs_hot), ``runs/gate_floor.md``, and fs at 1.08 V, -40 and
+     - Row ``dropout`` (284.5 mV at fs_hot, 284.6 mV at ss_cold), ``runs/gate_floor.md``, and fs at 1.08 V, -40 and
        85 C in ``runs/crossings.md``.
    * - 8
      - Thin margins. The dropout has 15.4 mV left at fs_hot and at ss_cold, where the start clamp
@@ -86,8 +88,8 @@ come from ``2026-12-25-745aac4-corners``.
        left at ff_hot, mid-scale.
      - moderate
      - The clamp's threshold is held where the start-up over mismatch needs it (row 10), so the
-       ss_cold dropout stays at 284.6 mV. The mid-scale start-up peak now has 28.2 mV left
-       (631.8 mV, ss_hot), and the trim ends 8.0 mV (row 9).
+       ss_cold dropout stays at 284.6 mV. The mid-scale start-up peak now has 28.6 mV left
+       (631.4 mV, ss_hot), and the trim ends 10.7 mV (row 9).
      - Rows ``dropout``, ``startup_peak`` and ``startup_peak_trim_ends``, and ss at 1.08 and
        1.32 V, -40 C (284.6 and 284.3 mV) in ``runs/crossings.md``.
    * - 9
@@ -97,8 +99,8 @@ come from ``2026-12-25-745aac4-corners``.
      - serious
      - Cc from 30 to 15 pF, Rz from one bleed unit to three so that the phase margin at no load
        stays above 62 deg.
-     - Project rows ``startup_peak_trim_ends`` (652.0 mV worst, ss_hot, 11111) and
-       ``startup_settle_trim_ends`` (15.1 us worst) at codes 00000 and 11111, Ib with vdd and
+     - Project rows ``startup_peak_trim_ends`` (649.3 mV worst, ss_hot, 11111) and
+       ``startup_settle_trim_ends`` (16.2 us worst) at codes 00000 and 11111, Ib with vdd and
        10 us late, all corners.
    * - 10
      - Start-up over mismatch. The clamp compares a replica of the mirror's diode with the tail, and
@@ -107,18 +109,21 @@ come from ``2026-12-25-745aac4-corners``.
      - serious
      - The inverter's NMOS from 0.15 to 1.2 um, which lowers its threshold, so the clamp holds the
        gate while vdd is low.
-     - Project rows ``startup_peak_mismatch`` (634.2 mV worst, fs_hot) and
-       ``startup_settle_mismatch`` (15.0 us worst, ss_cold), 10 samples, Ib with vdd and 10 us
+     - Project rows ``startup_peak_mismatch`` (634.3 mV worst, fs_hot) and
+       ``startup_settle_mismatch`` (15.1 us worst, ss_cold), 10 samples, Ib with vdd and 10 us
        late.
    * - 11
      - Trim step at the 01111 to 10000 carry, where sixteen units replace fifteen. Mismatch can
        make it large enough that the nearest code leaves more than the 0.7 mV residue of the trim
-       budget, or negative.
-     - moderate
-     - None needed: the step is 1.05 to 1.26 mV over 10 samples at ss_cold, which has the largest
-       step. The bound is 0 to 1.4 mV, for a monotonic code and a half step within the residue
-       budget. The 1.2 to 1.4 mV LSB bounds the mean step.
-     - Project row ``trim_carry_step`` (command bench ``tools/trim.py carry``), 27 C and 1.2 V.
+       budget, or negative. With one 0.5/17 um finger a unit the schematic met the row by chance
+       (1.05 to 1.26 mV), and the extracted core read 1.543 mV. Over 200 seeds about half of all
+       sets of ten held a step above 1.4 mV.
+     - serious
+     - A unit is three parallel legs of four 0.5/11 um fingers in series, 7.8 times the area of
+       the first unit. The bound is 0 to 1.4 mV, for a monotonic code and a half step within the
+       residue budget. The 1.2 to 1.4 mV LSB bounds the mean step.
+     - Project row ``trim_carry_step`` (command bench ``tools/trim.py carry``), 27 C and 1.2 V,
+       ten samples at ss_cold: 1.15 to 1.32 mV. The three attempts are recorded in ``runs/trim_carry.md``.
    * - 12
      - The planted fault "Rz shorted". With the first cut's 30 pF it left 62.4 deg at ss_cold and
        0 mA and failed no row. With 15 pF an exploratory run gave 48.2 deg at ss_cold, 52.1 at tt and
@@ -128,7 +133,7 @@ come from ``2026-12-25-745aac4-corners``.
      - The circuit fault is Cc's plate returned to vss instead of out, which removes the Miller
        compensation at every corner and load.
      - ``[[fault]]`` ``cc_to_vss`` (``tests/faults/cc_to_vss.patch``), caught by
-       ``phase_margin``: 15.2 to 38.0 deg at all fifteen points.
+       ``phase_margin``: 15.0 to 37.6 deg at all fifteen points.
    * - 13
      - Circuit faults in the drawn core. Once the core's layout is in the models configuration,
        every bench simulates its extraction, so a patch on the core's SPICE moves no figure and
@@ -136,7 +141,9 @@ come from ``2026-12-25-745aac4-corners``.
      - serious
      - Circuit faults go into the blocks that stay schematic (``gigrail_comp``, ``gigrail_pass``),
        or into the layout script with a build that redraws the GDS.
-     - ``cc_to_vss`` patches ``cells/gigrail_comp.spice``.
+     - ``cc_to_vss`` patches ``cells/gigrail_comp.spice``. The layout fault ``pair_drain_via``
+       in ``signoff/gigrail_core.toml`` patches ``layout/gigrail_core.py``, redraws the GDS and is
+       caught by LVS.
    * - 14
      - Bench lines written in several places. The headroom runs, the trim procedure and its tests
        each repeated the supply, Ib, sense and load lines, so a bench change would have left them on
@@ -147,4 +154,26 @@ come from ``2026-12-25-745aac4-corners``.
        the tools and ``tools/crossings.py``. iq is read at the settled end of a start-up, with the
        op figure beside it.
      - ``tests/test_decks.py``, ``tests/test_trim.py`` on the transistors, and project row
-       ``iq_op_agreement`` (below 1 pA at every corner).
+       ``iq_op_agreement`` (below 3 pA at every corner).
+   * - 15
+     - Run time and false operating points on the extracted core. The trim array's stacks of four
+       fingers raise the core to 591 devices. A nearly singular first operating point at fs_hot
+       slowed one load step to 22 minutes, and a pivot tolerance that cured it let one trim read
+       settle with ib at -4.4 V.
+     - moderate
+     - A nodeset on ib and out in the harness seeds every operating point search, the pivot
+       tolerance stays for speed, and the step records end 15 us or more after each edge. Single
+       runs of the load step, line step and ringing benches still take 70 to 85 s against the
+       60 s planned, which stays open.
+     - The whole models configuration in 571 s (``2026-12-25-d2aa48c``); the trim procedure's
+       broken-read check (a read below 0.3 V) in ``tests/test_trim.py``; ``run_time`` in
+       ``signoff/pending``.
+   * - 16
+     - Start clamp behind the trim array's bias. The crossings on the extracted core found a
+       start-up peak of 667.1 mV at sf, 1.08 V and 85 C: the clamp's replica leg took its gate
+       from nbias, which lags Ib behind 60 kOhm and the gates of 384 trim fingers, so the clamp
+       never engaged. No locked corner has sf.
+     - serious
+     - The replica leg MKN takes its gate from ib, at the same DC voltage.
+     - ``runs/crossings.md`` on the extracted core, sf at 1.08 V and 85 C, and the start-up rows
+       at all corners, trim ends and over mismatch.

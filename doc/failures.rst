@@ -72,6 +72,26 @@ Start-up peak 665 mV over mismatch
     clamp now holds the gate while vdd is still low. The worst peak over mismatch is 634.2 mV
     (fs_hot), and the ss_cold dropout moved by 1.2 mV.
 
+Trim carry step 1.54 mV on the extracted core
+    The step from code 01111 to 10000 read 1.543 mV against 1.4 mV in the first of its row's ten
+    samples (ss, 27 C). It swaps the 16 units of bit 4 for the 15 of bits 0 to 3, so it carries the
+    mismatch of 31 units, and with one 0.5/17 um finger a unit its spread was 0.16 mV against
+    0.21 mV of margin. The schematic had met the row by chance, and over 200 seeds both netlists
+    missed in about half of the sets of ten. A unit is now three parallel legs of four 0.5/11 um
+    fingers in series, with 7.8 times the area, and the carry reads 1.15 to 1.32 mV (extracted
+    core, recorded in "Trim carry step on the extracted core").
+
+Start-up peak 667 mV at sf, 85 C
+    The crossings on the extracted core read a start-up peak of 667.1 mV at sf, 1.08 V and 85 C
+    (Ib with vdd), against 632.7 mV on the schematic before the trim unit grew. The clamp's replica
+    leg MKN had its gate on nbias, which reaches Ib only through XRN's 60 kOhm and now carries the
+    gates of 384 trim fingers. While Ib ramped, nbias lagged, the replica sat near vdd, MKV held
+    ready low, and the clamp never engaged, so the output followed vdd past 0.6 V. With the slow
+    NMOS and fast PMOS of sf the replica stood highest above the tail, and no locked corner showed
+    it. MKN's gate now sits on ib, which carries the same DC voltage, so the replica follows Ib
+    at once. The same crossing reads 632.5 mV on the schematic, and 651.2 mV at code 11111 and
+    614.5 mV at code 00000 (scratch runs of the crossing's deck).
+
 Testbenches and tools
 ---------------------
 
@@ -106,9 +126,9 @@ Noise analysis aborted
 Quiescent current from a failed operating point
     When op does not converge, ngspice falls back to a transient operating point without an error,
     so the op bench's iq could come from a state that no real start-up reaches. The op bench now
-    reads iq as the mean supply current over the last 5 us of a 60 us start-up and prints the op
-    figure beside it. Row ``iq_op_agreement`` bounds their difference, which stayed below 1 pA at
-    every corner and tt sample. signoff first refused that figure as a value without its unit's
+    reads iq as the mean supply current over the last 5 us of a 40 us start-up and prints the op
+    figure beside it. Row ``iq_op_agreement`` bounds their difference, which stayed below 3 pA at
+    every corner and tt sample (2.55e-6 uA at ff_hot, run ``2026-12-25-d2aa48c``). signoff first refused that figure as a value without its unit's
     prefix, so the bench lists it under ``as_printed``.
 
 Bench lines written three times
@@ -136,6 +156,34 @@ Metal2 pads too small
     The first probe of the drawing flow put a lone Via1 with a 0.29 um Metal2 pad on a strip. It
     failed Mn.d (0.144 um2 of Metal2) and M2.b beside the next pad. Lone via pads on Metal2 and above
     are now 0.38 um square, and vias that land on drawn wires take only 0.05 um of enclosure.
+
+Slow transients on the extracted trim array
+    With the larger trim units the extracted core holds 591 devices, against 159 before, and one
+    transient ran about four times as long. At fs_hot and code 10000 the first operating point also
+    met a nearly singular matrix, after which ngspice factorised every step about 200 times slower
+    and one load step ran for 22 minutes. A pivot tolerance of 1e-2 removed that, but it later let a
+    trim read settle on a false point (below). A nodeset on ib and out in the harness now seeds every
+    operating point search, and the option stays, since it takes about a fifth off the whole run
+    (16.9 against 20.2 minutes in two exploratory runs). The load step, line step and ringing
+    records were shortened to 15 us or more after each edge, the start-up record to 60 us and the op
+    bench's start-up to 40 us, and the start-up takes 20 ns steps, which left every figure of a tt
+    run unchanged within 10 uV and 10 ns. A whole ``signoff run`` of the models configuration now
+    takes 12.5 and 9.5 minutes (runs ``2026-12-25-0430557`` and ``2026-12-25-d2aa48c``). Single runs of the load step, line step and
+    ringing benches still take 70 to 85 s, against the 60 s a run that "Gigrail architecture"
+    (Verification) plans for, which stays open in ``signoff/pending``.
+
+False operating point with ib at -4.4 V
+    A trim read at ff_hot (27 C, 1.2 V, sample 2, code 10010, 5 mA) printed 10.6 mV, and the trim
+    procedure stopped on it as a broken read. The operating point had ib at -4.4 V, where the ideal
+    10 uA bench source is still satisfied and the rhigh and junction models run outside their
+    range. It appeared only with the pivot tolerance above. The nodeset on ib and out gives
+    598.3 mV for the same read, with or without the option.
+
+False operating point in a trim read
+    One exploratory trim read settled with the output at 93 uV, and the carry step then printed
+    -299.7 mV. The trim procedure took any read above zero as a real one. A read below 0.3 V now
+    counts as a broken read, because the trim reaches only 20 mV either way from an untrimmed output
+    within 580..620 mV.
 
 Rule measure read 0.201 um for a 0.200 um space
     Our own wide-line measure first found the wide parts of a line by shrinking and growing it with

@@ -141,6 +141,18 @@ step takes 115 to 124 s a run, the ringing 94 s and the loop 7 s, and the load s
 by less than 15 nV. The runs exceed the 60 s a run that "Gigrail architecture" (Verification)
 plans for, with or without that option.
 
+The option later let one trim read settle on a false operating point (ff_hot, sample 2, ib at
+-4.4 V, output 10.6 mV), and the trim procedure stopped on it as a broken read. The harness now
+carries `.nodeset v(ib)=0.3 v(out)=0.6`, which gives 598.3 mV for the same read with or without the
+option, and the option stays in the models configuration. The step records were shortened to
+15 us or more after each edge (load step 36 us, line step 40 us, ringing 25 us), the start-up
+record to 60 us at 20 ns steps and the op bench's start-up to 40 us. A tt run of each changed bench
+read the same figures within 10 uV and 10 ns. The whole models configuration then took 748 s (run
+`2026-12-25-0430557`, 8 cores) and 571 s at the next commit (run `2026-12-25-d2aa48c`), against 20.2 minutes without the option and 16.9 minutes with it
+before the start-up and op records were shortened (exploratory runs). With every core busy, one
+run of the load step, line step or ringing bench still takes 67 to 83 s, and 70 to 85 s with six
+runs side by side, so the 60 s a run stays open in `signoff/pending`.
+
 ## Commands
 
     signoff sim signoff/gigrail.toml trim_carry --corner ss_cold -j 3
