@@ -13,7 +13,7 @@ FINGER = re.compile(r"^XU(\d|F)(?:_(\d+))?([abc])([1-4]) (\S+) nbias (\S+) vss s
 
 
 def units(text):
-    """Every unit sink by (bit, index), each as {leg: [(drain, source) per finger in order]}."""
+    """Every unit sink by (bit, index), each as {leg: [(drain, source, size) per finger in order]}."""
     found = defaultdict(lambda: defaultdict(list))
     for line in text.splitlines():
         match = FINGER.match(line)
