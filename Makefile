@@ -5,7 +5,7 @@ CONFIG := signoff/gigrail.toml
 BENCHES := $(shell $(PYTHON) -c "import tomllib; print(*(bench['name'] for bench in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 SIM := build/signoff/gigrail.sim
 
-.PHONY: all gds tables trim-cell test unit signoff headroom crossings clean
+.PHONY: all gds tables trim-cell test unit signoff headroom crossings records plots clean
 
 # main job: every bench of the whole circuit at tt, then the results table
 all: gds tables
@@ -34,6 +34,15 @@ headroom:
 # outside CI; CORE=path takes the core from its extraction
 crossings:
 	$(PYTHON) tools/crossings.py --out runs/crossings.md $(if $(CORE),--core $(CORE))
+
+# the model's long records at the five corners, outside CI; they also write model/gigrail_fit_tt.svh
+records:
+	$(PYTHON) model/records.py --core $(or $(CORE),build/signoff/gigrail/netlists/gigrail_core.spice)
+
+# datasheet curves, from the last signoff run and the records
+plots:
+	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/layout_png.py build/gds/gigrail_core.gds doc/layout.png
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

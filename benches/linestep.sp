@@ -8,11 +8,13 @@ Iib vdd ib 10u
 Rsense out sense 1
 Vdemand demand 0 5m
 
+* The time step is capped at 10 ns, not at the print step, which held every step to the print
+* step and doubled the run time; the figures move by 0.3 % at most (runs/run_time.md).
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 5n 40u
+tran 5n 40u 0 10n
 let vout = v(out)
 let vdd = v(vdd)
 wrdata linestep.txt vout vdd

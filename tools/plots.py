@@ -1,4 +1,5 @@
-"""Datasheet plots from the sign-off run that `signoff run signoff/gigrail.toml` leaves in build/."""
+"""Datasheet plots from the sign-off run that `signoff run signoff/gigrail.toml` leaves in build/,
+and from the model's long records that `make records` leaves in build/records."""
 
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/gigrail/spec"
+RECORDS = ROOT / "build/records"
+CORNERS = ("tt", "ss_cold", "ss_hot", "fs_hot", "ff_hot")
 OUT = ROOT / "doc"
 SIZE = (6.4, 3.6)
 
@@ -77,10 +80,82 @@ def startup_plot():
     figure.savefig(OUT / "startup.png", dpi=80)
 
 
+def record(corner, name):
+    path = RECORDS / corner / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no record; run make records first")
+    try:
+        return np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: {error}") from error
+
+
+def model_step_plot():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in ("tt", "ss_hot"):
+        for side, style in (("transistors", "-"), ("model", "--")):
+            time, vout, _ = measure.signals(folder("model", corner) / side, "loadstep.txt", "time",
+                                            ["vout", "iload"])
+            axis.plot(time * 1e6, vout * 1e3, style, label=f"{corner}, {side}")
+    axis.set_xlim(2, 8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("out (mV)")
+    axis.set_title("Load step 0 to 5 mA: fitted model against the extracted core")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "model_step.png", dpi=80)
+
+
+def dropout_plot():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in ("tt", "ss_cold", "fs_hot"):
+        vin, vout, _ = measure.signals(folder("dropout", corner), "dropout.txt", "v-sweep", ["vout", "gate"])
+        axis.plot(vin * 1e3, vout * 1e3, label=corner)
+    axis.set_xlabel("vdd (mV)")
+    axis.set_ylabel("out (mV)")
+    axis.set_title("Output against input at 5 mA, extracted core")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(OUT / "dropout.png", dpi=80)
+
+
+def psrr_plot():
+    figure, (psrr_axis, zout_axis) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for load in ("0mA", "0.5mA", "5mA"):
+        curve = record("tt", f"frequency_{load}.csv")
+        psrr_axis.semilogx(curve[:, 0], curve[:, 1], label=load.replace("mA", " mA"))
+        zout_axis.loglog(curve[:, 0], curve[:, 2], label=load.replace("mA", " mA"))
+    psrr_axis.set_ylabel("PSRR (dB)")
+    zout_axis.set_ylabel("Zout (ohm)")
+    zout_axis.set_xlabel("frequency (Hz)")
+    psrr_axis.legend()
+    psrr_axis.set_title("Supply rejection and output impedance, tt, fitted model")
+    figure.tight_layout()
+    figure.savefig(OUT / "psrr.png", dpi=80)
+
+
+def trim_plot():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = record(corner, "trim.csv")
+        axis.plot(table[:, 0], (table[:, 1] + table[:, 2]) / 2 * 1e3, marker=".", label=corner)
+    axis.axhspan(590, 610, color="grey", alpha=0.15, label="trimmed window")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("out (mV), mean of 0 and 5 mA")
+    axis.set_title("Trim transfer, fitted model")
+    axis.legend(ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "trim.png", dpi=80)
+
+
 def main():
     loop_plot()
     loadstep_plot()
     startup_plot()
+    model_step_plot()
+    dropout_plot()
+    psrr_plot()
+    trim_plot()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Command bench `model`: fit at the corner, then the load step on the model and on the transistors."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+import decks  # noqa: E402
+import fit  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+
+SOURCE = ROOT / "model/gigrail.va"
+LOADSTEP = ROOT / "benches/loadstep.sp"
+MACRO = re.compile(r"^\.subckt gigrail .*?^\.ends gigrail\s*$", re.M | re.S | re.I)
+PORTS = "ref sense out ib t4 t3 t2 t1 t0 vdd vss"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def compile_model(work):
+    """Compile model/gigrail.va with OpenVAF into work; the OSDI file is never kept in the project."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    target = work / "gigrail.osdi"
+    if shutil.which("openvaf") is None:
+        raise BenchError("openvaf is not installed")
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True,
+                          timeout=120)
+    if done.returncode != 0 or not target.is_file():
+        raise BenchError(f"openvaf failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return target
+
+
+def init_with_model(work, osdi):
+    """A .spiceinit that loads the kit's OSDI models and the compiled Gigrail model."""
+    folder = Path(work) / "spiceinit_model"
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = sorted((ngspice.pdk_root() / ngspice.KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in [*kit, osdi]]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def model_macro(params):
+    """The macro's subcircuit with the fitted model in place of its transistors."""
+    values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
+    return "\n".join([
+        f".subckt gigrail {PORTS}",
+        f"Nmodel {PORTS} gigrail_fitted",
+        ".ends gigrail",
+        f".model gigrail_fitted gigrail_va {values}",
+    ]) + "\n"
+
+
+def swap_macro(deck, params):
+    """The deck with the macro's subcircuit swapped for the fitted model."""
+    swapped, count = MACRO.subn(lambda _: model_macro(params).rstrip("\n"), deck)
+    if count != 1:
+        raise BenchError(f"found the macro's subcircuit {count} times in the deck, expected once")
+    return swapped
+
+
+def model_deck(path, header, params, values=None):
+    """A bench deck on the model."""
+    return swap_macro(decks.bench_deck(path, header, "", values or {}), params)
+
+
+def run_model(deck, work, osdi, name):
+    """Run a deck on the model; the .spiceinit with the model is put in place for this run only."""
+    previous = os.environ.get("SPICE_USERINIT_DIR")
+    os.environ["SPICE_USERINIT_DIR"] = str(init_with_model(work, osdi))
+    try:
+        return ngspice.run(deck, work, name)
+    finally:
+        if previous is None:
+            del os.environ["SPICE_USERINIT_DIR"]
+        else:
+            os.environ["SPICE_USERINIT_DIR"] = previous
+
+
+def undershoot(folder):
+    figures, _ = measure.measure("loadstep", folder)
+    return figures["undershoot"]
+
+
+def error_percent(model, transistors):
+    if transistors <= 0:
+        raise BenchError(f"the transistors' undershoot is {transistors:.4g} mV, not a positive number")
+    return abs(model - transistors) / transistors * 100
+
+
+def main():
+    try:
+        header, netlist, work, vdd, vdig, temp = fit.environment()
+        work = Path(work)
+        params, extra = fit.fit_corner(header, netlist, work / "fit", vdd, vdig, temp)
+        osdi = compile_model(work / "model")
+
+        header_text = Path(header).read_text()
+        run_model(model_deck(LOADSTEP, header_text, params), work / "model", osdi, "loadstep")
+        on_model = undershoot(work / "model")
+
+        cells = Path(netlist).read_text()
+        ngspice.run(decks.bench_deck(LOADSTEP, header_text, cells, {}), work / "transistors", "loadstep")
+        on_transistors = undershoot(work / "transistors")
+    except (fit.FitError, BenchError, ngspice.SimulationError, measure.MeasureError,
+            decks.DeckError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"pass device fit: {extra['pass_fit_rms'] * 100:.2f} % rms in current; amplifier source limit "
+          f"{extra['i_source'] * 1e6:.2f} uA; gate held at {extra['v_gate_bleed']:.4f} V")
+    print("\n".join(fit.printed(params)))
+    print(f"undershoot_model = {on_model:.6g}")
+    print(f"undershoot_transistors = {on_transistors:.6g}")
+    print(f"undershoot_error = {error_percent(on_model, on_transistors):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,261 @@
+"""Short tests of the model's fit, its Verilog-A equations and the model bench's figures."""
+
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+import fit  # noqa: E402
+import ngspice  # noqa: E402
+
+CASES = ROOT / "tests/cases/model"
+PASS = {"i_s": 0.9e-3, "v_t": 0.36, "n": 1.17, "sigma": -0.002, "lambda": 0.3}
+
+
+def tanh_transfer(v_d, g_m1, i_tail, offset, bias):
+    return i_tail * np.tanh(g_m1 * (v_d - offset) / i_tail) + bias
+
+
+class PassDevice(unittest.TestCase):
+    def sweep(self, params, temp=27):
+        levels = np.arange(0.05, 0.8001, 0.05)
+        v_sg = np.tile(np.arange(0, 0.8, 4e-3), len(levels))
+        v_sd = np.repeat(levels, len(v_sg) // len(levels))
+        return v_sg, v_sd, fit.pass_current(params, v_sg, v_sd, fit.thermal_voltage(temp))
+
+    def test_known_device_is_recovered(self):
+        found = fit.fit_pass(*self.sweep(PASS), 27)
+        self.assertAlmostEqual(found["i_s"] / PASS["i_s"], 1, delta=0.01)
+        self.assertAlmostEqual(found["v_t"], PASS["v_t"], delta=1e-3)
+        self.assertAlmostEqual(found["n"], PASS["n"], delta=0.01)
+        self.assertAlmostEqual(found["lambda"], PASS["lambda"], delta=0.01)
+        self.assertLess(found["pass_fit_rms"], 1e-3)
+
+    def test_temperature_enters_through_u_t(self):
+        hot = fit.fit_pass(*self.sweep(PASS, temp=85), 85)
+        self.assertAlmostEqual(hot["n"], PASS["n"], delta=0.01)
+
+    def test_gate_voltage_for_a_current(self):
+        u_t = fit.thermal_voltage(27)
+        v_sg = fit.source_gate(PASS, 5e-3, 0.6, u_t)
+        self.assertAlmostEqual(fit.pass_current(PASS, v_sg, 0.6, u_t) / 5e-3, 1, delta=1e-6)
+        self.assertLess(fit.source_gate(PASS, 50e-6, 0.6, u_t), v_sg)
+
+    def test_sweep_without_current_fails(self):
+        v_sg, v_sd, i_d = self.sweep(PASS)
+        with self.assertRaises(fit.FitError):
+            fit.fit_pass(v_sg, v_sd, i_d * 1e-6, 27)
+
+
+class Amplifier(unittest.TestCase):
+    v_d = np.arange(-0.4, 0.15, 2.5e-3)
+
+    def test_known_transfer(self):
+        current = tanh_transfer(self.v_d, 110e-6, 19e-6, 10e-3, 0.9e-6)
+        found = fit.fit_amplifier(self.v_d, current, 0.9e-6)
+        self.assertAlmostEqual(found["offset_reset"], 10e-3, delta=0.05e-3)
+        self.assertAlmostEqual(found["g_m1"] / 110e-6, 1, delta=0.01)
+        self.assertAlmostEqual(found["i_tail"] / 19e-6, 1, delta=0.02)
+
+    def test_swapped_sign_fails(self):
+        current = -tanh_transfer(self.v_d, 110e-6, 19e-6, 10e-3, 0)
+        with self.assertRaises(fit.FitError):
+            fit.fit_amplifier(self.v_d, current, 0)
+
+    def test_short_sweep_fails(self):
+        v_d = np.arange(-0.1, 0.1, 2.5e-3)
+        with self.assertRaises(fit.FitError):
+            fit.fit_amplifier(v_d, tanh_transfer(v_d, 110e-6, 19e-6, 0, 0), 0)
+
+    def test_output_resistance(self):
+        v_gate = np.arange(0.65, 0.97, 5e-3)
+        r_ea = fit.fit_output_resistance(v_gate, 2e-6 - (v_gate - 0.7) / 330e3, 0.7, 0.92)
+        self.assertAlmostEqual(r_ea / 330e3, 1, delta=1e-6)
+        with self.assertRaises(fit.FitError):
+            fit.fit_output_resistance(v_gate, (v_gate - 0.7) / 330e3, 0.7, 0.92)
+
+
+class Supply(unittest.TestCase):
+    v_dd = np.arange(1.19, 1.2101, 1e-3)
+    v_gate = np.arange(0.66, 0.9701, 5e-3)
+
+    def gate_current(self, slope):
+        return 2e-6 + slope * (self.v_gate - 0.92)
+
+    def test_rest_beyond_the_output_conductance(self):
+        g_dd = fit.fit_supply(self.v_dd, 0.8e-6 + 3.33e-6 * (self.v_dd - 1.2), self.v_gate,
+                              self.gate_current(-3.03e-6), 1.2, 0.92)
+        self.assertAlmostEqual(g_dd * 1e6, 0.30, places=6)
+        g_dd = fit.fit_supply(self.v_dd, 0.8e-6 + 2.73e-6 * (self.v_dd - 1.2), self.v_gate,
+                              self.gate_current(-3.03e-6), 1.2, 0.92)
+        self.assertAlmostEqual(g_dd * 1e6, -0.30, places=6)
+
+    def test_slopes_are_local(self):
+        bent = self.gate_current(-3e-6) - 20e-6 * np.maximum(self.v_gate - 0.935, 0) ** 2 / 0.03
+        g_dd = fit.fit_supply(self.v_dd, 3.3e-6 * self.v_dd, self.v_gate, bent, 1.2, 0.9)
+        self.assertAlmostEqual(g_dd * 1e6, 0.30, places=6)
+
+    def test_sweep_missing_the_point_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_supply(self.v_dd, 3.3e-6 * self.v_dd, self.v_gate, self.gate_current(-3e-6), 1.3, 0.92)
+
+
+class Trim(unittest.TestCase):
+    def test_weights_from_single_bits(self):
+        offsets = {0: -10e-3, 1: -8.7e-3, 2: -7.4e-3, 4: -4.9e-3, 8: 0.2e-3, 16: 10.3e-3}
+        v_os, weights = fit.fit_trim(offsets)
+        self.assertEqual(v_os, -10e-3)
+        self.assertEqual([round(w * 1e4) for w in weights], [13, 26, 51, 102, 203])
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_trim({0: -10e-3, 1: -8.7e-3, 2: -7.4e-3, 4: -4.9e-3, 16: 10.3e-3})
+
+    def test_svh_in_microvolts(self):
+        params = {"v_os": -10.46e-3, **{f"w_{bit}": 1.28e-3 * 2 ** bit for bit in range(5)}}
+        text = fit.svh(params, "tt")
+        self.assertIn("`define GIGRAIL_VOS_UV -10460\n", text)
+        self.assertIn("`define GIGRAIL_WEIGHT4_UV 20480\n", text)
+        self.assertIn("`define GIGRAIL_VREF_UV 600000\n", text)
+
+
+class Passives(unittest.TestCase):
+    freq = np.logspace(3, 8, 51)
+
+    def test_known_network(self):
+        w = 2j * np.pi * self.freq
+        branch = 1 / (3e3 + 1 / (w * 15e-12))
+        found = fit.fit_comp(self.freq, branch, 1 / 12e3 + w * 50e-12 + branch, 0.6 / 12e3, 0.6)
+        self.assertAlmostEqual(found["c_c"] / 15e-12, 1, delta=1e-3)
+        self.assertAlmostEqual(found["r_z"] / 3e3, 1, delta=1e-3)
+        self.assertAlmostEqual(found["c_o"] / 50e-12, 1, delta=1e-3)
+        self.assertAlmostEqual(found["r_b"] / 12e3, 1, delta=1e-6)
+
+    def test_gate_charge_over_swing(self):
+        w = 2j * np.pi * self.freq
+        c_g, c_gd, levels = fit.fit_gate(self.freq, w * 4e-12, w * 5e-12, w * 6.5e-12, w * 0.9e-12)
+        self.assertAlmostEqual(c_g / ((4 + 20 + 6.5) / 6 * 1e-12), 1, delta=1e-6)
+        self.assertAlmostEqual(c_gd / 0.9e-12, 1, delta=1e-6)
+        self.assertEqual([round(c * 1e13) for c in levels], [40, 50, 65])
+
+    def test_inductive_gate_fails(self):
+        w = 2j * np.pi * self.freq
+        with self.assertRaises(fit.FitError):
+            fit.fit_gate(self.freq, 1 / w, w * 5e-12, w * 6e-12, w * 0.9e-12)
+
+    def test_coupling_above_total_fails(self):
+        w = 2j * np.pi * self.freq
+        with self.assertRaises(fit.FitError):
+            fit.fit_gate(self.freq, w * 4e-12, w * 5e-12, w * 6e-12, w * 9e-12)
+
+
+class Runs(unittest.TestCase):
+    def test_table_is_read(self):
+        table = fit.read_table(CASES / "transfer.txt", 2)
+        self.assertEqual(table.shape, (5, 2))
+        self.assertAlmostEqual(table[0, 1], -1.5e-5)
+
+    def test_missing_run_fails(self):
+        with self.assertRaisesRegex(fit.FitError, "missing"):
+            fit.read_table(CASES / "absent.txt", 2)
+
+    def test_garbled_run_fails(self):
+        with self.assertRaisesRegex(fit.FitError, "not a number"):
+            fit.read_table(CASES / "garbled.txt", 2)
+
+    def test_short_row_fails(self):
+        with self.assertRaisesRegex(fit.FitError, "columns"):
+            fit.read_table(CASES / "short_row.txt", 2)
+
+    def test_missing_core_run_fails(self):
+        with tempfile.TemporaryDirectory() as work:
+            with self.assertRaises(fit.FitError):
+                fit.fit_runs(work, 1.2, 0.92, 0.71, {**PASS, "pass_fit_rms": 0.03}, {})
+
+    def test_wire_capacitors_of_the_macro(self):
+        self.assertEqual(fit.wire_capacitors(), ["CWG gate 0 200f"])
+        self.assertAlmostEqual(fit.wire_output(), 1e-12)
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(fit.spice_number("200f"), 2e-13)
+        self.assertAlmostEqual(fit.spice_number("3meg"), 3e6)
+        self.assertAlmostEqual(fit.spice_number("1.5m"), 1.5e-3)
+
+
+class BenchFigures(unittest.TestCase):
+    def test_error_in_both_directions(self):
+        self.assertAlmostEqual(bench.error_percent(110, 100), 10)
+        self.assertAlmostEqual(bench.error_percent(90, 100), 10)
+        self.assertAlmostEqual(bench.error_percent(100, 90), 11.111111, places=5)
+
+    def test_no_transistor_undershoot_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.error_percent(80, 0)
+
+    def test_macro_is_swapped_once(self):
+        deck = bench.model_deck(bench.LOADSTEP, "* header\n", {"g_m1": 1e-4})
+        self.assertEqual(deck.count("Nmodel ref sense out ib t4 t3 t2 t1 t0 vdd vss gigrail_fitted"), 1)
+        self.assertNotIn("gigrail_core", deck)
+
+    def test_deck_without_macro_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.model_deck(CASES / "no_macro.sp", "* header\n", {"g_m1": 1e-4})
+
+
+class Equations(unittest.TestCase):
+    """The compiled model's operating point against its equations solved here."""
+
+    PARAMS = {"g_m1": 110e-6, "i_tail": 19e-6, "r_ea": 330e3, "g_dd": 0.3e-6, "v_dd0": 1.1,
+              "v_os": -10e-3, "w_0": 1.3e-3,
+              "w_1": 2.6e-3, "w_2": 5.1e-3, "w_3": 10.2e-3, "w_4": 20.3e-3, "c_g": 5e-12,
+              "c_gd": 0.9e-12, "c_c": 15e-12, "r_z": 3e3, "c_o": 51e-12, "r_b": 12e3, **PASS}
+
+    def expected(self, code, iload, vdd=1.2):
+        p = self.PARAMS
+        trim = sum(p[f"w_{bit}"] for bit in range(5) if code >> bit & 1)
+        u_t = fit.thermal_voltage(27)
+
+        def gate_error(v_out):
+            v_sg = fit.source_gate(p, v_out / p["r_b"] + iload, vdd - v_out, u_t)
+            v_d = v_out - 0.6 - p["v_os"] - trim
+            return (p["i_tail"] * math.tanh(p["g_m1"] * v_d / p["i_tail"]) + v_sg / p["r_ea"]
+                    + p["g_dd"] * (vdd - p["v_dd0"]))
+
+        low, high = 0.5, 0.7
+        for _ in range(60):
+            middle = (low + high) / 2
+            if gate_error(middle) < 0:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def test_operating_point(self):
+        with tempfile.TemporaryDirectory() as work:
+            osdi = bench.compile_model(work)
+            deck = "\n".join([
+                "* gigrail model operating point",
+                bench.model_macro(self.PARAMS),
+                "Vdd vdd 0 1.2",
+                "Vref ref 0 0.6",
+                "Rsense out sense 1",
+                "Iib vdd ib 10u",
+                "Vt4 t4 0 1.2", "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 1.2", "Vt0 t0 0 0",
+                "Iload out 0 2m",
+                "xdut ref sense out ib t4 t3 t2 t1 t0 vdd 0 gigrail",
+                ".control", "op", "let vout = v(out)", "print vout", ".endc", ".end",
+            ]) + "\n"
+            figures = ngspice.figures(bench.run_model(deck, work, osdi, "op"))
+        self.assertAlmostEqual(figures["vout"], self.expected(0b10010, 2e-3), delta=20e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
