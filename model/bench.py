@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command bench `model`: fit at the corner, then the load step on the model and on the transistors."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -75,16 +74,8 @@ def model_deck(path, header, params, values=None):
 
 
 def run_model(deck, work, osdi, name):
-    """Run a deck on the model; the .spiceinit with the model is put in place for this run only."""
-    previous = os.environ.get("SPICE_USERINIT_DIR")
-    os.environ["SPICE_USERINIT_DIR"] = str(init_with_model(work, osdi))
-    try:
-        return ngspice.run(deck, work, name)
-    finally:
-        if previous is None:
-            del os.environ["SPICE_USERINIT_DIR"]
-        else:
-            os.environ["SPICE_USERINIT_DIR"] = previous
+    """Run a deck on the model, with a .spiceinit that loads it."""
+    return ngspice.run(deck, work, name, init=init_with_model(work, osdi))
 
 
 def undershoot(folder):

@@ -54,13 +54,16 @@ def init_dir(work):
     return folder
 
 
-def run(deck, work, name="run", timeout=600):
-    """Write the deck into work/, run it, and return the log. Any ngspice error raises."""
+def run(deck, work, name="run", timeout=600, init=None):
+    """Write the deck into work/, run it, and return the log. Any ngspice error raises.
+
+    init is a folder with the .spiceinit to use, in place of the kit's (init_dir).
+    """
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{name}.sp"
     path.write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init_dir(work)), PDK=KIT)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init or init_dir(work)), PDK=KIT)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=work, env=env, capture_output=True,
                               text=True, timeout=timeout)
