@@ -1,6 +1,6 @@
 # Long records on the fitted model
 
-Command: `python3 model/records.py --core build/signoff/gigrail/netlists/gigrail_core.spice`, at 57f70a4 with uncommitted changes, with the core from `build/signoff/gigrail/netlists/gigrail_core.spice`. Every figure here comes
+Command: `python3 model/records.py --core build/signoff/gigrail/netlists/gigrail_core.spice`, at 08ed34e, with the core from `build/signoff/gigrail/netlists/gigrail_core.spice`. Every figure here comes
 from the Verilog-A model, fitted at each corner from block runs of the extracted core and the
 schematic pass device and capacitors.
 
