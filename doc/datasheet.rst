@@ -1,17 +1,37 @@
 Gigrail datasheet
 =================
 
-Gigrail is a 0.6 V, 5 mA low-dropout regulator macro for IHP SG13G2 (sg13_lv devices). It runs
-from 1.08 to 1.32 V, needs a 0.6 V reference and a 10 uA bias current, and is trimmed in production
-with a 5-bit code to 590..610 mV.
+Gigrail is a 0.6 V, 5 mA low-dropout regulator macro for IHP SG13G2 on sg13_lv devices, meant to
+supply a quiet low-voltage domain. It runs from 1.08 to 1.32 V and needs a 0.6 V reference and a
+10 uA bias current. A 5-bit code, held by the trim register that comes with the macro, sets the
+output to 590..610 mV in production. The pass device is a common-source PMOS, and the output drives
+the error amplifier's input directly, with no divider.
 
-The core (bias, error amplifier and trim array) is drawn, and every figure here comes from its
-extraction (C only) with the schematic pass device and capacitors, run ``2026-12-25-d2aa48c``
-(``signoff run signoff/gigrail.toml`` at commit d2aa48c, recorded in ``runs/``). Typical values are
-at tt (1.2 V, 27 C), and worst values are over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C),
-fs_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C). The reference has 20 kOhm of source resistance,
-the load is 100 pF, and the trim code is 10000 unless stated; the transient worst values include
-codes 00000 and 11111.
+The core (bias, error amplifier and trim array) is drawn. Figures marked "extracted" come from its
+extraction (C only) with the schematic pass device and capacitors, and figures marked "model" from
+the Verilog-A model fitted at each corner. Typical values are at tt (1.2 V, 27 C), and worst values
+are over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), fs_hot (1.08 V, 85 C) and ff_hot
+(1.32 V, 85 C), and over mismatch where the condition says so. The reference has 20 kOhm of source
+resistance, the load is 100 pF, and the trim code is 10000 unless stated. The transient worst
+values include codes 00000 and 11111.
+
+The runs named in the tables are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What
+     - Netlist
+   * - S
+     - ``signoff run signoff/gigrail.toml`` at commit 1b88c8c, ``runs/2026-12-25-1b88c8c.md``
+     - extracted
+   * - T
+     - exploratory trim sweeps, ``runs/trim_carry.md`` (Attempts, 3)
+     - extracted
+   * - M
+     - ``make records`` at commit 08ed34e, ``runs/model_records.md``
+     - model
 
 Pins
 ----
@@ -36,7 +56,7 @@ Pins
      - bias current, 10 uA into the pin
    * - t4..t0
      - input
-     - trim code (t4 the MSB), offset binary, 10000 is no trim
+     - trim code (t4 the MSB), offset binary, 10000 is no trim, static CMOS levels
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -44,168 +64,464 @@ Pins
      - ground
      -
 
+The trim register (``rtl/gigrail_trim_reg.sv``) drives t4..t0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - load clock, up to 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, sets the code to 10000
+   * - load
+     - input
+     - loads code_in on the rising clock edge while high
+   * - code_in[4:0]
+     - input
+     - the code to load
+   * - trim[4:0]
+     - output
+     - the held code, to t4..t0
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference
+     - 0.6 V, source resistance up to about 20 kOhm
+   * - Bias current into ib
+     - 10 uA, present with vdd or up to 10 us late
+   * - Load current
+     - 0 to 5 mA
+   * - Load capacitance
+     - 100 pF (the benches' load), besides the macro's own 50 pF
+   * - Trim pins
+     - static, at the digital level of the corner (vdd here)
+
 Electrical characteristics
 --------------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 24 20 16 24 10 6
 
    * - Parameter
      - Condition
      - Typical
      - Worst
      - Limit
+     - Run
    * - Output before trim
      - 0 mA
      - 602.0 mV
      - 600.3..603.5 mV (16 samples, tt)
      - 580..620 mV
+     - S
    * - Output after trim
      - 27 C, 1.2 V, 0/0.5/5 mA
      - 596.7..603.5 mV
      - 596.5..603.5 mV (10 samples, tt, ss, ff)
      - 590..610 mV
+     - S
    * - Trim step
      - 27 C, between neighbouring codes
      - 1.26..1.30 mV (mean, tt, ss, ff, fs)
      - 1.20..1.33 mV
      - 1.2..1.4 mV
+     - T
    * - Trim step at the 01111 to 10000 carry
      - 27 C, 1.2 V, 10 samples
      -
      - 1.15..1.32 mV (ss)
      - 0..1.4 mV
+     - S
    * - Trimmed output, 0 to 5 mA change
      - 27 C, 1.2 V
      - 5.77..5.80 mV
      - 5.90 mV (ss)
      - 7 mV
+     - S
    * - Quiescent current
      - 0 mA, Ib included
      - 82.3 uA
      -
      - 100 uA
+     - S
    * - Load regulation
      - 0 to 5 mA
      - 1.15 V/A
      - 1.57 V/A (ss_hot)
      - 4 V/A
+     - S
    * - Line regulation
      - 1.08 to 1.32 V
      - 0.53 %/V (5 mA)
      - 0.64 %/V (fs_hot, 5 mA)
      - 3 %/V
+     - S
    * - Dropout
      - 5 mA, output 2 % low
      - 238 mV
-     - 284.6 mV (ss_cold, fs_hot)
+     - 284.6 mV (ss_cold)
      - 300 mV
+     - S
    * - DC loop gain
      - 5 mA
      - 66.3 dB
      - 62.6 dB (fs_hot)
      - 45 dB
+     - S
    * - Crossover
      - 5 mA
      - 1130 kHz
      - 836 kHz (ss_hot)
      - 150 kHz
+     - S
    * - Phase margin
      - 0, 0.5, 5 mA
      - 63.7 deg (0 mA)
      - 63.7 deg (tt, 0 mA)
      - 55 deg
+     - S
    * - Gain margin
      - 0, 0.5, 5 mA
      - 20.0 dB (5 mA)
      - 16.0 dB (ss_cold, 5 mA)
      - 10 dB (project row)
+     - S
    * - Ringing after a tenth more load
      - 0 to 5 mA staircase
      - below 0.001 %
-     - 0.20 % (ff_hot)
+     - 0.21 % (ff_hot)
      - 5 %
+     - S
    * - Supply rejection at 1 kHz
      - 5 mA / 0 mA
      - 50.0 / 53.9 dB
      - 45.1 dB (fs_hot) / 50.2 dB (ss_hot)
      - 30 / 20 dB
+     - S
+   * - Supply rejection at 1 kHz
+     - 5 mA / 0 mA
+     - 49.8 / 50.6 dB
+     - 45.3 dB (fs_hot) / 45.8 dB (fs_hot)
+     -
+     - M
+   * - Output impedance
+     - 5 mA, 1 kHz / 1 MHz
+     - 0.41 / 11 Ohm
+     - 0.55 / 13.9 Ohm (fs_hot)
+     -
+     - M
    * - Load step undershoot
      - 0 to 5 mA, 1 us edges
-     - 73.2 mV
-     - 96.9 mV (ss_hot, code 00000)
+     - 73.4 mV
+     - 97.0 mV (ss_hot, code 00000)
      - 200 mV
+     - S
    * - Release overshoot
      - 5 to 0 mA, 1 us edges
-     - 81.0 mV
-     - 106.6 mV (ss_hot, code 11111)
+     - 81.1 mV
+     - 106.7 mV (ss_hot, code 11111)
      - 250 mV
+     - S
    * - Settling to 1 %
      - after step / release
      - 1.19 / 1.79 us
-     - 1.39 / 2.14 us (ss_hot, code 00000)
+     - 1.39 / 2.15 us (ss_hot, code 00000)
      - 5 us
+     - S
    * - Line step
      - 1.08 to 1.32 V and back, 5 mA
-     - 35.8 mV
-     - 48.2 mV (ss_hot, code 00000)
+     - 35.9 mV
+     - 48.3 mV (ss_hot, code 00000)
      - 150 mV
+     - S
    * - Output noise
      - 10 Hz to 100 kHz, 5 mA
      - 19.4 uV
      -
      - 30 uV
+     - S
    * - Start-up peak
      - vdd ramped in 10 us, Ib with vdd / 10 us late
      - 625.4 / 602.1 mV
      - 631.4 mV (ss_hot)
      - 660 mV
+     - S
    * - Start-up peak, trim ends
      - codes 00000 and 11111
      - 640.6 mV (11111)
      - 649.3 mV (ss_hot, 11111)
      - 660 mV
+     - S
    * - Start-up peak over mismatch
      - 10 samples, fs_hot, ss_cold
      -
      - 634.3 mV (fs_hot)
      - 660 mV
+     - S
    * - Start-up settling to 1 %
      - from the start of the vdd ramp
      - 10.1 / 14.4 us
      - 16.2 us (ss_hot, 11111, Ib late)
      - 50 us
+     - S
    * - Gate below vdd
      - 0 mA
      - 280 mV
      - 182 mV (ff_hot)
      - 150 mV (project row)
+     - S
    * - Gate floor at dropout
      - 5 mA
      - 0.326 V
      - 0.398 V (ff_hot), open
      - 0.33 V (budget)
+     - S
+   * - Model against transistors
+     - undershoot, 0 to 5 mA
+     - 2.2 %
+     - 3.4 % (ss_cold)
+     - 15 %
+     - S
 
-The trim step between neighbouring codes comes from exploratory sweeps of the extracted core,
-recorded in ``runs/trim_carry.md`` (Attempts, 3); every other figure is from the run above. The
-gate floor misses the error amplifier's budget after three recorded attempts
-(``runs/gate_floor.md``); the dropout row, which the budget serves, is met. The model and the trim
-register logic are not built yet (``signoff/pending``).
+The gate floor misses the error amplifier's budget after three recorded attempts
+(``runs/gate_floor.md``). The dropout row, which the budget serves, is met. The model's supply
+rejection at 1 kHz agrees with the transistors' within 0.5 dB at 5 mA and reads 3 to 5 dB low at
+no load (``doc/design_note.rst``, Model).
+
+Trim register
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+     - Run
+   * - Failed checks of the self-checking bench
+     - 0
+     - 0
+     - S
+   * - Output bits unknown after reset
+     - 0
+     - 0
+     - S
+   * - Routing violations after the stock OpenROAD flow
+     - 0
+     - 0
+     - S
+   * - Derate, early and late
+     - 5 %
+     - at least 5 %
+     - S
+   * - Setup / hold slack, slow corner (1.08 V, 125 C)
+     - 15.27 / 0.455 ns
+     - at least 0
+     - S
+   * - Setup / hold slack, fast corner (1.32 V, -40 C)
+     - 15.69 / 0.191 ns
+     - at least 0
+     - S
+
+Trim procedure
+--------------
+
+The trim is set at 27 C and 1.2 V. The test reads the output at code 10000 at 0 and 5 mA and
+takes the mean of the two. It computes the nearest code from the nominal step of 1.25 mV, reads
+that code and both neighbours in the same way, and keeps the code whose mean lies nearest 600 mV,
+at most eight reads in all. The code is then loaded into the trim register (``load`` high for one
+clock edge). The procedure is ``tools/trim.py``. It stops with an error on a missing or garbled
+read, or when the best code leaves more than 2 mV. Because the trim centres the mean of the two
+loads, a trimmed die reads about 2.9 mV above 600 mV at no load and as much below at 5 mA.
+
+The code is offset binary. Each step raises the output by about 1.27 mV, and the range is about
+-20 to +19 mV from code 10000 (tt). At power-up the register resets to 10000, so an untrimmed die
+regulates at its untrimmed output.
 
 Curves
 ------
 
-The plots are drawn by ``tools/plots.py`` from the runs that ``signoff run signoff/gigrail.toml``
-leaves in ``build/``, here run ``2026-12-25-d2aa48c`` on the extracted core.
+The plots are drawn by ``tools/plots.py`` (``make plots``) from the runs that ``signoff run
+signoff/gigrail.toml`` leaves in ``build/``, here run S on the extracted core, and from the
+model's records of run M.
 
-.. image:: loop_gain.png
+Load step, 0 to 5 mA and back, at tt and ss_hot (run S, extracted):
 
 .. image:: load_step.png
 
-The start-up at tt with Ib present and 10 us late, and at ss_hot with code 11111, the highest peak
-of the locked and trim-end rows:
+The same step on the fitted model and on the extracted core (run S, bench ``model``):
+
+.. image:: model_step.png
+
+Loop gain at 0, 0.5 and 5 mA, tt (run S, extracted):
+
+.. image:: loop_gain.png
+
+Supply rejection and output impedance against frequency at 0, 0.5 and 5 mA, tt (run M, model):
+
+.. image:: psrr.png
+
+Output against input at 5 mA (run S, extracted). At ss_cold the start clamp holds the gate at vdd
+below about 0.83 V, where the amplifier's tail has no headroom, so the output drops to zero there
+instead of following the input down.
+
+.. image:: dropout.png
+
+Trim transfer over the 32 codes at the five corners, each at its own supply and temperature (run M,
+model):
+
+.. image:: trim.png
+
+Start-up at tt with Ib present and 10 us late, and at ss_hot with code 11111, the highest peak of
+the locked and trim-end rows (run S, extracted):
 
 .. image:: startup.png
+
+Model parameters
+----------------
+
+Every parameter of ``model/gigrail.va`` is fitted at each corner by ``model/fit.py`` from block runs
+of the extracted core and the schematic pass device and capacitors (run M; run S's bench
+``model`` fits the same values).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - fs_hot
+     - ff_hot
+   * - g_m1
+     - uS
+     - 109.8
+     - 126.2
+     - 90.01
+     - 96.25
+     - 97.86
+   * - I_tail
+     - uA
+     - 19.30
+     - 17.88
+     - 19.17
+     - 20.86
+     - 20.89
+   * - R_ea
+     - kOhm
+     - 328.4
+     - 273.9
+     - 345.0
+     - 314.4
+     - 358.4
+   * - g_dd
+     - uS
+     - -0.290
+     - -0.384
+     - -0.389
+     - -0.461
+     - -0.214
+   * - V_os (code 00000)
+     - mV
+     - -10.46
+     - -5.49
+     - -11.93
+     - -11.53
+     - -15.19
+   * - w_0..w_4
+     - mV
+     - 1.281, 2.558, 5.105, 10.18, 20.27
+     - 1.139, 2.273, 4.536, 9.044, 18.02
+     - 1.482, 2.958, 5.901, 11.76, 23.41
+     - 1.433, 2.861, 5.709, 11.38, 22.67
+     - 1.453, 2.901, 5.789, 11.54, 22.99
+   * - C_g / C_gd
+     - pF
+     - 5.06 / 0.87
+     - 5.16 / 0.90
+     - 4.85 / 0.86
+     - 5.00 / 0.87
+     - 5.04 / 0.85
+   * - Cc
+     - pF
+     - 15.03
+     - 16.53
+     - 16.54
+     - 16.54
+     - 13.53
+   * - Rz
+     - kOhm
+     - 3.00
+     - 4.30
+     - 3.23
+     - 2.02
+     - 2.02
+   * - Co
+     - pF
+     - 51.1
+     - 56.1
+     - 56.1
+     - 56.1
+     - 46.1
+   * - Rb
+     - kOhm
+     - 12.01
+     - 17.19
+     - 12.91
+     - 8.08
+     - 8.08
+   * - I_s (pass device)
+     - mA
+     - 0.909
+     - 0.589
+     - 1.098
+     - 1.144
+     - 1.283
+   * - V_T (pass device)
+     - mV
+     - 363.2
+     - 441.3
+     - 373.0
+     - 350.5
+     - 281.7
+   * - n (pass device)
+     -
+     - 1.168
+     - 1.125
+     - 1.157
+     - 1.170
+     - 1.203
+   * - sigma (DIBL)
+     -
+     - -0.0024
+     - -0.0015
+     - -0.0016
+     - -0.0021
+     - -0.0040
+   * - lambda
+     - 1/V
+     - 0.303
+     - 0.376
+     - 0.222
+     - 0.236
+     - 0.288
 
 Layout
 ------
@@ -214,6 +530,6 @@ The drawn core, 102.7 by 76.6 um, from ``layout/gigrail_core.py``. From the bott
 row with the trim switches and inverters, the trim array's 48 rows of two legs, a channel of Metal4
 tracks with the ports vss, ib, gate and vdd, one band with the pair, the bias row, the start clamp
 and the rhigh, and the mirror under its vdd rail. DRC is clean and LVS matches (``signoff run
-signoff/gigrail_core.toml``). The pass device and the capacitors are not drawn.
+signoff/gigrail_core.toml`` at 1b88c8c). The pass device and the capacitors are not drawn.
 
 .. image:: layout.png

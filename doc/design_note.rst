@@ -11,7 +11,7 @@ In normal operation the output sits within a few millivolts of the reference. Th
 0.28 V below vdd at no load and falls towards 0.5 V at 5 mA. The whole macro draws 82 uA at tt with
 Ib included. The core (bias, error amplifier and trim) is drawn, and every bench simulates its
 extraction with the schematic pass device and capacitors. Figures below come from that extracted
-core in run ``2026-12-25-d2aa48c`` (``runs/2026-12-25-d2aa48c.md``) unless another run is named.
+core in run ``2026-12-25-1b88c8c`` (``runs/2026-12-25-1b88c8c.md``) unless another run is named.
 
 This note lists each change from the textbook circuit and why we made it.
 
@@ -203,6 +203,49 @@ line on Metal1 to Metal5 against the rule for its width and run (0.22 um beside 
 0.3 um, 0.24 um beside a Metal2 to Metal5 line over 0.39 um, both over a run above 1 um, and 0.6 um
 where width and run pass 10 um). The drawing reads 17.5 um for LU.b, at the far end of the
 trim rows, and at least 0.5 um beside every wide line. The check itself is the kit's KLayout deck, which signoff runs.
+
+Model
+-----
+
+``model/gigrail.va`` is the regulator in the equations of this note, for OpenVAF. The error
+amplifier is a transconductor, I = I_tail * tanh(g_m1 * v_d / I_tail), with v_d the sense less the
+reference, V_os and the weights of the set trim bits. Its output resistance R_ea goes to vdd, and a
+small supply transconductance g_dd adds what the gate does not follow of vdd. The gate node carries
+C_g, with its gate-to-drain part C_gd taken to out, and Cc with Rz to out. The pass device is a
+large-signal EKV expression in V_SG and V_SD, with its threshold, slope factor, DIBL and
+channel-length modulation, and never a linearised g_m. Between no load and 5 mA its V_SG moves from
+0.29 to 0.49 V at tt and its g_m from 2.2 to 65 mS, so no single operating point gives the
+undershoot. Co and Rb load the output.
+
+``model/fit.py`` takes every parameter from block runs at the corner, on the same netlists the
+benches use. The pass device's I-V sweep (V_SG 0 to 0.8 V, V_SD 0.05 to 0.8 V) is fitted on log
+current between 5 uA and 12 mA, to about 3 % rms. With the gate held, a sense sweep gives g_m1 (the
+slope at the crossing) and I_tail (the tanh through the sink end of the sweep, the side a load step
+drives), a gate sweep gives R_ea, and a supply sweep gives g_dd. Single-bit codes give V_os and the
+five bit weights, so the carry of the 32-code record follows from the weights. AC runs of
+``gigrail_comp`` give Cc and Rz from its gate side and Co and Rb from its out side, because the
+kit's corner libraries move them while the netlist stays. The gate node's AC run at three gate
+levels gives C_g as the charge that the load step's swing moves, since the pass device's gate
+capacitance grows from 3.7 to 6.3 pF over it.
+
+The command bench ``model`` fits at each corner, runs the 0 to 5 mA load step on the model and on
+the transistors, and prints the fitted parameters and the two undershoots. The model's long
+records (``make records``) give the trim transfer over 32 codes, the supply rejection and the
+output impedance at the five corners. The supply rejection at 1 kHz reads within 0.5 dB of the
+transistors at 5 mA and 3 to 5 dB low at no load, because g_dd changes sign between the two gate
+levels and the fit takes it at full load.
+
+Trim register
+-------------
+
+``rtl/gigrail_trim_reg.sv`` holds the code on the macro's pins. It resets asynchronously to 10000,
+the middle of the range, and loads ``code_in`` on a clock edge with ``load`` high. Its bench checks
+the reset value before any clock edge, every code, holding with ``load`` low, and a reset in the
+middle of a sequence, and counts unknown bits after reset. The output model
+``model/gigrail_model.sv`` takes V_os and the bit weights of the tt fit, so the bench also checks
+that the reset code sits in the untrimmed window and that every step is positive. The stock
+OpenROAD flow builds the register at 50 MHz with the slow and fast corners and a 5 % derate. Its
+core is 57.6 by 64.3 um for a dozen cells, because the stock power grid needs 53.6 um a side.
 
 Testbenches
 -----------

@@ -5,10 +5,10 @@ The architecture ("Gigrail architecture") was reviewed before any design work, b
 had only the specification and the architecture. They worked concrete cases by hand and reported
 only faults they could show. A second reading of the architecture added one more case. Rows 7 to
 16 cover the work that closed the corners after the first cut: the cases that the review of that
-work showed, and those that its runs found. Every fix below is in the design, and no limit was
-eased. The runs named are recorded in ``runs/``. Figures in the last column without a run name
-come from ``2026-12-25-d2aa48c``, on the extracted core with the schematic pass device and
-capacitors. Figures that describe a failing case before its fix come from the schematic runs
+work showed, and those that its runs found. Rows 17 to 22 cover the model, the trim register and
+its bench. Every fix below is in the design, and no limit was eased. The runs named are recorded in
+``runs/``. Figures in the last column without a run name come from ``2026-12-25-1b88c8c``, on the
+extracted core with the schematic pass device and capacitors. Figures that describe a failing case before its fix come from the schematic runs
 named in ``doc/failures.rst``.
 
 .. list-table::
@@ -28,7 +28,7 @@ named in ``doc/failures.rst``.
      - Rz in series with Cc, built from units of the 12-unit bleed string so that it tracks the
        bleed and keeps the zero in the left half plane. Since Cc went to 15 pF (row 9) Rz is three
        units, Rb/4.
-     - Rows ``phase_margin`` (63.7 deg worst, tt, 0 mA) and ``ringing`` (0.20 % worst, ff_hot) at
+     - Rows ``phase_margin`` (63.7 deg worst, tt, 0 mA) and ``ringing`` (0.21 % worst, ff_hot) at
        all five corners. The planted fault is Cc returned to vss (row 12).
    * - 2
      - Dropout at hot corners. In dropout M2 is in triode and the gate floor is
@@ -72,7 +72,7 @@ named in ``doc/failures.rst``.
      - The slew is budgeted as (I_tail - full trim imbalance)/Cc, 1.2 V/us with the 15 pF Cc. The
        steering array keeps the imbalance to 2.2 uA against a 20 uA tail.
      - Project rows ``*_trim_ends``: load step and line step at codes 00000 and 11111, same limits,
-       all corners (96.9 mV undershoot at 00000 against 94.7 mV at 10000, ss_hot).
+       all corners (97.0 mV undershoot at 00000 against 94.8 mV at 10000, ss_hot).
    * - 7
      - Dropout at fs_hot (fast NMOS, slow PMOS, 85 C, 1.08 V). The fast pair raises the gate floor
        to 0.378 V while the slow PMOS pass device is at its weakest, and with 1.8 mm the dropout was
@@ -159,15 +159,17 @@ named in ``doc/failures.rst``.
      - Run time and false operating points on the extracted core. The trim array's stacks of four
        fingers raise the core to 591 devices. A nearly singular first operating point at fs_hot
        slowed one load step to 22 minutes, and a pivot tolerance that cured it let one trim read
-       settle with ib at -4.4 V.
+       settle with ib at -4.4 V. Single runs of the load step, line step and ringing then took 67
+       to 85 s against the 60 s planned, because ngspice held every time step to the 5 ns print
+       step.
      - moderate
      - A nodeset on ib and out in the harness seeds every operating point search, the pivot
-       tolerance stays for speed, and the step records end 15 us or more after each edge. Single
-       runs of the load step, line step and ringing benches still take 70 to 85 s against the
-       60 s planned, which stays open.
-     - The whole models configuration in 571 s (``2026-12-25-d2aa48c``); the trim procedure's
-       broken-read check (a read below 0.3 V) in ``tests/test_trim.py``; ``run_time`` in
-       ``signoff/pending``.
+       tolerance stays for speed, and the step records end 15 us or more after each edge. The
+       step benches cap the time step at 10 ns (20 ns for the ringing), which moves their figures
+       by 0.3 % at most.
+     - ``runs/run_time.md`` (four attempts; longest single run 39 s for a step bench and 56 s for
+       the model bench), the whole models configuration in 711 s; the trim procedure's broken-read
+       check (a read below 0.3 V) in ``tests/test_trim.py``.
    * - 16
      - Start clamp behind the trim array's bias. The crossings on the extracted core found a
        start-up peak of 667.1 mV at sf, 1.08 V and 85 C: the clamp's replica leg took its gate
@@ -177,3 +179,63 @@ named in ``doc/failures.rst``.
      - The replica leg MKN takes its gate from ib, at the same DC voltage.
      - ``runs/crossings.md`` on the extracted core, sf at 1.08 V and 85 C, and the start-up rows
        at all corners, trim ends and over mismatch.
+   * - 17
+     - Pass device linearised in the model. Between no load and 5 mA its V_SG moves from 0.29 to
+       0.49 V and its g_m from 2.2 to 65 mS (tt), so a model built on one operating point cannot
+       give the undershoot, whose dip happens while the device moves between the two.
+     - serious
+     - The model carries the pass device as a large-signal EKV expression in V_SG and V_SD with
+       threshold, slope factor, DIBL and channel-length modulation, fitted at each corner to an I-V
+       sweep of ``gigrail_pass`` between 5 uA and 12 mA (2.8 % rms at tt).
+     - Row ``model_error`` (1.4 to 3.4 %) at all five corners; ``tests/test_model.py`` (a known
+       device recovered from its sweep, the gate voltage for a current, and the compiled model's
+       operating point against its equations solved in Python).
+   * - 18
+     - Passives typed in from the netlist. The kit's corner libraries move cmim by 10 % and rhigh
+       between 1020 and 1700 ohm/sq while the netlist's w and l stay, so a model with the drawn
+       values would be right only at tt.
+     - moderate
+     - Cc and Rz come from an AC run of ``gigrail_comp`` from its gate side, Co and Rb from its out
+       side, and the gate capacitance from the gate node's AC run at the corner. A project row
+       holds the fitted Cc to 13..17 pF.
+     - Row ``model_cc`` (13.5 to 16.5 pF); the planted fault ``cc_one_tile`` (Cc from one tile of
+       three) is caught by it at all five corners (4.5 to 5.5 pF); ``tests/test_model.py``
+       (a known network recovered).
+   * - 19
+     - Bit weights taken as binary multiples of one step. The carry from 01111 to 10000 is the
+       array's largest error, and a model with ideal weights cannot show it or a wrong one.
+     - moderate
+     - The fit reads the offset at code 00000 and at each single-bit code, so every weight is
+       measured and the 32-code record shows the carry that the weights give.
+     - ``runs/model_records.md``: carry 1.03 to 1.31 mV against mean steps of 1.13 to 1.47 mV
+       at the five corners; ``tests/test_model.py`` (weights from single-bit offsets, a missing
+       code fails).
+   * - 20
+     - Reset value unchecked. A register that resets to 00000 leaves no bit unknown, so a reset
+       test that counts unknown bits passes it, and the die would start 20 mV low.
+     - serious
+     - The self-checking bench checks the value 10000 after reset before any clock edge, and
+       again after a reset in mid-sequence, besides counting unknown bits.
+     - Rows ``logic_failures`` and ``logic_reset_unknown``; the planted fault ``reset_zero`` is
+       caught by ``logic_failures`` (11 failed checks); ``tests/test_logic.py`` (registers with no
+       reset, a synchronous reset, a falling-edge load, a latch).
+   * - 21
+     - Gate capacitance at one bias. The model's first fit took C_g at the gate level halfway
+       through the load step's current and put it all to vdd, and its undershoot read 15.7 % above
+       the transistors' at tt, because the pass device's gate capacitance grows from 3.7 to 6.3 pF
+       over the step.
+     - serious
+     - C_g is the charge that the step's swing moves (Simpson's rule over three gate levels), and
+       its measured gate-to-drain part goes from gate to out.
+     - Row ``model_error`` (2.2 % at tt); ``tests/test_model.py`` (charge over swing, a part to
+       out above the total fails).
+   * - 22
+     - Model supply rejection 10 dB high. With the amplifier's output resistance to vdd alone, the
+       model's gate followed vdd exactly, while the transistors' amplifier current rises 5 to 10 %
+       faster with vdd than with the gate voltage.
+     - moderate
+     - The fit adds g_dd from a supply sweep with the gate held at its full-load level, both slopes
+       local.
+     - ``runs/model_records.md``: 1 kHz supply rejection within 0.5 dB of the transistors at 5 mA
+       at all five corners, 3 to 5 dB low at no load; ``tests/test_model.py`` (local slopes, both
+       signs).

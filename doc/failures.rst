@@ -169,8 +169,10 @@ Slow transients on the extracted trim array
     bench's start-up to 40 us, and the start-up takes 20 ns steps, which left every figure of a tt
     run unchanged within 10 uV and 10 ns. A whole ``signoff run`` of the models configuration now
     takes 12.5 and 9.5 minutes (runs ``2026-12-25-0430557`` and ``2026-12-25-d2aa48c``). Single runs of the load step, line step and
-    ringing benches still take 70 to 85 s, against the 60 s a run that "Gigrail architecture"
-    (Verification) plans for, which stays open in ``signoff/pending``.
+    ringing benches still took 70 to 85 s, against the 60 s a run that "Gigrail architecture"
+    (Verification) plans for. The cause was ngspice holding every time step to the 5 ns print step.
+    These benches now cap the step at 10 ns (20 ns for the ringing), which moves their figures by
+    0.3 % at most, and their longest single run takes 39 s (``runs/run_time.md``).
 
 False operating point with ib at -4.4 V
     A trim read at ff_hot (27 C, 1.2 V, sample 2, code 10010, 5 mA) printed 10.6 mV, and the trim
@@ -189,3 +191,40 @@ Rule measure read 0.201 um for a 0.200 um space
     Our own wide-line measure first found the wide parts of a line by shrinking and growing it with
     gdstk's default precision, which moved its edges by 1 nm. The offsets now run at 0.1 nm and the
     result is snapped to the 5 nm grid, and a test with a 0.200 um space holds it.
+
+Model and logic
+---------------
+
+The model's figures here come from tt runs of the model bench on the extracted core, made while
+fitting, and the run that followed each fix is named.
+
+Undershoot 15.7 % high with the gate capacitance at one bias
+    The first fit took the gate node's capacitance at the gate level halfway through the load
+    step's current (5.94 pF at tt) and put all of it from gate to vdd. The model then dipped to
+    84.6 mV against the transistors' 73.2 mV. The pass device's gate capacitance grows from 3.7 pF
+    at no load to 6.3 pF at 5 mA, and the dip happens while the gate has moved only part of the
+    way. The fit now takes the charge that the swing moves (Simpson's rule over no load, halfway
+    and full load, 5.06 pF), and the measured gate-to-out part (0.87 pF) goes from gate to out. The
+    error fell to 2.2 %, and to 1.4 to 3.7 % at the five corners.
+
+Model settled with the gate at 7.5 V
+    In an operating point with no nodeset the model found a solution with the output at 6.95 V. The
+    pass device's channel-length factor (1 + lambda * V_SD) turned negative for V_SD below
+    -1/lambda, which made the reverse current flow the wrong way. The factor now takes the magnitude
+    of V_SD (smoothed over 1 mV), and the unit test of the model's operating point against its
+    equations solved in Python reads within 20 uV.
+
+Supply rejection 10 dB high on the model
+    With the amplifier's output resistance taken to vdd alone, the model's gate followed vdd
+    exactly and the supply rejection at 1 kHz read 60 dB against the transistors' 50 dB (tt,
+    5 mA). The transistors' amplifier current rises 5 to 10 % faster with vdd than with the gate
+    voltage. The fit now adds g_dd, the rest, from a supply sweep with the gate held. At ff_hot a
+    sweep of 50 mV either side reached the edge of M4's saturation and gave 1.37 uS, so both slopes
+    are now local (10 mV). g_dd changes sign between no load and full load, and the sweep is at full
+    load. The model then reads within 0.5 dB of the transistors at 5 mA and 3 to 5 dB low at no
+    load (``runs/model_records.md``).
+
+Records broke off with a missing variable
+    The records ran the five corners in threads, and each model run set SPICE_USERINIT_DIR in the
+    process environment and removed it afterwards, so two runs removed it twice. The folder with the
+    model's .spiceinit is now an argument of the run.

@@ -32,40 +32,51 @@ current come from outside.
 ## Results
 
 The core (bias, error amplifier and trim array) is drawn (`layout/gigrail_core.py`), and every
-bench simulates its extraction (C only) with the schematic pass device and capacitors. All figures
-below come from that extracted core, from run `2026-12-25-d2aa48c` (`signoff run
-signoff/gigrail.toml` at commit d2aa48c), recorded in `runs/2026-12-25-d2aa48c.md`. Worst of the
+bench simulates its extraction (C only) with the schematic pass device and capacitors. The figures
+marked "extracted" come from run `2026-12-25-1b88c8c` (`signoff run signoff/gigrail.toml` at
+commit 1b88c8c), recorded in `runs/2026-12-25-1b88c8c.md`, and those marked "model" from the fitted
+Verilog-A model's records at commit 08ed34e (`make records`, `runs/model_records.md`). Worst of the
 five corners (tt, ss_cold, ss_hot, fs_hot, ff_hot) unless the row says otherwise. The core alone
 passes DRC and LVS (`signoff run signoff/gigrail_core.toml`, recorded in the same file).
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Output before trim, tt, 16 mismatch samples | 580..620 mV | 600.3..603.5 mV | tt |
-| Output before trim, every corner | 580..620 mV | 601.5..602.9 mV | ss_hot |
-| Output after trim, 27 C, 1.2 V, 0/0.5/5 mA, 10 samples | 590..610 mV | 596.5..603.5 mV | tt, ss_cold, ff_hot |
-| Trim step at the 01111 to 10000 carry, 10 samples | 0..1.4 mV | 1.15..1.32 mV | ss_cold |
-| Quiescent current, Ib included | at most 100 uA | 82.3 uA | tt |
-| Load regulation | at most 4 V/A | 1.57 V/A | ss_hot |
-| Line regulation | at most 3 %/V | 0.64 %/V | fs_hot, 5 mA |
-| Dropout at 5 mA | at most 300 mV | 284.6 mV | ss_cold, fs_hot |
-| DC loop gain, 5 mA | at least 45 dB | 62.6 dB | fs_hot |
-| Crossover, 5 mA | at least 150 kHz | 836 kHz | ss_hot |
-| Phase margin, 0/0.5/5 mA | at least 55 deg | 63.7 deg | tt, 0 mA |
-| Ringing after a tenth more load | at most 5 % | 0.20 % | ff_hot |
-| Supply rejection at 1 kHz, 5 mA / 0 mA | at least 30 / 20 dB | 45.1 / 50.2 dB | fs_hot, ss_hot |
-| Load step undershoot / release overshoot, codes 00000, 10000, 11111 | at most 200 / 250 mV | 96.9 / 106.6 mV | ss_hot |
-| Settling after step / release, codes 00000, 10000, 11111 | at most 5 us | 1.39 / 2.14 us | ss_hot |
-| Line step 1.08 to 1.32 V and back, 5 mA, codes 00000, 10000, 11111 | at most 150 mV | 48.2 mV | ss_hot |
-| Output noise, 10 Hz to 100 kHz, 5 mA | at most 30 uV | 19.4 uV | tt |
-| Start-up peak, Ib with vdd or 10 us late, code 10000 / 00000 and 11111 / 10 mismatch samples | at most 660 mV | 631.4 / 649.3 / 634.3 mV | ss_hot, ss_hot, fs_hot |
-| Start-up settling to 1 %, same cases | at most 50 us | 15.0 / 16.2 / 15.1 us | ss_cold, ss_hot, ss_cold |
-| Gate floor at dropout (error amplifier budget) | at most 0.33 V | 0.398 V, open | ff_hot |
-| Model against transistors | at most 15 % | not built | |
-| Trim register logic and flow | | not built | |
+| Figure | Limit | Result | Where | From |
+|---|---|---|---|---|
+| Output before trim, tt, 16 mismatch samples | 580..620 mV | 600.3..603.5 mV | tt | extracted |
+| Output before trim, every corner | 580..620 mV | 601.5..602.9 mV | ss_hot | extracted |
+| Output after trim, 27 C, 1.2 V, 0/0.5/5 mA, 10 samples | 590..610 mV | 596.5..603.5 mV | tt, ss_cold, ff_hot | extracted |
+| Trim step at the 01111 to 10000 carry, 10 samples | 0..1.4 mV | 1.15..1.32 mV | ss_cold | extracted |
+| Trim transfer, 32 codes, each corner at its own supply and temperature | | 576..581 to 616..621 mV, carry 1.03..1.31 mV | | model |
+| Quiescent current, Ib included | at most 100 uA | 82.3 uA | tt | extracted |
+| Load regulation | at most 4 V/A | 1.57 V/A | ss_hot | extracted |
+| Line regulation | at most 3 %/V | 0.64 %/V | fs_hot, 5 mA | extracted |
+| Dropout at 5 mA | at most 300 mV | 284.6 mV | ss_cold | extracted |
+| DC loop gain, 5 mA | at least 45 dB | 62.6 dB | fs_hot | extracted |
+| Crossover, 5 mA | at least 150 kHz | 836 kHz | ss_hot | extracted |
+| Phase margin, 0/0.5/5 mA | at least 55 deg | 63.7 deg | tt, 0 mA | extracted |
+| Ringing after a tenth more load | at most 5 % | 0.21 % | ff_hot | extracted |
+| Supply rejection at 1 kHz, 5 mA / 0 mA | at least 30 / 20 dB | 45.1 / 50.2 dB | fs_hot, ss_hot | extracted |
+| Supply rejection at 1 kHz, 5 mA / 0 mA | | 45.3 / 45.8 dB | fs_hot | model |
+| Load step undershoot / release overshoot, codes 00000, 10000, 11111 | at most 200 / 250 mV | 97.0 / 106.7 mV | ss_hot | extracted |
+| Settling after step / release, codes 00000, 10000, 11111 | at most 5 us | 1.39 / 2.15 us | ss_hot | extracted |
+| Line step 1.08 to 1.32 V and back, 5 mA, codes 00000, 10000, 11111 | at most 150 mV | 48.3 mV | ss_hot | extracted |
+| Output noise, 10 Hz to 100 kHz, 5 mA | at most 30 uV | 19.4 uV | tt | extracted |
+| Start-up peak, Ib with vdd or 10 us late, code 10000 / 00000 and 11111 / 10 mismatch samples | at most 660 mV | 631.4 / 649.3 / 634.3 mV | ss_hot, ss_hot, fs_hot | extracted |
+| Start-up settling to 1 %, same cases | at most 50 us | 15.0 / 16.2 / 15.1 us | ss_cold, ss_hot, ss_cold | extracted |
+| Gate floor at dropout (error amplifier budget) | at most 0.33 V | 0.398 V, open | ff_hot | extracted |
+| Model against transistors, load step undershoot | at most 15 % | 3.4 % (1.4 to 3.4 %) | ss_cold | model and extracted |
+| Fitted Cc (project row) | 13..17 pF | 13.5..16.5 pF | ff_hot, ss_hot | model fit |
+| Trim register: failed checks / unknown bits after reset | 0 / 0 | 0 / 0 | | Icarus |
+| Trim register flow: route violations, derate | 0, at least 5 % | 0, 5 % | | OpenROAD |
+| Trim register setup / hold slack, slow and fast corners | at least 0 | 15.27 / 0.455 ns, 15.69 / 0.191 ns | | OpenROAD |
+
+Three planted faults are caught in the same run: Cc returned to vss (`cc_to_vss`, phase margin),
+Cc built from one tile of three (`cc_one_tile`, fitted Cc), and the trim register reset to 00000
+(`reset_zero`, the self-checking bench). A fourth, a pair finger's drain via dropped from the
+layout (`pair_drain_via`), is caught by LVS in `signoff/gigrail_core.toml`.
 
 The open items, with their reasons, are listed in `signoff/pending`. The datasheet
-(`doc/datasheet.rst`) has the full table and the main curves, and the design note
-(`doc/design_note.rst`) the reasons for each size.
+(`doc/datasheet.rst`) has the full table, the model's parameters at every corner and the main
+curves, and the design note (`doc/design_note.rst`) the reasons for each size.
 
 ## Commands
 
@@ -73,17 +84,26 @@ The open items, with their reasons, are listed in `signoff/pending`. The datashe
     make test     # the drawn core, unit tests, then signoff run on every configuration in signoff/
 
 `make gds` draws the core into `build/gds/gigrail_core.gds` and prints the script's own measure of
-the latch-up tie distance and the wide-line spacing. `make headroom` records the common-mode window
+the latch-up tie distance and the wide-line spacing. `make records` fits the model at the five
+corners and records the trim transfer, the supply rejection and the output impedance on it in
+`runs/model_records.md`, and writes the tt fit's offset and bit weights into
+`model/gigrail_fit_tt.svh` for the logic bench. `make plots` draws the datasheet's curves from the
+last sign-off run and the records. `python3 tools/logic.py` runs the trim register's
+self-checking Icarus bench, and `bash flow/flow.sh` takes the register through the stock
+OpenROAD flow into `build/flow` (about a minute). `make headroom` records the common-mode window
 runs in `runs/headroom.md`, `make crossings` (with `CORE=` an extracted netlist) runs each block's
 shortest bench at the crossings of process, supply, temperature and passives into
-`runs/crossings.md`, and `make tables` builds the gm/ID tables under `build/gmid/`. The crossings
-and the headroom runs are outside CI.
+`runs/crossings.md`, and `make tables` builds the gm/ID tables under `build/gmid/`. The crossings,
+the headroom runs, the records and the plots are outside CI.
 
 ## Tools the project needs
 
 - `signoff`, the sign-off command of this machine. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice (45, with OSDI) and the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
+- ngspice (45, with OSDI), OpenVAF for the model, and the IHP SG13G2 PDK under
+  `$PDK_ROOT/ihp-sg13g2`.
+- Icarus Verilog (iverilog, vvp) for the trim register's bench, and OpenROAD-flow-scripts in
+  `$FLOW_HOME` with OpenROAD and Yosys for its flow.
 - Python 3 with numpy and gdstk (the layout script). The datasheet plots (`tools/plots.py`) also
   need matplotlib.
 - KLayout, which signoff uses for DRC, LVS and extraction, and whose kit PCells draw the devices.
