@@ -39,16 +39,6 @@ def compile_model(work):
     return target
 
 
-def init_with_model(work, osdi):
-    """A .spiceinit that loads the kit's OSDI models and the compiled Gigrail model."""
-    folder = Path(work) / "spiceinit_model"
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = sorted((ngspice.pdk_root() / ngspice.KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in [*kit, osdi]]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
-
-
 def model_macro(params):
     """The macro's subcircuit with the fitted model in place of its transistors."""
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
@@ -75,7 +65,7 @@ def model_deck(path, header, params, values=None):
 
 def run_model(deck, work, osdi, name):
     """Run a deck on the model, with a .spiceinit that loads it."""
-    return ngspice.run(deck, work, name, init=init_with_model(work, osdi))
+    return ngspice.run(deck, work, name, init=ngspice.write_init(Path(work) / "spiceinit_model", [osdi]))
 
 
 def undershoot(folder):

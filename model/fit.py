@@ -404,14 +404,18 @@ def core_deck(includes, vdd, vdig, v_gate, v_gate_full, wire):
     return "\n".join(lines) + "\n"
 
 
-def wire_capacitors(top=ROOT / "cells/gigrail.spice"):
-    """The macro's wire-load capacitors on the gate, with vss as ground (the gate node's run)."""
-    found = []
+def wire_loads(top=ROOT / "cells/gigrail.spice"):
+    """The macro's wire-load capacitors, as (name, first node, second node, value)."""
     for line in top.read_text().splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0].upper().startswith("C") and "gate" in fields[1:3]:
-            found.append(" ".join([fields[0], *["0" if node == "vss" else node for node in fields[1:3]],
-                                   fields[3]]))
+        if len(fields) == 4 and fields[0].upper().startswith("C"):
+            yield fields[0], fields[1], fields[2], fields[3]
+
+
+def wire_capacitors(top=ROOT / "cells/gigrail.spice"):
+    """The wire-load capacitors on the gate, with vss as ground (the gate node's run)."""
+    found = [" ".join([name, *["0" if node == "vss" else node for node in (first, second)], value])
+             for name, first, second, value in wire_loads(top) if "gate" in (first, second)]
     if not found:
         raise FitError(f"{top.name} holds no wire capacitor on the gate")
     return found
@@ -419,12 +423,8 @@ def wire_capacitors(top=ROOT / "cells/gigrail.spice"):
 
 def wire_output(top=ROOT / "cells/gigrail.spice"):
     """Sum of the macro's wire-load capacitors from out to vss, in farads."""
-    total = 0.0
-    for line in top.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0].upper().startswith("C") and sorted(fields[1:3]) == ["out", "vss"]:
-            total += spice_number(fields[3])
-    return total
+    return sum(spice_number(value) for _, first, second, value in wire_loads(top)
+               if sorted((first, second)) == ["out", "vss"])
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

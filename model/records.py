@@ -46,15 +46,15 @@ def model_header(corner):
     return f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n.param vdig={corner.vdd:g}\n"
 
 
-def deck(title, corner, params, values, supply, control):
+def deck(title, corner, params, values, control, extra=()):
     # The harness sets its own defaults, so the values come again after it, as in a bench deck.
     text = "\n".join([
         f"* {title}",
         model_header(corner).rstrip("\n"),
         decks.parameters(values).rstrip("\n"),
         decks.expand(decks.TOP).rstrip("\n"),
-        decks.read(decks.HARNESS).rstrip("\n"),
-        *supply,
+        decks.bench_lines().rstrip("\n"),
+        *extra,
         decks.parameters(values).rstrip("\n"),
         ".control",
         "set wr_singlescale",
@@ -67,11 +67,6 @@ def deck(title, corner, params, values, supply, control):
     return bench.swap_macro(text, params)
 
 
-def steady_supply(ac_supply=0):
-    return [f"Vdd vdd 0 dc {{vdd}} ac {ac_supply}", "Iib vdd ib 10u", "Rsense out sense 1",
-            "Vdemand demand 0 {iload}"]
-
-
 def trim_transfer(corner, params, work, osdi):
     """vout at every code, at no load and full load."""
     table = []
@@ -79,7 +74,7 @@ def trim_transfer(corner, params, work, osdi):
         row = [code]
         for iload in (LOADS[0], LOADS[-1]):
             text = deck("gigrail model: trim transfer", corner, params, {"code": code, "iload": iload},
-                        steady_supply(), ["op", "let vout = v(out)", "print vout"])
+                        ["op", "let vout = v(out)", "print vout"])
             figures = ngspice.figures(bench.run_model(text, work, osdi, f"trim_{code:02d}_{iload * 1e3:g}mA"))
             if "vout" not in figures:
                 raise RecordError(f"no vout at code {code}, {iload * 1e3:g} mA")
@@ -94,13 +89,13 @@ def frequency_records(corner, params, work, osdi):
     for iload in LOADS:
         name = f"{iload * 1e3:g}mA"
         text = deck("gigrail model: supply rejection", corner, params, {"iload": iload},
-                    steady_supply(ac_supply=1), [f"ac {AC_SWEEP}", "let psrr = -db(v(out))",
-                                                 "wrdata psrr.txt psrr"])
+                    [f"ac {AC_SWEEP}", "let psrr = -db(v(out))", "wrdata psrr.txt psrr"])
         bench.run_model(text, work, osdi, f"psrr_{name}")
         freq, psrr = fit.read_table(Path(work) / "psrr.txt", 2).T
+        # the supply's ac 1 is the supply rejection's input, so the probe runs with it off
         text = deck("gigrail model: output impedance", corner, params, {"iload": iload},
-                    steady_supply() + ["Iprobe 0 out dc 0 ac 1"],
-                    [f"ac {AC_SWEEP}", "let zout = mag(v(out))", "wrdata zout.txt zout"])
+                    ["alter @Vdd[acmag] = 0", f"ac {AC_SWEEP}", "let zout = mag(v(out))",
+                     "wrdata zout.txt zout"], extra=["Iprobe 0 out dc 0 ac 1"])
         bench.run_model(text, work, osdi, f"zout_{name}")
         freq_z, zout = fit.read_table(Path(work) / "zout.txt", 2).T
         if len(freq) != len(freq_z) or not np.allclose(freq, freq_z):

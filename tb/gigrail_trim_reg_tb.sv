@@ -97,6 +97,22 @@ module gigrail_trim_reg_tb;
         #1;
     endtask
 
+    // With reset low: reset holds over a rising edge with load high, then releases after a
+    // falling edge, and the first rising edge with load low keeps 10000.
+    task automatic hold_and_release_reset(input logic [4:0] code, input string after);
+        load = 1'b1;
+        code_in = code;
+        @(posedge clk);
+        #1 check("reset held over a rising edge with load high");
+        @(negedge clk);
+        #2;
+        rst_n = 1'b1;
+        load = 1'b0;
+        @(posedge clk);
+        #1 check({"first rising edge after ", after, ", load low"});
+        #1;
+    endtask
+
     initial begin
         $timeformat(-9, 1, " ns", 0);
 
@@ -111,17 +127,7 @@ module gigrail_trim_reg_tb;
         check_window("reset before any clock edge");
 
         // reset holds over an edge with load high
-        load = 1'b1;
-        code_in = 5'b00111;
-        @(posedge clk);
-        #1 check("reset held over a rising edge with load high");
-        @(negedge clk);
-        #2;
-        rst_n = 1'b1;
-        load = 1'b0;
-        @(posedge clk);
-        #1 check("first rising edge after reset, load low");
-        #1;
+        hold_and_release_reset(5'b00111, "reset");
 
         // every code, loaded and then held while code_in moves
         for (int code = 0; code < 32; code++) begin
@@ -161,15 +167,7 @@ module gigrail_trim_reg_tb;
         expected = RESET_CODE;
         check("reset asserted between edges");
         check_window("reset asserted between edges");
-        @(posedge clk);
-        #1 check("reset held over a rising edge with load high");
-        @(negedge clk);
-        #2;
-        rst_n = 1'b1;
-        load = 1'b0;
-        @(posedge clk);
-        #1 check("first rising edge after a reset, load low");
-        #1;
+        hold_and_release_reset(5'b11011, "a reset");
         cycle(1'b1, 5'b01100, "load 01100 after a reset");
 
         // reset pulse that ends before the next edge

@@ -39,19 +39,24 @@ def corner_header(process, temp, res="typ", cap="typ", mismatch=False, seed=1):
     ]) + "\n"
 
 
+def write_init(folder, extra=()):
+    """A .spiceinit in folder that loads the kit's OSDI models and any extra compiled models."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((pdk_root() / KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise SimulationError("no OSDI models in the kit")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in [*osdi, *extra]]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
 def init_dir(work):
     """A folder holding a .spiceinit that loads the kit's OSDI models; signoff's own when it set one."""
     given = os.environ.get("SPICE_USERINIT_DIR")
     if given and Path(given, ".spiceinit").is_file():
         return Path(given)
-    folder = Path(work) / "spiceinit"
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = sorted((pdk_root() / KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise SimulationError("no OSDI models in the kit")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return folder
+    return write_init(Path(work) / "spiceinit")
 
 
 def run(deck, work, name="run", timeout=600, init=None):
