@@ -16,7 +16,10 @@ Rt2 0 t2 1k
 Rt1 0 t1 1k
 Rt0 0 t0 1k
 
-xcore ref sense gate ib t4 t3 t2 t1 t0 vcore 0 gigrail_core
+* powered up
+Rpd 0 pd 1k
+
+xcore ref sense gate ib pd t4 t3 t2 t1 t0 vcore 0 gigrail_core
 xpass gate out vdd gigrail_pass
 Rbleed out 0 12k
 Cout out 0 150p

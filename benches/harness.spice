@@ -23,7 +23,15 @@ Rt2 t2d t2 1k
 Rt1 t1d t1 1k
 Rt0 t0d t0 1k
 
-xdut ref sense out ib t4 t3 t2 t1 t0 vdd 0 gigrail
+* power-down pin like the trim pins, low unless a bench sets pd; pd_edge starts a 10 ns change to
+* the other level, which lasts pd_width
+.param pd=0
+.param pd_edge=1
+.param pd_width=1
+Vpd pdd 0 pulse({vdig*pd} {vdig*(1-pd)} {pd_edge} 10n 10n {pd_width} {pd_width+1})
+Rpd pdd pd 1k
+
+xdut ref sense out ib pd t4 t3 t2 t1 t0 vdd 0 gigrail
 Cload out 0 100p
 
 * load: demand from v(demand) at 1 V per A; it fades out below about 50 mV so out is never pulled negative
@@ -33,5 +41,6 @@ Bload out 0 I=v(demand)*0.5*(1+tanh((v(out)-0.05)/0.01))
 * The operating point search starts from the working point. With an ideal 10 uA into ib it once
 * settled with ib at -4.4 V and the output at 11 mV (a trim read, ff_hot), and once met a nearly
 * singular matrix (fs_hot, code 10000). A nodeset only seeds the search, so the point found is
-* still a solution of the circuit; transients from uic ignore it.
+* still a solution of the circuit. A transient with initial conditions (uic) would start from the
+* nodeset instead of from rest, so no bench uses them.
 .nodeset v(ib)=0.3 v(out)=0.6

@@ -17,8 +17,9 @@ print gate_headroom
 print vout iq_op > op_point.txt
 
 * A failed operating point falls back to a transient one without an error, so iq is read at the
-* settled end of a start-up and the op figure is kept beside it as a check.
-tran 20n 40u uic
+* settled end of a start-up from rest (the supply's time-zero values) and the op figure is kept
+* beside it as a check.
+tran 20n 40u
 let vout = v(out)
 let supply = -i(vdd)
 wrdata op_tran.txt vout supply

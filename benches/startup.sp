@@ -9,7 +9,9 @@ set wr_vecnames
 option numdgt=10
 * 20 ns steps read the peak and the settling as 10 ns steps do, within 10 uV and 1 ns. The record
 * holds 60 us, past the 50 us settling limit; a later settling fails the tail check of the measure.
-tran 20n 60u uic
+* The record starts from the operating point at time zero, where vdd and Ib are still 0, so it
+* starts from rest. Initial conditions would take the harness's nodeset as the starting state.
+tran 20n 60u
 let vout = v(out)
 let vdd = v(vdd)
 wrdata startup.txt vout vdd

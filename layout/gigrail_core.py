@@ -45,8 +45,12 @@ SIZES = {
     "M1": (10, 4, 2), "M2": (10, 4, 2),
     "M3": (200, 2, 20), "M4": (200, 2, 20),
     "MB": (8, 1, 1), "MT": (8, 1, 1),
-    "MKN": (1, 2, 1), "MKR": (4, 1, 1), "MKV": (8, 4, 1), "MKU": (0.15, 20, 1),
-    "MIP": (0.3, 0.13, 1), "MIN": (1.2, 0.13, 1), "MS": (2, 0.13, 1),
+    "XPDP": (0.6, 0.13, 1), "XPDN": (0.3, 0.13, 1),
+    "XSW": (1, 0.13, 1), "MBZ": (0.3, 0.13, 1),
+    "MKN": (1, 2, 1), "MKR": (4, 1, 1), "MKV": (8, 4, 1), "MKU": (0.15, 20, 1), "MKP": (0.3, 0.13, 1),
+    "MIP": (0.3, 0.13, 1), "MIN": (1.2, 0.13, 1), "MGP": (0.6, 0.13, 1), "MGN": (0.3, 0.13, 1),
+    "MKH": (4, 1, 1), "MTP": (0.3, 0.13, 1), "MTN": (0.3, 4, 1), "MKC": (10, 8, 1),
+    "MS": (2, 0.13, 1),
     "XRN": (0.5, 20),
 }
 
@@ -86,8 +90,10 @@ def devices():
         "ntap_bar": ("ntap1", {"w": "4u", "l": "0.78u"}),
         "ntap": ("ntap1", {}),
     }
-    for name, kind in (("MKN", "nmos"), ("MKR", "pmos"), ("MKV", "nmos"), ("MKU", "pmos"),
-                       ("MIP", "pmos"), ("MIN", "nmos"), ("MS", "pmos")):
+    for name, kind in (("XPDP", "pmos"), ("XPDN", "nmos"), ("XSW", "nmos"), ("MBZ", "nmos"),
+                       ("MKN", "nmos"), ("MKR", "pmos"), ("MKV", "nmos"), ("MKU", "pmos"), ("MKP", "pmos"),
+                       ("MIP", "pmos"), ("MIN", "nmos"), ("MGP", "pmos"), ("MGN", "nmos"),
+                       ("MKH", "pmos"), ("MTP", "pmos"), ("MTN", "nmos"), ("MKC", "nmos"), ("MS", "pmos")):
         found[name.lower()] = mos(kind, *SIZES[name])
     return found
 
@@ -446,101 +452,202 @@ def bias_row(drawing, x, y, rail_top, gap=1.2):
             (middle, strip_nets([("ib", "vss")], "vss"), middle.fingers[0]),
             (right, strip_nets([tail, None], "tail"), right.fingers[0])]
 
-    # the three gates on one strap, tied to MB's drain
+    # the three gates on one strap
     gate_strap = strap(drawing, [finger for _, _, finger in rows], "top")
     for row, nets, _ in rows:
         for strip, net in zip(row.strips, nets):
             if net == "vss":
                 extend(drawing, strip, rail_top)
             elif net == "ib":
-                extend(drawing, strip, gate_strap.y1)
-                drawing.cont(strip.cx, gate_strap.cy)
                 ib = strip
     tail_strips = [left.strips[2], right.strips[0]]
+
+    # bias out at the strap's right end, down to Metal3 beside the row
+    tap_x = right.fingers[0].cx
+    bias_x = right.activ.x1 + 0.6
+    drawing.cont(tap_x, gate_strap.cy)
+    drawing.hwire(1, tap_x - CONT_M1_PAD / 2, bias_x + VIA_PAD[1] / 2, gate_strap.cy, CONT_M1_PAD)
+    drawing.via(1, 3, bias_x, gate_strap.cy)
 
     # dummy gates to vss
     for finger, strip in ((left.fingers[0], left.strips[0]), (right.fingers[1], right.strips[2])):
         tie_gate(drawing, finger, strip)
-    return {"tail": tail_strips, "ib": ib, "x1": right.activ.x1, "top": gate_strap.y1}
+    return {"tail": tail_strips, "ib": ib, "bias": (bias_x, gate_strap.cy), "x1": right.activ.x1,
+            "top": gate_strap.y1}
 
 
-def clamp(drawing, x, y, rail_top, ready_y, replica_y):
-    """The start clamp and XRN, the NMOS devices and XRN at y and the PMOS devices in one well above."""
+def inverter(drawing, low_name, high_name, x, y, well_y, input_y, rail_top):
+    """An NMOS at (x, y) under a PMOS at well_y on one vertical gate, with the input contact on the left at
+    input_y, the NMOS source down to the rail and the drains joined. Returns the PMOS, the input contact
+    and the output bar."""
+    low = drawing.place(low_name, x, y)
+    gate = low.fingers[0]
+    high = drawing.place(high_name, gate.cx - drawing.shape(high_name).fingers[0].cx, well_y)
+    drawing.rect(POLY, gate.x0, gate.y1 - 0.01, gate.x1, high.fingers[0].y0 + 0.01)
+    tap = (low.strips[0].x0 - 0.45, input_y)
+    drawing.rect(POLY, tap[0], input_y - POLY_PAD / 2, gate.x1, input_y + POLY_PAD / 2)
+    drawing.poly_contact(*tap)
+    extend(drawing, low.strips[0], rail_top)
+    out = Rect(min(low.strips[1].x0, high.strips[1].x0), low.strips[1].y0,
+               max(low.strips[1].x1, high.strips[1].x1), high.strips[1].y1)
+    drawing.rect(METAL[1], out.x0, out.y0, out.x1, out.y1)
+    return high, tap, out
+
+
+def power_down(drawing, x, y, rail_top, ready_y, bias_y):
+    """The pd input inverter and the devices that pd and pdn drive: NMOS devices at y, PMOS devices in a well
+    of their own above."""
     well_y = y + 2.6
+    pd_y = y + 0.9
+    pdn_y = y + 1.9
+    pitch = drawing.shape("xpdn").activ.x1 + 0.6
 
-    # replica leg, MKN under the MKR diode
+    # input inverter
+    high, pd_tap, pdn = inverter(drawing, "xpdn", "xpdp", x, y, well_y, pd_y, rail_top)
+    drawing.drop("pd", 1, *pd_tap)
+
+    # ready pull-up MKP, gate on pdn from the left
+    mkp = drawing.place("mkp", x + 2 * pitch, well_y)
+    finger = mkp.fingers[0]
+    pdn_tap = (mkp.strips[0].x0 - 0.45, pdn_y)
+    drawing.rect(POLY, pdn_tap[0], pdn_y - POLY_PAD / 2, finger.x1, pdn_y + POLY_PAD / 2)
+    drawing.rect(POLY, finger.x0, pdn_y, finger.x1, finger.y0 + 0.01)
+    drawing.poly_contact(*pdn_tap)
+    drawing.hwire(1, pdn.x0, pdn_tap[0], pdn_y, CONT_M1_PAD)
+    extend(drawing, mkp.strips[1], ready_y - 0.145)
+    strip_via(drawing, mkp.strips[1], ready_y)
+
+    # vdd, well and tie
+    vdd_y = well_y + 0.7
+    for strip in (high.strips[0], mkp.strips[0]):
+        extend(drawing, strip, vdd_y + 0.145)
+        strip_via(drawing, strip, vdd_y)
+    drawing.hwire(2, high.strips[0].x0, mkp.strips[0].x1, vdd_y)
+    tie_x = x + pitch + drawing.shape("xpdn").activ.cx
+    tie = drawing.place("ntap", tie_x - drawing.shape("ntap").activ.cx, well_y + 1.2)
+    drawing.via(1, 2, tie_x, tie.activ.cy, pads=False)
+    drawing.vwire(2, tie_x, vdd_y, tie.activ.cy + 0.145)
+    drawing.drop("vdd", 2, tie_x, vdd_y)
+    pmos = [high.activ, mkp.activ, tie.activ]
+    drawing.rect(NWELL, min(r.x0 for r in pmos) - 0.31, well_y - 0.31, max(r.x1 for r in pmos) + 0.31,
+                 tie.activ.y1 + 0.31)
+
+    # bias cut: XSW joins ib to bias under MKP, MBZ pulls bias to vss
+    xsw = drawing.place("xsw", x + 2 * pitch, y)
+    drawing.rect(POLY, xsw.fingers[0].x0, xsw.fingers[0].y1 - 0.01, xsw.fingers[0].x1, pdn_y)
+    drawing.drop("ib", 1, xsw.strips[1].cx, xsw.strips[1].cy)
+    mbz = drawing.place("mbz", x + pitch, y)
+    finger = mbz.fingers[0]
+    drawing.rect(POLY, x, pd_y - POLY_PAD / 2, finger.x1, pd_y + POLY_PAD / 2)
+    drawing.rect(POLY, finger.x0, finger.y1 - 0.01, finger.x1, pd_y)
+    extend(drawing, mbz.strips[0], rail_top)
+    drawing.rect(METAL[1], mbz.strips[1].x0, bias_y - VIA_PAD[1] / 2, xsw.strips[0].x1, mbz.strips[1].y1)
+    drawing.via(1, 2, (mbz.strips[1].x0 + xsw.strips[0].x1) / 2, bias_y, pads=False)
+
+    return {"x1": mkp.activ.x1}
+
+
+def clamp(drawing, x, y, rail_top, ready_y, replica_y, bias_y):
+    """The start clamp with its release timer, XRN and MKC: the NMOS devices and XRN at y, the PMOS devices
+    in one well above and MKC at the right end."""
+    well_y = y + 2.6
+    vdd_y = well_y + 0.7
+    hsrc_y = vdd_y + 0.6
+    gate_y = vdd_y + 1.0
+    input_y = y + 1.9
+
+    # replica leg, MKN under the MKR diode, and MKH beside MKR on the same gate
     mkn = drawing.place("mkn", x, y)
     mkr = drawing.place("mkr", mkn.strips[1].cx - drawing.shape("mkr").strips[1].cx, well_y)
+    mkh = drawing.place("mkh", mkr.activ.x1 + 0.7, well_y)
     extend(drawing, mkn.strips[0], rail_top)
     drawing.rect(METAL[1], mkn.strips[1].x0, mkn.strips[1].y1 - 0.01, mkn.strips[1].x1, mkr.strips[1].y0 + 0.01)
     finger = mkr.fingers[0]
-    drawing.rect(POLY, finger.x0, finger.y1 - 0.01, mkr.strips[1].x1 + 0.15, finger.y1 + POLY_PAD)
+    drawing.rect(POLY, finger.x0, finger.y1 - 0.01, mkh.fingers[0].x1, finger.y1 + POLY_PAD)
     drawing.cont(mkr.strips[1].cx, finger.y1 + POLY_PAD / 2)
     extend(drawing, mkr.strips[1], replica_y + 0.145)
     strip_via(drawing, mkr.strips[1], replica_y)
-    ib_x, ib_y = gate_tap(drawing, mkn.fingers[0], "bottom")
-    drawing.via(1, 2, ib_x, ib_y, pads=False)
+    bias_x, _ = gate_tap(drawing, mkn.fingers[0], "bottom")
+    drawing.via(1, 2, bias_x, bias_y, pads=False)
 
-    # inverter MIN/MIP on one vertical gate, drains joined
-    inverter_x = mkn.activ.x1 + 1.8
-    low = drawing.place("min", inverter_x, y)
-    gate = low.fingers[0]
-    high = drawing.place("mip", gate.cx - drawing.shape("mip").fingers[0].cx, well_y)
-    top_gate = high.fingers[0]
-    drawing.rect(POLY, gate.x0, gate.y1 - 0.01, gate.x1, top_gate.y0 + 0.01)
-    ready_tap = (low.strips[0].x0 - 0.45, ready_y)
-    drawing.rect(POLY, ready_tap[0], ready_y - POLY_PAD / 2, gate.x1, ready_y + POLY_PAD / 2)
-    drawing.poly_contact(*ready_tap)
+    # ready to go, go to gob
+    first_x = max(mkn.activ.x1 + 1.2, mkh.activ.x1 + 1.0)
+    first, ready_tap, go = inverter(drawing, "min", "mip", first_x, y, well_y, ready_y, rail_top)
     drawing.via(1, 2, *ready_tap, pads=False)
-    extend(drawing, low.strips[0], rail_top)
-    hold = Rect(min(low.strips[1].x0, high.strips[1].x0), low.strips[1].y0,
-                max(low.strips[1].x1, high.strips[1].x1), high.strips[1].y1)
-    drawing.rect(METAL[1], hold.x0, hold.y0, hold.x1, hold.y1)
+    second, go_tap, gob = inverter(drawing, "mgn", "mgp", first.activ.x1 + 1.0, y, well_y, input_y, rail_top)
+    drawing.hwire(1, go.x0, go_tap[0], input_y, CONT_M1_PAD)
 
-    # clamp device MS on the inverter output
-    ms = drawing.place("ms", high.activ.x1 + 1.2, well_y)
-    hold_x, hold_y = gate_tap(drawing, ms.fingers[0], "bottom")
-    drawing.rect(METAL[1], hold.x0, hold_y - CONT_M1_PAD / 2, hold_x, hold_y + CONT_M1_PAD / 2)
+    # release timer, MTP over MTN with MTP's drain above MTN's
+    timer = drawing.place("mtp", second.activ.x1 + 1.0, well_y)
+    sink = drawing.place("mtn", timer.strips[1].x0 - drawing.shape("mtn").strips[0].x0, y)
+    gob_tap = (timer.strips[0].x0 - 0.45, input_y)
+    neck = sink.fingers[0].x0 + 0.3
+    drawing.rect(POLY, gob_tap[0], input_y - POLY_PAD / 2, neck, input_y + POLY_PAD / 2)
+    drawing.rect(POLY, timer.fingers[0].x0, input_y, timer.fingers[0].x1, timer.fingers[0].y0 + 0.01)
+    drawing.rect(POLY, sink.fingers[0].x0, sink.fingers[0].y1 - 0.01, neck, input_y)
+    drawing.poly_contact(*gob_tap)
+    drawing.hwire(1, gob.x0, gob_tap[0], input_y, CONT_M1_PAD)
+    extend(drawing, timer.strips[0], hsrc_y + 0.145)
+    strip_via(drawing, timer.strips[0], hsrc_y)
+    strip_via(drawing, mkh.strips[1], hsrc_y)
+    drawing.hwire(2, mkh.strips[1].x0, timer.strips[0].x1, hsrc_y)
+    hold = sink.strips[0]
 
-    # weak pull-up MKU
-    mku = drawing.place("mku", ms.activ.x1 + 1.5, well_y)
+    # clamp device MS on hold
+    ms = drawing.place("ms", timer.activ.x1 + 1.2, well_y)
+    ms_x, ms_y = gate_tap(drawing, ms.fingers[0], "bottom")
+    drawing.rect(METAL[1], hold.x0, ms_y - CONT_M1_PAD / 2, ms_x, ms_y + CONT_M1_PAD / 2)
+
+    # weak pull-up MKU, its vss gate on MTN's source strip
+    vss_x = sink.strips[1].cx
+    mku = drawing.place("mku", vss_x - 0.6 - drawing.shape("mku").fingers[0].x0, well_y)
+    if mku.activ.x0 < ms.activ.x1 + 1.0:
+        raise LayoutError("MKU comes too close to MS")
     finger = mku.fingers[0]
-    vss_x = finger.x0 + 0.6
     drawing.rect(POLY, vss_x - 0.15, finger.y0 - TAP_OFFSET, vss_x + 0.15, finger.y0 + 0.01)
     drawing.poly_contact(vss_x, finger.y0 - TAP_OFFSET)
     drawing.vwire(1, vss_x, rail_top, finger.y0 - TAP_OFFSET, 0.2)
     extend(drawing, mku.strips[1], ready_y - 0.145)
     strip_via(drawing, mku.strips[1], ready_y)
 
-    # vdd line over the well, with its tie
-    vdd_y = well_y + 0.7
-    for strip in (mkr.strips[0], high.strips[0], ms.strips[0], mku.strips[0]):
-        extend(drawing, strip, vdd_y + 0.145)
-        strip_via(drawing, strip, vdd_y)
-    gate_y = vdd_y + 1.0
+    # vdd line over the well, with its tie over MKU in the middle of the well (LU.a)
+    pmos = [mkr, mkh, first, second, timer, ms, mku]
+    for device in pmos:
+        if device is not timer:
+            extend(drawing, device.strips[0], vdd_y + 0.145)
+            strip_via(drawing, device.strips[0], vdd_y)
     extend(drawing, ms.strips[1], gate_y + 0.155)
     drawing.drop("gate", 1, ms.strips[1].cx, gate_y)
-    tie = drawing.place("ntap", mku.activ.cx - drawing.shape("ntap").activ.cx, well_y + 1.2)
-    tie_x, tie_y = tie.activ.cx, tie.activ.cy
+    left, right = min(d.activ.x0 for d in pmos), max(d.activ.x1 for d in pmos)
+    tie_x = max((left + right) / 2, mku.activ.x0 + 1.0)
+    tie = drawing.place("ntap", tie_x - drawing.shape("ntap").activ.cx, well_y + 1.2)
+    tie_y = tie.activ.cy
     drawing.via(1, 2, tie_x, tie_y, pads=False)
     drawing.vwire(2, tie_x, vdd_y, tie_y + 0.145, 0.3)
     drawing.hwire(2, mkr.strips[0].x0, tie_x + 0.15, vdd_y)
-    drawing.drop("vdd", 2, mku.activ.x0 + 3.0, vdd_y)
-    pmos = [mkr.activ, high.activ, ms.activ, mku.activ]
-    drawing.rect(NWELL, min(r.x0 for r in pmos) - 0.31, well_y - 0.31, max(r.x1 for r in pmos) + 0.31,
-                 max(r.y1 for r in pmos) + 0.31)
+    drawing.drop("vdd", 2, tie_x, vdd_y)
+    drawing.rect(NWELL, left - 0.31, well_y - 0.31, right + 0.31, max(d.activ.y1 for d in pmos) + 0.31)
 
-    # XRN under MKU, ib end on the left, joined to MKN's gate
+    # XRN under MKU, bias end on the left
     resistor = drawing.place("xrn", vss_x + 1.2 - drawing.shape("xrn", 90).box.x0, y + 0.2, rotation=90)
     heads = resistor.strips
-    ib_head, nbias_head = heads[0], heads[-1]
-    drawing.via(1, 2, ib_head.cx, ib_head.cy, pads=False)
-    drawing.hwire(2, ib_x, ib_head.cx + 0.15, ib_y)
-    drawing.vwire(2, ib_head.cx, ib_y, ib_head.cy + 0.145)
-    drawing.drop("ib", 2, mkn.activ.x1 + 0.9, ib_y)
+    bias_head, nbias_head = heads[0], heads[-1]
+    drawing.via(1, 2, bias_head.cx, bias_head.cy, pads=False)
+    drawing.vwire(2, bias_head.cx, bias_y, bias_head.cy + 0.145)
     drawing.drop("nbias", 1, nbias_head.cx, nbias_head.cy)
 
-    return {"ready_x1": mku.strips[1].cx + 0.15, "replica_x1": mkr.strips[1].cx + 0.15}
+    # timer capacitance MKC at the right end, gate on hold at its top, the rest on vss
+    mkc = drawing.place("mkc", max(mku.box.x1, resistor.box.x1) + 1.0, rail_top + 0.4)
+    for strip in mkc.strips:
+        extend(drawing, strip, rail_top)
+    top_x, top_y = gate_tap(drawing, mkc.fingers[0], "top")
+    drawing.via(1, 2, top_x, top_y, pads=False)
+    drawing.rect(METAL[1], hold.x0, hold.y0, hold.x1, top_y + 0.145)
+    drawing.via(1, 2, hold.cx, top_y, pads=False)
+    drawing.hwire(2, hold.cx - 0.15, top_x + 0.15, top_y)
+
+    return {"ready_x1": mku.strips[1].cx + 0.15, "replica_x1": mkr.strips[1].cx + 0.15,
+            "bias_x1": bias_head.cx + 0.15, "x1": mkc.activ.x1, "top": top_y + CONT_M1_PAD / 2}
 
 
 def vss_rail(drawing, x0, x1, y):
@@ -553,8 +660,9 @@ def vss_rail(drawing, x0, x1, y):
     return y + 0.8
 
 
-TRACKS = [("vss", SUPPLY), ("ib", 0.4), ("nbias", 0.4), ("mirr", 0.4), ("gate", 0.4), ("vdd", SUPPLY)]
-PORTS_ON_TRACKS = ("vss", "ib", "gate", "vdd")
+# pd sits beside ib on the left edge, where the macro's routes to the core's ports already arrive
+TRACKS = [("vss", SUPPLY), ("pd", 0.4), ("ib", 0.4), ("nbias", 0.4), ("mirr", 0.4), ("gate", 0.4), ("vdd", SUPPLY)]
+PORTS_ON_TRACKS = ("vss", "pd", "ib", "gate", "vdd")
 
 
 def channel(drawing, y, terminals):
@@ -1123,17 +1231,25 @@ def draw(work):
     # trim array at the bottom, channel above it
     trim = trim_block(drawing, 0.0, 0.0)
     trim_x1, trim_top = trim["box"][2], trim["box"][3]
-    rail_y = trim_top + 8.5
+    rail_y = trim_top + 1.5 + sum(width + 0.5 for _, width in TRACKS)
     rail_top = rail_y + 0.8
     device_y = rail_y + 2.6
 
-    # pair, bias, MKV and the clamp in one band over the vss rail
+    # pair, bias, MKV, power-down and the clamp in one band over the vss rail
     pair = pair_row(drawing, 2.0, device_y)
     bias = bias_row(drawing, pair["row"].activ.x1 + 2.5, device_y, rail_top)
     mkv = drawing.place("mkv", bias["x1"] + 2.0, device_y)
     ready_y = device_y + 1.5
     replica_y = mkv.fingers[0].y1 + TAP_OFFSET
-    parts = clamp(drawing, mkv.activ.x1 + 2.5, device_y, rail_top, ready_y, replica_y)
+    bias_y = device_y - 0.5      # level with MKN's gate contact
+    down = power_down(drawing, mkv.activ.x1 + 1.0, device_y, rail_top, ready_y, bias_y)
+    parts = clamp(drawing, down["x1"] + 1.8, device_y, rail_top, ready_y, replica_y, bias_y)
+
+    # bias line under the band, from the strap across to MKN and XRN
+    bias_x, strap_y = bias["bias"]
+    drawing.vwire(3, bias_x, bias_y, strap_y)
+    drawing.via(2, 3, bias_x, bias_y)
+    drawing.hwire(2, bias_x, parts["bias_x1"], bias_y)
 
     # tail line
     tail_y = pair["buses"]["tail"]
@@ -1149,9 +1265,9 @@ def draw(work):
     drawing.hwire(2, mkv.strips[1].x0, parts["ready_x1"], ready_y)
 
     # mirror over the band, then the rail under it as wide as the widest row
-    band_top = max(pair["top"], bias["top"], replica_y + WIRE / 2)
+    band_top = max(pair["top"], bias["top"], replica_y + WIRE / 2, parts["top"])
     mirror = mirror_row(drawing, 2.0, band_top + 1.2)
-    vss_rail(drawing, 0.5, max(trim_x1, mirror["x1"] + 1.0) - 0.5, rail_y)
+    vss_rail(drawing, 0.5, max(trim_x1, mirror["x1"] + 1.0, parts["x1"] + 1.0) - 0.5, rail_y)
 
     # pair to mirror
     for net, x in (("gate", pair["x0"] + 20.0), ("mirr", pair["x0"] + 7.0)):

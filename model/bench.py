@@ -18,7 +18,7 @@ import ngspice  # noqa: E402
 SOURCE = ROOT / "model/gigrail.va"
 LOADSTEP = ROOT / "benches/loadstep.sp"
 MACRO = re.compile(r"^\.subckt gigrail .*?^\.ends gigrail\s*$", re.M | re.S | re.I)
-PORTS = "ref sense out ib t4 t3 t2 t1 t0 vdd vss"
+PORTS = "ref sense out ib pd t4 t3 t2 t1 t0 vdd vss"
 
 
 class BenchError(RuntimeError):
@@ -50,12 +50,28 @@ def model_macro(params):
     ]) + "\n"
 
 
+def macro_ports(subcircuit):
+    """The port list of a .subckt line and its continuation lines, in lower case."""
+    lines = subcircuit.splitlines()
+    statement = [lines[0]]
+    for line in lines[1:]:
+        if not line.startswith("+"):
+            break
+        statement.append(line[1:])
+    return " ".join(" ".join(statement).split()[2:]).lower()
+
+
 def swap_macro(deck, params):
     """The deck with the macro's subcircuit swapped for the fitted model."""
-    swapped, count = MACRO.subn(lambda _: model_macro(params).rstrip("\n"), deck)
-    if count != 1:
-        raise BenchError(f"found the macro's subcircuit {count} times in the deck, expected once")
-    return swapped
+    found = MACRO.findall(deck)
+    if len(found) != 1:
+        raise BenchError(f"found the macro's subcircuit {len(found)} times in the deck, expected once")
+
+    # the model's ports are wired by position, so a macro with other ports would be miswired
+    ports = macro_ports(found[0])
+    if ports != PORTS:
+        raise BenchError(f"the macro's ports are '{ports}', the model's '{PORTS}'")
+    return MACRO.sub(lambda _: model_macro(params).rstrip("\n"), deck)
 
 
 def model_deck(path, header, params, values=None):

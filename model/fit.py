@@ -348,11 +348,12 @@ def core_deck(includes, vdd, vdig, v_gate, v_gate_full, wire):
     lines = [
         "* gigrail model fit: error amplifier, trim and gate node",
         *[f".include {path}" for path in includes],
-        "xcore ref sense gate ib t4 t3 t2 t1 t0 vdd 0 gigrail_core",
+        "xcore ref sense gate ib pd t4 t3 t2 t1 t0 vdd 0 gigrail_core",
         "xpass gate out vdd gigrail_pass",
         *wire,
         f"Vdd vdd 0 {vdd}",
         "Iib vdd ib 10u",
+        "Rpd pd 0 1k",
         f"Vref ref 0 {V_REF}",
         f"Vsense sense 0 {V_REF}",
         f"Vgate gate 0 dc {v_gate:.6f} ac 1",

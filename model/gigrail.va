@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gigrail_va(ref, sense, out, ib, t4, t3, t2, t1, t0, vdd, vss);
-    inout ref, sense, out, ib, t4, t3, t2, t1, t0, vdd, vss;
-    electrical ref, sense, out, ib, t4, t3, t2, t1, t0, vdd, vss;
+module gigrail_va(ref, sense, out, ib, pd, t4, t3, t2, t1, t0, vdd, vss);
+    inout ref, sense, out, ib, pd, t4, t3, t2, t1, t0, vdd, vss;
+    electrical ref, sense, out, ib, pd, t4, t3, t2, t1, t0, vdd, vss;
     electrical gate, zc;
 
     // error amplifier
@@ -41,10 +41,17 @@ module gigrail_va(ref, sense, out, ib, t4, t3, t2, t1, t0, vdd, vss);
     // bias pin load, only so that ib has a defined level
     parameter real r_ib = 40e3 from (0:inf);
 
+    // power-down: the start clamp, a 2 um/0.13 um PMOS fully on, is 0.8 to 1.2 kOhm over the corners
+    parameter real r_clamp = 1e3 from (0:inf);
+
     // keeps channel-length modulation positive in reverse, without a kink at V_SD = 0
     localparam real v_small = 1e-3;
 
-    real v_half, v_trim, v_d, u_t, v_sg, v_sd, v_p, f_source, f_drain, i_d;
+    // pd switches smoothly over about 40 mV, which helps convergence on its edges. Beyond 0.4 V
+    // from the threshold the tanh rounds to exactly 1, so with pd low the fitted model is unchanged.
+    localparam real v_pd_edge = 20e-3;
+
+    real v_half, v_trim, active, v_d, u_t, v_sg, v_sd, v_p, f_source, f_drain, i_d;
 
     analog begin
         u_t = $vt;
@@ -57,13 +64,19 @@ module gigrail_va(ref, sense, out, ib, t4, t3, t2, t1, t0, vdd, vss);
                + w_3 * (V(t3, vss) > v_half ? 1.0 : 0.0)
                + w_4 * (V(t4, vss) > v_half ? 1.0 : 0.0);
 
+        // 1 with pd low, 0 in power-down
+        active = 0.5 * (1 - tanh((V(pd, vss) - v_half) / v_pd_edge));
+
         // EA: transconductor limited to the tail current, output resistance to vdd
         v_d = V(sense, ref) - v_os - v_trim;
-        I(vdd, gate) <+ i_tail * tanh(g_m1 * v_d / i_tail);
-        I(vdd, gate) <+ V(vdd, gate) / r_ea;
+        I(vdd, gate) <+ active * i_tail * tanh(g_m1 * v_d / i_tail);
+        I(vdd, gate) <+ active * V(vdd, gate) / r_ea;
 
         // The output does not follow vdd exactly; v_os holds at the fit's supply level v_dd0.
-        I(vdd, gate) <+ g_dd * (V(vdd, vss) - v_dd0);
+        I(vdd, gate) <+ active * g_dd * (V(vdd, vss) - v_dd0);
+
+        // start clamp, with no tail to pull against in power-down
+        I(vdd, gate) <+ (1 - active) * V(vdd, gate) / r_clamp;
 
         // gate capacitance, its gate-drain part to out
         I(vdd, gate) <+ (c_g - c_gd) * ddt(V(vdd, gate));

@@ -6,6 +6,7 @@
 `endif
 
 module gigrail_model (
+    input  logic               pd,
     input  logic        [4:0]  trim,
     output logic signed [31:0] vout_uv
 );
@@ -18,8 +19,11 @@ module gigrail_model (
     localparam int WEIGHT3_UV = (`GIGRAIL_WEIGHT3_UV);
     localparam int WEIGHT4_UV = (`GIGRAIL_WEIGHT4_UV);
 
-    // An unknown code gives an unknown output rather than the weights of its known bits.
-    assign vout_uv = $isunknown(trim) ? 'x
+    // An unknown code gives an unknown output rather than the weights of its known bits. In
+    // power-down the output is discharged whatever the code.
+    assign vout_uv = $isunknown(pd) ? 'x
+                   : pd ? 0
+                   : $isunknown(trim) ? 'x
                    : VREF_UV + OFFSET_UV
                      + (trim[0] ? WEIGHT0_UV : 0)
                      + (trim[1] ? WEIGHT1_UV : 0)

@@ -16,6 +16,7 @@ module gigrail_trim_reg_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic load = 1'b0;
+    logic pd = 1'b0;
     logic [4:0] code_in = 5'b00000;
     logic [4:0] trim;
     logic signed [31:0] vout_uv;
@@ -35,6 +36,7 @@ module gigrail_trim_reg_tb;
     );
 
     gigrail_model model (
+        .pd(pd),
         .trim(trim),
         .vout_uv(vout_uv)
     );
@@ -70,7 +72,9 @@ module gigrail_trim_reg_tb;
     task automatic check(input string step);
         if (trim !== expected)
             fail($sformatf("%s: trim %b, expected %b", step, trim, expected));
-        else if (vout_uv !== summed_uv(expected))
+        else if (pd === 1'b1 && vout_uv !== 0)
+            fail($sformatf("%s: the model gives %0d uV in power-down, expected 0", step, vout_uv));
+        else if (pd !== 1'b1 && vout_uv !== summed_uv(expected))
             fail($sformatf("%s: the model gives %0d uV for %b, the fit sums to %0d uV",
                            step, vout_uv, expected, summed_uv(expected)));
     endtask
@@ -95,6 +99,17 @@ module gigrail_trim_reg_tb;
             expected = code;
         check(step);
         #1;
+    endtask
+
+    // Power-down over a rising edge with load low: the output is 0 while the register keeps its
+    // code, and it is back at the code's value once pd falls.
+    task automatic power_down(input logic [4:0] code);
+        cycle(1'b1, code, $sformatf("load %b before power-down", code));
+        pd = 1'b1;
+        #1 check($sformatf("power-down at %b", code));
+        cycle(1'b0, ~code, $sformatf("power-down at %b, code_in inverted", code));
+        pd = 1'b0;
+        #1 check($sformatf("power-down at %b released", code));
     endtask
 
     // With reset low: reset holds over a rising edge with load high, then releases after a
@@ -143,6 +158,19 @@ module gigrail_trim_reg_tb;
                     || vout_of_code[code + 1] <= vout_of_code[code])
                 fail($sformatf("step from %b to %b: %0d uV to %0d uV is not a rise", code[4:0],
                                5'(code + 1), vout_of_code[code], vout_of_code[code + 1]));
+
+        // unknown power-down level
+        pd = 1'bx;
+        #1;
+        if (!$isunknown(vout_uv))
+            fail($sformatf("pd unknown: the model gives %0d uV, expected an unknown output", vout_uv));
+        pd = 1'b0;
+        #1 check("pd low again after an unknown level");
+
+        // power-down at both ends and the middle of the code range
+        power_down(5'b00000);
+        power_down(RESET_CODE);
+        power_down(5'b11111);
 
         // load high only between rising edges
         load = 1'b1;

@@ -108,6 +108,11 @@ class Bench(unittest.TestCase):
                 self.assertEqual(figures("--fit", CASES / folder), {"failures": count, "unknown_after_reset": 0})
         self.assertGreater(figures("--model", CASES / "model_swapped_bits.sv")["failures"], 0)
 
+    def test_power_down_checks(self):
+        # exact count: the unknown pd level, then three checks with pd high at each of three codes
+        self.assertEqual(figures("--model", CASES / "model_ignores_pd.sv"),
+                         {"failures": 10, "unknown_after_reset": 0})
+
 
 class Refusals(unittest.TestCase):
 

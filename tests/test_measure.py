@@ -297,6 +297,23 @@ class LoadStep(Folder):
     def test_peak_larger_than_dip(self):
         self.check(0.04, 0.12, 0.4 * US, 1.2 * US)
 
+    def test_level_read_before_the_edge(self):
+        # The output answers the moment the load moves, with an 8 ns time constant, so it has
+        # covered two thirds of its swing by the time the load has moved 1 % of its 1 us edge.
+        # The levels held before the edges give 50 mV of undershoot and 60 mV of overshoot; read
+        # where the load has moved 1 %, they would be 16 and 20 mV.
+        time = np.linspace(0, 60 * US, 60001)
+        iload = ramp(time, self.rise_at, self.width, 0, 5 * MA) - ramp(time, self.fall_at, self.width, 0, 5 * MA)
+        vout = np.full(len(time), 0.61)
+        loaded = (time > self.rise_at) & (time <= self.fall_at)
+        vout[loaded] = 0.56 + 0.05 * np.exp(-(time[loaded] - self.rise_at) / 8e-9)
+        released = time > self.fall_at
+        vout[released] = 0.62 - 0.06 * np.exp(-(time[released] - self.fall_at) / 8e-9)
+        write_table(self.folder / "loadstep.txt", ("time", time), [("vout", vout), ("iload", iload)])
+        figures, _ = self.figures_of("loadstep")
+        self.assertClose(figures["undershoot"], 50.0, 0.001)
+        self.assertClose(figures["overshoot"], 60.0, 0.001)
+
     def test_missing_edge(self):
         time = self.time
         write_table(self.folder / "loadstep.txt", ("time", time),
@@ -537,6 +554,147 @@ class Startup(Folder):
         with self.assertRaisesRegex(measure.MeasureError, "last tenth"):
             self.figures_of("startup")
 
+    def test_not_from_rest(self):
+        # a record that opens at the nodeset's 380 mV with vdd at 0, as an initial-condition run did
+        time = self.write()
+        vout = np.maximum(ramp(time, 3 * US, 3 * US, 0, 0.65), 0.38 * np.exp(-time / (0.5 * US)))
+        vdd = ramp(time, 1 * US, 10 * US, 0, 1.2)
+        write_table(self.folder / "startup.txt", ("time", time), [("vout", vout), ("vdd", vdd)])
+        with self.assertRaisesRegex(measure.MeasureError, "does not start from rest, vout is 380 mV"):
+            self.figures_of("startup")
+
+    def test_just_at_rest(self):
+        time = self.write()
+        vout = ramp(time, 3 * US, 3 * US, 0, 0.65) + 0.9e-3 * (time == 0)
+        vdd = ramp(time, 1 * US, 10 * US, 0, 1.2)
+        write_table(self.folder / "startup.txt", ("time", time), [("vout", vout), ("vdd", vdd)])
+        self.figures_of("startup")
+
+
+# power-down pin
+
+class Wakeup(Folder):
+    edge = 5 * US + 5e-9      # middle of pd's 10 ns fall at 5 us
+
+    def write(self, vout, pd, end=20 * US):
+        time = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+        write_table(self.folder / "wakeup.txt", ("time", time), [("vout", vout(time)), ("pd", pd(time))])
+
+    @staticmethod
+    def pd_falling(time):
+        return 1.2 - ramp(time, 5 * US, 10e-9, 0, 1.2)
+
+    @staticmethod
+    def vout_rising(time):
+        # off, then a ramp to 640 mV and a 1 us decay to 600 mV
+        vout = ramp(time, 5.2 * US, 0.4 * US, 0, 0.64)
+        late = time > 5.6 * US
+        vout[late] = 0.6 + 0.04 * np.exp(-(time[late] - 5.6 * US) / US)
+        return vout
+
+    def test_known_answer(self):
+        self.write(self.vout_rising, self.pd_falling)
+        figures, _ = self.figures_of("wakeup")
+        final = 0.6 + 0.04 * math.exp(-(20 * US - 5.6 * US) / US)
+        settled = 5.6 * US + US * math.log(0.04 / (0.01 * final + final - 0.6))
+        self.assertClose(figures["time"], (settled - self.edge) / US, 0.002)
+        self.assertClose(figures["peak"], 640.0, 0.0005)
+
+    def test_last_fall_after_a_pulse(self):
+        # pd pulses high from 5 to 5.2 us during regulation; the output bumps to 650 mV while pd
+        # is high, which is before the wake-up and is not its peak
+        def pd(time):
+            return ramp(time, 5 * US, 10e-9, 0, 1.2) - ramp(time, 5.2 * US, 10e-9, 0, 1.2)
+
+        def vout(time):
+            out = 0.6 + ramp(time, 5.0 * US, 0.1 * US, 0, 0.05) - ramp(time, 5.1 * US, 0.1 * US, 0, 0.05)
+            after = time > 5.2 * US
+            out[after] = 0.6 - 0.03 * np.exp(-(time[after] - 5.2 * US) / (0.5 * US))
+            return out
+
+        self.write(vout, pd)
+        figures, notes = self.figures_of("wakeup")
+        settle = 5.2 * US + 0.5 * US * math.log(0.03 / 0.006) - (5.2 * US + 5e-9)
+        self.assertClose(figures["time"], settle / US, 0.002)
+        self.assertClose(figures["peak"], 600.0, 0.0005)
+        self.assertIn("pd falls at 5.2", notes[0])
+
+    def test_never_falls(self):
+        self.write(self.vout_rising, lambda time: np.full(len(time), 1.2) - ramp(time, 5 * US, 1e-8, 0, 0.1))
+        with self.assertRaisesRegex(measure.MeasureError, "does not switch"):
+            self.figures_of("wakeup")
+
+    def test_rises_again(self):
+        self.write(self.vout_rising, lambda time: self.pd_falling(time) + ramp(time, 15 * US, 1e-8, 0, 1.2))
+        with self.assertRaisesRegex(measure.MeasureError, "rises again"):
+            self.figures_of("wakeup")
+
+    def test_not_settled(self):
+        # cut off while the output still rises
+        self.write(self.vout_rising, self.pd_falling, end=5.5 * US)
+        with self.assertRaisesRegex(measure.MeasureError, "last tenth"):
+            self.figures_of("wakeup")
+
+    def test_missing_pd(self):
+        time = np.linspace(0, 20 * US, 2001)
+        write_table(self.folder / "wakeup.txt", ("time", time), [("vout", self.vout_rising(time))])
+        with self.assertRaisesRegex(measure.MeasureError, "no column pd"):
+            self.figures_of("wakeup")
+
+
+class Entry(Folder):
+    edge = 5 * US + 5e-9
+
+    def write(self, vout, pd=None, end=30 * US):
+        time = np.linspace(0, end, int(round(end / 2e-9)) + 1)
+        pd = pd or (lambda time: ramp(time, 5 * US, 10e-9, 0, 1.2))
+        write_table(self.folder / "entry.txt", ("time", time), [("vout", vout(time)), ("pd", pd(time))])
+
+    @staticmethod
+    def vout_falling(time, bump=0.004):
+        # 600 mV, up by bump within 20 ns of the edge, then a 2 us decay
+        out = 0.6 + ramp(time, 5 * US, 20e-9, 0, bump)
+        late = time > 5.02 * US
+        out[late] = (0.6 + bump) * np.exp(-(time[late] - 5.02 * US) / (2 * US))
+        return out
+
+    def test_known_answer(self):
+        self.write(self.vout_falling)
+        figures, notes = self.figures_of("entry")
+        self.assertClose(figures["rise"], 4.0, 0.001)
+        fall = 5.02 * US + 2 * US * math.log(0.604 / 0.06) - self.edge
+        self.assertClose(figures["fall"], fall / US, 0.002)
+        self.assertIn("600 mV", notes[0])
+
+    def test_larger_rise(self):
+        self.write(lambda time: self.vout_falling(time, bump=0.012))
+        figures, _ = self.figures_of("entry")
+        self.assertClose(figures["rise"], 12.0, 0.001)
+
+    def test_stays_high(self):
+        self.write(lambda time: np.full(len(time), 0.6))
+        with self.assertRaisesRegex(measure.MeasureError, "stays above 60 mV"):
+            self.figures_of("entry")
+
+    def test_pd_never_rises(self):
+        self.write(self.vout_falling, lambda time: np.full(len(time), 0.0) + ramp(time, 5 * US, 1e-8, 0, 0.1))
+        with self.assertRaisesRegex(measure.MeasureError, "does not switch"):
+            self.figures_of("entry")
+
+    def test_pd_falls_again(self):
+        self.write(self.vout_falling, lambda time: ramp(time, 5 * US, 1e-8, 0, 1.2) - ramp(time, 20 * US, 1e-8, 0, 1.2))
+        with self.assertRaisesRegex(measure.MeasureError, "falls again"):
+            self.figures_of("entry")
+
+    def test_garbled(self):
+        self.write(self.vout_falling)
+        path = self.folder / "entry.txt"
+        lines = path.read_text().splitlines()
+        lines[100] = lines[100].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(measure.MeasureError, "unreadable number"):
+            self.figures_of("entry")
+
 
 # quiescent current at the end of a start-up
 
@@ -548,7 +706,7 @@ class OperatingPoint(Folder):
         # charging current of the output capacitors and a slow tail, then the settled current
         supply = self.final + 5e-3 * np.exp(-time / (0.2 * US)) + 20e-6 * np.exp(-time / tau)
         supply += ripple * np.sin(2 * math.pi * time / (1 * US))
-        vout = 0.6 - 0.05 * np.exp(-time / tau)
+        vout = 0.6 * (1 - np.exp(-time / tau))
         write_table(self.folder / "op_tran.txt", ("time", time), [("vout", vout), ("supply", supply)])
         (self.folder / "op_point.txt").write_text(f"vout = {vout_op:.10e}\niq_op = {iq_op:.10e}\n")
         return time, supply
@@ -585,6 +743,13 @@ class OperatingPoint(Folder):
     def test_record_too_short(self):
         self.write(end=12 * US)
         with self.assertRaisesRegex(measure.MeasureError, "shorter than"):
+            self.figures_of("op")
+
+    def test_not_from_rest(self):
+        time, supply = self.write()
+        vout = 0.6 - 0.22 * np.exp(-time / (3 * US))
+        write_table(self.folder / "op_tran.txt", ("time", time), [("vout", vout), ("supply", supply)])
+        with self.assertRaisesRegex(measure.MeasureError, "does not start from rest, vout is 380 mV"):
             self.figures_of("op")
 
     def test_missing_operating_point(self):

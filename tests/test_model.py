@@ -202,8 +202,16 @@ class BenchFigures(unittest.TestCase):
 
     def test_macro_is_swapped_once(self):
         deck = bench.model_deck(bench.LOADSTEP, "* header\n", {"g_m1": 1e-4})
-        self.assertEqual(deck.count("Nmodel ref sense out ib t4 t3 t2 t1 t0 vdd vss gigrail_fitted"), 1)
+        self.assertEqual(deck.count("Nmodel ref sense out ib pd t4 t3 t2 t1 t0 vdd vss gigrail_fitted"), 1)
         self.assertNotIn("gigrail_core", deck)
+
+    def test_macro_with_other_ports_fails(self):
+        with self.assertRaisesRegex(bench.BenchError, "ports"):
+            bench.model_deck(CASES / "old_ports.sp", "* header\n", {"g_m1": 1e-4})
+
+    def test_ports_over_continuation_lines(self):
+        text = ".subckt gigrail ref sense out ib\n+ pd t4 t3 t2 t1 t0\n+ vdd vss\nR1 out vss 1k\n.ends gigrail"
+        self.assertEqual(bench.macro_ports(text), bench.PORTS)
 
     def test_deck_without_macro_fails(self):
         with self.assertRaises(bench.BenchError):
@@ -238,23 +246,49 @@ class Equations(unittest.TestCase):
                 high = middle
         return (low + high) / 2
 
+    @classmethod
+    def setUpClass(cls):
+        cls.work = tempfile.TemporaryDirectory()
+        cls.osdi = bench.compile_model(cls.work.name)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.work.cleanup()
+
+    def operating_point(self, v_pd, iload):
+        """Output and internal gate voltage at code 10010, with pd driven through 1 kOhm."""
+        deck = "\n".join([
+            "* gigrail model operating point",
+            bench.model_macro(self.PARAMS),
+            "Vdd vdd 0 1.2",
+            "Vref ref 0 0.6",
+            "Rsense out sense 1",
+            "Iib vdd ib 10u",
+            "Vt4 t4 0 1.2", "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 1.2", "Vt0 t0 0 0",
+            f"Vpd pdd 0 {v_pd:g}", "Rpd pdd pd 1k",
+            f"Iload out 0 {iload:g}",
+            "xdut ref sense out ib pd t4 t3 t2 t1 t0 vdd 0 gigrail",
+            ".control", "op", "let vout = v(out)", 'let vgate = v("n.xdut.nmodel#gate")', "print vout vgate",
+            ".endc", ".end",
+        ]) + "\n"
+        figures = ngspice.figures(bench.run_model(deck, self.work.name, self.osdi, "op"))
+        return figures["vout"], figures["vgate"]
+
     def test_operating_point(self):
-        with tempfile.TemporaryDirectory() as work:
-            osdi = bench.compile_model(work)
-            deck = "\n".join([
-                "* gigrail model operating point",
-                bench.model_macro(self.PARAMS),
-                "Vdd vdd 0 1.2",
-                "Vref ref 0 0.6",
-                "Rsense out sense 1",
-                "Iib vdd ib 10u",
-                "Vt4 t4 0 1.2", "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 1.2", "Vt0 t0 0 0",
-                "Iload out 0 2m",
-                "xdut ref sense out ib t4 t3 t2 t1 t0 vdd 0 gigrail",
-                ".control", "op", "let vout = v(out)", "print vout", ".endc", ".end",
-            ]) + "\n"
-            figures = ngspice.figures(bench.run_model(deck, work, osdi, "op"))
-        self.assertAlmostEqual(figures["vout"], self.expected(0b10010, 2e-3), delta=20e-6)
+        for v_pd in (0, 0.4):
+            with self.subTest(v_pd=v_pd):
+                vout, _ = self.operating_point(v_pd, 2e-3)
+                self.assertAlmostEqual(vout, self.expected(0b10010, 2e-3), delta=20e-6)
+
+    def test_power_down(self):
+        # the pass device's leakage with its gate at vdd is all that reaches the bleed
+        leakage = self.PARAMS["r_b"] * fit.pass_current(self.PARAMS, 0, 1.2, fit.thermal_voltage(27))
+        for v_pd in (0.8, 1.2):
+            with self.subTest(v_pd=v_pd):
+                vout, vgate = self.operating_point(v_pd, 0)
+                self.assertAlmostEqual(vgate, 1.2, delta=2e-3)
+                self.assertLess(vout, 1e-3)
+                self.assertAlmostEqual(vout / leakage, 1, delta=0.05)
 
 
 if __name__ == "__main__":

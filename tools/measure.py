@@ -15,6 +15,8 @@ NOT_FINITE = {"nan", "inf", "infinity"}
 BAND = 0.01
 EDGE = 0.01
 TAIL = 0.1
+REST = 1e-3
+LOW_OUTPUT = 0.06
 
 
 class MeasureError(RuntimeError):
@@ -199,6 +201,21 @@ def pulse_edges(time, signal, name):
     return rise, fall, crossing(time, signal, rise, rise_level), crossing(time, signal, fall, fall_level)
 
 
+def edge_start(signal, index, level):
+    """The last sample at or before index where signal still holds level, the start of its edge.
+
+    An edge is found where it has moved EDGE of its step, so the sample just before that is
+    already on the edge; the level before an edge is read where the edge begins.
+    """
+    tolerance = 1e-6 * np.max(np.abs(signal))
+    start = index
+    while start > 0 and abs(signal[start] - level) > tolerance:
+        start -= 1
+    if abs(signal[start] - level) > tolerance:
+        raise MeasureError("the record opens on an edge")
+    return start
+
+
 def settle_time(time, vout, first, last, start, stop, what):
     """Time from start until vout last lies outside the band around vout[last], judged on first..last."""
     final = vout[last]
@@ -222,11 +239,13 @@ def settle_time(time, vout, first, last, start, stop, what):
 
 def loadstep(time, vout, iload):
     rise, fall, rise_time, fall_time = pulse_edges(time, iload, "iload")
+    step = edge_start(iload, rise, iload.min())
+    release = edge_start(iload, fall, iload.max())
     end = len(time) - 1
     figures = {
-        "undershoot": (vout[rise - 1] - vout[rise:fall].min()) * 1e3,
-        "overshoot": (vout[fall:].max() - vout[fall - 1]) * 1e3,
-        "settle_step": settle_time(time, vout, rise, fall - 1, rise_time, fall_time, "load step") * 1e6,
+        "undershoot": (vout[step] - vout[step:release + 1].min()) * 1e3,
+        "overshoot": (vout[release:].max() - vout[release]) * 1e3,
+        "settle_step": settle_time(time, vout, rise, release, rise_time, fall_time, "load step") * 1e6,
         "settle_release": settle_time(time, vout, fall, end, fall_time, time[end], "load release") * 1e6,
     }
     return figures, []
@@ -234,8 +253,8 @@ def loadstep(time, vout, iload):
 
 def linestep(time, vout, vdd):
     rise, fall, _, _ = pulse_edges(time, vdd, "vdd")
-    up = np.abs(vout[rise:fall] - vout[rise - 1]).max() * 1e3
-    down = np.abs(vout[fall:] - vout[fall - 1]).max() * 1e3
+    up = np.abs(vout[rise:fall] - vout[edge_start(vdd, rise, vdd.min())]).max() * 1e3
+    down = np.abs(vout[fall:] - vout[edge_start(vdd, fall, vdd.max())]).max() * 1e3
     notes = [f"vdd up: {up:.4g} mV", f"vdd down: {down:.4g} mV"]
     return {"deviation": max(up, down)}, notes
 
@@ -317,10 +336,18 @@ def dropout(vin, vout, gate):
     return {"dropout": (vin_low - target) * 1e3, "gate_floor": gate_low}, [f"input at dropout: {vin_low:.4g} V"]
 
 
+def at_rest(vout, what):
+    """A record that claims to start from rest must open with the output at zero."""
+    if abs(vout[0]) > REST:
+        raise MeasureError(f"{what}: the record does not start from rest, vout is "
+                           f"{vout[0] * 1e3:.4g} mV at its first sample")
+
+
 def startup(time, vout, vdd):
     target = vdd[-1]
     if not target > 0 or vdd[0] > EDGE * target:
         raise MeasureError("vdd does not rise from zero in the record")
+    at_rest(vout, "start-up")
     rise = int(np.argmax(vdd > EDGE * target))
     start = crossing(time, vdd, rise, EDGE * target)
     end = len(time) - 1
@@ -329,6 +356,57 @@ def startup(time, vout, vdd):
         "settle": settle_time(time, vout, rise, end, start, time[end], "start-up") * 1e6,
     }
     return figures, []
+
+
+# power-down pin
+
+def pd_levels(pd):
+    low, high = pd.min(), pd.max()
+    if not high > 0.3 or high - low < 0.5 * high:
+        raise MeasureError(f"pd does not switch between levels ({low:.3g} to {high:.3g} V)")
+    return 0.5 * (low + high)
+
+
+def wakeup(time, vout, pd):
+    """Time from pd's last fall to vout within 1 % of its final value for good, and the peak after it."""
+    middle = pd_levels(pd)
+    above = pd > middle
+    falls = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    if not len(falls):
+        raise MeasureError("pd never falls in the record")
+    index = int(falls[-1])
+    if above[index:].any():
+        raise MeasureError("pd rises again after its last fall")
+    edge = crossing(time, pd, index, middle)
+    end = len(time) - 1
+    figures = {
+        "time": settle_time(time, vout, index, end, edge, time[end], "wake-up") * 1e6,
+        "peak": vout[index:].max() * 1e3,
+    }
+    return figures, [f"pd falls at {edge * 1e6:.4g} us"]
+
+
+def entry(time, vout, pd):
+    """Rise of vout above its level before pd's first rise, and the time from that rise to vout below 60 mV."""
+    middle = pd_levels(pd)
+    above = pd > middle
+    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    if not len(rises):
+        raise MeasureError("pd never rises in the record")
+    index = int(rises[0])
+    if not above[index:].all():
+        raise MeasureError("pd falls again after its rise")
+    edge = crossing(time, pd, index, middle)
+    level = vout[edge_start(pd, index, pd.min())]
+    low = np.nonzero(vout[index:] < LOW_OUTPUT)[0]
+    if not len(low):
+        raise MeasureError(f"vout stays above {LOW_OUTPUT * 1e3:g} mV after pd rises")
+    below = index + int(low[0])
+    figures = {
+        "rise": (vout[index:].max() - level) * 1e3,
+        "fall": (crossing(time, vout, below, LOW_OUTPUT) - edge) * 1e6,
+    }
+    return figures, [f"vout before pd rises: {level * 1e3:.6g} mV"]
 
 
 # operating point against the settled end of a start-up
@@ -372,6 +450,7 @@ def quiescent(time, vout, supply, vout_op, iq_op):
     The record must have settled: the mean current over its last SETTLED may differ by at most
     DRIFT from that over the SETTLED before.
     """
+    at_rest(vout, "start-up for iq")
     end = time[-1]
     if end - time[0] < 3 * SETTLED:
         raise MeasureError(f"the record is {end * 1e6:.3g} us long, shorter than {3 * SETTLED * 1e6:.3g} us")
@@ -414,6 +493,8 @@ KINDS = {
     "ringing": ringing_files,
     "dropout": lambda folder: dropout(*signals(folder, "dropout.txt", "v-sweep", ["vout", "gate"])),
     "startup": lambda folder: startup(*signals(folder, "startup.txt", "time", ["vout", "vdd"])),
+    "wakeup": lambda folder: wakeup(*signals(folder, "wakeup.txt", "time", ["vout", "pd"])),
+    "entry": lambda folder: entry(*signals(folder, "entry.txt", "time", ["vout", "pd"])),
 }
 
 

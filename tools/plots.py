@@ -80,6 +80,28 @@ def startup_plot():
     figure.savefig(OUT / "startup.png", dpi=80)
 
 
+def wakeup_plot():
+    figure, (pd_axis, out_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
+                                               gridspec_kw={"height_ratios": [1, 3]})
+    for case, label in (("tt_iload_0", "tt, 0 mA"), ("tt_iload_0.005", "tt, 5 mA"),
+                        ("ss_cold_iload_0", "ss_cold, 0 mA"), ("ss_cold_iload_0.005", "ss_cold, 5 mA")):
+        time, vout, pd = measure.signals(folder("wakeup", case), "wakeup.txt", "time", ["vout", "pd"])
+        edge = time[np.argmax(pd < 0.5 * pd.max())]
+        out_axis.plot((time - edge) * 1e6, vout * 1e3, label=label)
+        if case == "tt_iload_0":
+            pd_axis.plot((time - edge) * 1e6, pd, color="grey")
+    out_axis.axhline(660, color="red", linewidth=0.6, linestyle="--", label="peak limit")
+    out_axis.axvline(5, color="red", linewidth=0.6, linestyle=":", label="time limit")
+    out_axis.set_xlim(-1, 8)
+    pd_axis.set_ylabel("pd (V)")
+    out_axis.set_ylabel("out (mV)")
+    out_axis.set_xlabel("time from pd falling (us)")
+    out_axis.legend(fontsize=8)
+    pd_axis.set_title("Wake-up from power-down, extracted core")
+    figure.tight_layout()
+    figure.savefig(OUT / "wakeup.png", dpi=80)
+
+
 def record(corner, name):
     path = RECORDS / corner / name
     if not path.is_file():
@@ -152,6 +174,7 @@ def main():
     loop_plot()
     loadstep_plot()
     startup_plot()
+    wakeup_plot()
     model_step_plot()
     dropout_plot()
     psrr_plot()

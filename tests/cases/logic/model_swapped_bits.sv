@@ -4,11 +4,14 @@
 `endif
 
 module gigrail_model (
+    input  logic               pd,
     input  logic        [4:0]  trim,
     output logic signed [31:0] vout_uv
 );
 
-    assign vout_uv = $isunknown(trim) ? 'x
+    assign vout_uv = $isunknown(pd) ? 'x
+                   : pd ? 0
+                   : $isunknown(trim) ? 'x
                    : (`GIGRAIL_VREF_UV) + (`GIGRAIL_VOS_UV)
                      + (trim[0] ? (`GIGRAIL_WEIGHT0_UV) : 0)
                      + (trim[1] ? (`GIGRAIL_WEIGHT1_UV) : 0)
