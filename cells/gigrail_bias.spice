@@ -1,16 +1,19 @@
 * gigrail_bias: tail mirror, start clamp and power-down
 .subckt gigrail_bias ib pd tail nbias gate vdd vss
 
-* power-down input, a static CMOS level at vdd; minimum size, it only drives three gates
+* power-down input, a static CMOS level at vdd; minimum size, pdn drives only two small gates
 XPDP pdn pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XPDN pdn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * bias diode and 2x tail
 * 8/1 units at 1.25 uA/um: gm/ID 17 at tt (IC 1.6), V_DSAT 109 mV at ss_cold, so the tail at 0.19 V stays saturated
-* MB's diode connection runs through XSW, so in power-down MB is off with ib open and the pin takes
-* no current from the bias source; the switch carries only gate charge
+* MB's diode connection runs through the switch XSW, XSWP, so in power-down MB is off with ib open
+* and the pin takes no current from the bias source. The switch carries only gate charge. At a low
+* vdd the NMOS half alone barely conducts at ib's 0.45 V (ss_cold), and a dropout sweep down to
+* 0.6 V then lost its operating point, so the PMOS half keeps the diode closed there.
 XMB ib bias vss vss sg13_lv_nmos w=8u l=1u ng=1
 XSW ib pdn bias vss sg13_lv_nmos w=1u l=0.13u ng=1
+XSWP ib pd bias vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMT1 tail bias vss vss sg13_lv_nmos w=8u l=1u ng=1
 XMT2 tail bias vss vss sg13_lv_nmos w=8u l=1u ng=1
 * power-down: the mirror gates to vss, which cuts the tail, the trim units and the clamp's sense leg

@@ -101,11 +101,23 @@ compares it with the tail. MKV conducts, and MS lets go, only when the tail cond
 is a threshold above it. MKV's weak pull-up current (about 0.2 uA) returns through the tail. With
 Ib present the clamp costs about 0.8 uA, estimated from the mirror ratios.
 
-The inverter between MKV and MS has a strong NMOS (MIN 1.2/0.13 um against MIP 0.3/0.13 um), so
-its threshold sits well below vdd/2 and the clamp catches the output while it still follows a low
+The inverter after MKV has a strong NMOS (MIN 1.2/0.13 um against MIP 0.3/0.13 um), so its
+threshold sits well below vdd/2 and the clamp catches the output while it still follows a low
 vdd. With the first cut's 0.15 um MIN, two of ten mismatch samples at ff_hot let the output pass
-0.6 V and peak at 665 mV. The project rows on start-up over mismatch (ten samples at fs_hot and
-ss_cold) now read 634 mV and 15.1 us at worst.
+0.6 V and peak at 665 mV.
+
+The clamp does not let go at once either. A supply switched on by a power switch rises in about
+1 us, and the 20 uA tail cannot lift the gate of the 2.4 mm pass device against 15 pF of Cc at
+1.2 V/us, so a clamp that released as soon as the headroom was there left the output to follow vdd
+to almost 0.8 V. MS's gate (hold) is therefore driven by a small timer. A second inverter (MGP,
+MGN) turns the clamp inverter's output into a clean logic level gob. With gob low, MTP lets a copy
+of the replica current (MKH, 4/1 um, about 0.6 uA) charge hold, which carries the gate of MKC, a
+10/8 um NMOS used as a capacitor. MS lets go when hold nears vdd, 0.5 to 0.9 us after the headroom
+appeared, and by then a 1 us ramp is over. With gob high, MTN empties the timer in about 0.2 us.
+The second inverter is needed because ready's low level rests on the tail, 0.22 to 0.28 V, where a
+gate on it still leaks a few hundred nanoamperes at 85 C, which is as much as the timer current
+(``doc/failures.rst``). MKC's gate oxide leaks about 30 nA at tt and 0.3 uA at ff_hot while the
+macro runs, which MKH supplies, and nothing in power-down, when hold is at 0.
 
 MKN's gate sits on ib, not on nbias. nbias reaches Ib through XRN's 60 kOhm and carries the gates
 of the 384 trim fingers, so while Ib ramps it lags, and a replica on it sat near vdd and kept the

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first cut and closing its corners, with its cause and fix.
+Each failure met while building the first cut, closing its corners and adding the power-down pin,
+with its cause and fix.
 The figures before a fix come from exploratory schematic runs made during sizing, whose scratch
 scripts were not kept. The figures after a fix are those of run ``2026-12-25-66cff7e`` for the
 first cut and of run ``2026-12-25-745aac4-corners`` for the corner work, unless stated. Both are
@@ -92,8 +93,55 @@ Start-up peak 667 mV at sf, 85 C
     at once. The same crossing reads 632.5 mV on the schematic, and 651.2 mV at code 11111 and
     614.5 mV at code 00000 (scratch runs of the crossing's deck).
 
+Output followed a 1 us supply ramp
+    With vdd ramped in 1 us and Ib with it, the output peaked at 776 mV at tt, 790 mV at ss_hot,
+    794 mV at fs_hot and 844 mV at ff_hot (scratch runs of the schematic before the power-down pin;
+    ss_cold read 604 mV). The clamp let go as soon as the headroom sense saw the tail conduct, while vdd still rose at
+    1.2 V/us, and the 20 uA tail cannot lift the gate of a 2.4 mm pass device against 15 pF of Cc at
+    that rate, so the output rode up with vdd. The clamp's release now waits on a timer. Once the
+    headroom is there, a copy of the replica current (MKH, about 0.6 uA) charges an NMOS capacitor
+    (MKC, 10/8 um) on the clamp's gate, and MS lets go only when that node nears vdd, about 0.6 us
+    later. With the timer the 1 us ramp peaks at 602 to 605 mV on the schematic (scratch runs).
+
+Release timer held half way at fs_hot and ff_hot
+    In the timer's first cut, MKH's current-limited pull-up drove the clamp's gate directly against
+    the inverter's NMOS MIN, whose gate sat on ready. Ready's low level rests on the tail (0.22 to
+    0.28 V), where the 1.2/0.13 um MIN still leaks a few hundred nanoamperes at 85 C. The node
+    stopped at 0.54 V (fs_hot) and 0.81 V (ff_hot), MS stayed half on, and the output settled at
+    489 mV and 297 mV. A longer MIN (0.3/4 um) still left 0.35 uA of leakage against 0.8 uA of
+    timer current at ff_hot. The clamp now keeps its original inverter (MIP, MIN) as a level
+    restorer and adds a second one (MGP, MGN), so the timer's switches MTP and MTN see a clean
+    rail-to-rail gob and MTN is fully off while the timer runs. The node now ends within 21 mV of
+    vdd at every corner (schematic, operating point).
+
+Dropout sweep stalled at ss_cold
+    With MB's diode closed by an NMOS switch alone, the dropout bench at ss_cold had not finished
+    after 30 minutes in the first whole run with the power-down pin, and the start-up records at
+    ss_cold found their operating point at rest only by ngspice's transient fallback. The switch's
+    gate is vdd and its source sits at ib, about 0.45 V at ss_cold, so below about 0.9 V the switch
+    barely conducts and the bias node hangs on a gigaohm path while the sweep's ideal 10 uA drives
+    ib. A PMOS in parallel (XSWP, gate on pd) conducts from ib's own level, whatever vdd is. On the
+    schematic the same sweep then takes 14 s against more than 10 minutes, and reads 284.76 mV
+    against 284.62 mV before the power-down pin (scratch runs).
+
 Testbenches and tools
 ---------------------
+
+Start-up records from the nodeset
+    The harness's ``.nodeset v(ib)=0.3 v(out)=0.6`` was applied as the initial state of every
+    transient with initial conditions (``uic``), although its comment said such transients ignore
+    it. Every start-up record opened with the output at 380 mV while vdd was 0, and about 14 mA
+    flowed back into the supply. The 10 us figures moved by at most 0.01 mV without it, but the
+    bench had not started from rest. The start-up and op benches now run their transient from the
+    operating point at time zero, where vdd and Ib are still 0, and the start-up measure fails any
+    record whose output is above 1 mV at its first sample.
+
+Load step read after its edge had begun
+    The load step measure took the level before each edge at the sample where the load had already
+    moved 1 %, so the undershoot and the overshoot read 0.3 to 1.3 mV low. At tt and code 11111 on
+    the schematic the old reading gave 71.60 and 81.16 mV against 72.41 and 81.78 mV. The level is
+    now read where the edge begins, for the load step and the line step alike, and a short test
+    with an output that answers within nanoseconds catches the old reading.
 
 False operating point with an ideal load
     With an ideal 5 mA current sink on the output, ngspice's operating point at ss_cold and ff_cold

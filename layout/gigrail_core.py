@@ -46,7 +46,7 @@ SIZES = {
     "M3": (200, 2, 20), "M4": (200, 2, 20),
     "MB": (8, 1, 1), "MT": (8, 1, 1),
     "XPDP": (0.6, 0.13, 1), "XPDN": (0.3, 0.13, 1),
-    "XSW": (1, 0.13, 1), "MBZ": (0.3, 0.13, 1),
+    "XSW": (1, 0.13, 1), "XSWP": (1, 0.13, 1), "MBZ": (0.3, 0.13, 1),
     "MKN": (1, 2, 1), "MKR": (4, 1, 1), "MKV": (8, 4, 1), "MKU": (0.15, 20, 1), "MKP": (0.3, 0.13, 1),
     "MIP": (0.3, 0.13, 1), "MIN": (1.2, 0.13, 1), "MGP": (0.6, 0.13, 1), "MGN": (0.3, 0.13, 1),
     "MKH": (4, 1, 1), "MTP": (0.3, 0.13, 1), "MTN": (0.3, 4, 1), "MKC": (10, 8, 1),
@@ -90,7 +90,7 @@ def devices():
         "ntap_bar": ("ntap1", {"w": "4u", "l": "0.78u"}),
         "ntap": ("ntap1", {}),
     }
-    for name, kind in (("XPDP", "pmos"), ("XPDN", "nmos"), ("XSW", "nmos"), ("MBZ", "nmos"),
+    for name, kind in (("XPDP", "pmos"), ("XPDN", "nmos"), ("XSW", "nmos"), ("XSWP", "pmos"), ("MBZ", "nmos"),
                        ("MKN", "nmos"), ("MKR", "pmos"), ("MKV", "nmos"), ("MKU", "pmos"), ("MKP", "pmos"),
                        ("MIP", "pmos"), ("MIN", "nmos"), ("MGP", "pmos"), ("MGN", "nmos"),
                        ("MKH", "pmos"), ("MTP", "pmos"), ("MTN", "nmos"), ("MKC", "nmos"), ("MS", "pmos")):
@@ -506,6 +506,16 @@ def power_down(drawing, x, y, rail_top, ready_y, bias_y):
     high, pd_tap, pdn = inverter(drawing, "xpdn", "xpdp", x, y, well_y, pd_y, rail_top)
     drawing.drop("pd", 1, *pd_tap)
 
+    # XSWP over XPDP on the pd gate
+    xswp = drawing.place("xswp", high.fingers[0].cx - drawing.shape("xswp").fingers[0].cx, well_y + 1.2)
+    gate = xswp.fingers[0]
+    drawing.rect(POLY, gate.x0, high.fingers[0].y1 - 0.01, gate.x1, gate.y0 + 0.01)
+    bias_strip, ib_strip = xswp.strips
+    drawing.via(1, 3, bias_strip.cx, bias_strip.y1 - 0.19)
+    drawing.vwire(3, bias_strip.cx, bias_y, bias_strip.y1 - 0.19, 0.2)
+    drawing.via(2, 3, bias_strip.cx, bias_y)
+    drawing.drop("ib", 1, ib_strip.cx, ib_strip.y0 + 0.19)
+
     # ready pull-up MKP, gate on pdn from the left
     mkp = drawing.place("mkp", x + 2 * pitch, well_y)
     finger = mkp.fingers[0]
@@ -528,9 +538,9 @@ def power_down(drawing, x, y, rail_top, ready_y, bias_y):
     drawing.via(1, 2, tie_x, tie.activ.cy, pads=False)
     drawing.vwire(2, tie_x, vdd_y, tie.activ.cy + 0.145)
     drawing.drop("vdd", 2, tie_x, vdd_y)
-    pmos = [high.activ, mkp.activ, tie.activ]
+    pmos = [high.activ, xswp.activ, mkp.activ, tie.activ]
     drawing.rect(NWELL, min(r.x0 for r in pmos) - 0.31, well_y - 0.31, max(r.x1 for r in pmos) + 0.31,
-                 tie.activ.y1 + 0.31)
+                 max(r.y1 for r in pmos) + 0.31)
 
     # bias cut: XSW joins ib to bias under MKP, MBZ pulls bias to vss
     xsw = drawing.place("xsw", x + 2 * pitch, y)

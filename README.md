@@ -5,7 +5,8 @@ Gigrail is a low-dropout regulator hard macro for IHP SG13G2, built on sg13_lv d
 low-voltage domain. It is the textbook PMOS-pass LDO with unity feedback: the output drives one
 input of a five-transistor error amplifier directly, with no divider, and a 5-bit trim current in
 the amplifier's mirror takes out the offset. The reference (0.6 V through 20 kOhm) and a 10 uA bias
-current come from outside.
+current come from outside. A power-down pin switches the macro off, with the output discharged and
+no current taken from vdd or ib beyond leakage, and back on within 5 us.
 
 ```
  vdd ──┬────────────────┬────────────┬──────────────────────┬──────────────┐
@@ -17,6 +18,7 @@ current come from outside.
        └───── tail ─────┘                                          ├── Co 50p ── vss
              MT (2 units of MB) ◄── MB ◄── ib (10 uA in)            └── Rb 12k ── vss
              trim: 5-bit offset-binary unit sinks, code t4..t0 on pins
+             pd: cuts the bias, and the start clamp holds the gate at vdd
 ```
 
 | Pin | Direction | Function |
@@ -24,7 +26,8 @@ current come from outside.
 | ref | input | reference, 0.6 V, from a source of about 20 kOhm |
 | sense | input | Kelvin sense of the output, tied to out at the load |
 | out | output | regulated 0.6 V, 0 to 5 mA |
-| ib | input | bias current, 10 uA into the pin |
+| ib | input | bias current, 10 uA into the pin; open in power-down |
+| pd | input | power-down, high powers the macro down; a static CMOS level at vdd, always driven |
 | t4..t0 | input | trim code, offset binary, 10000 is no trim, static CMOS levels |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
