@@ -106,18 +106,33 @@ threshold sits well below vdd/2 and the clamp catches the output while it still 
 vdd. With the first cut's 0.15 um MIN, two of ten mismatch samples at ff_hot let the output pass
 0.6 V and peak at 665 mV.
 
-The clamp does not let go at once either. A supply switched on by a power switch rises in about
-1 us, and the 20 uA tail cannot lift the gate of the 2.4 mm pass device against 15 pF of Cc at
-1.2 V/us, so a clamp that released as soon as the headroom was there left the output to follow vdd
-to almost 0.8 V. MS's gate (hold) is therefore driven by a small timer. A second inverter (MGP,
-MGN) turns the clamp inverter's output into a clean logic level gob. With gob low, MTP lets a copy
-of the replica current (MKH, 4/1 um, about 0.6 uA) charge hold, which carries the gate of MKC, a
-10/8 um NMOS used as a capacitor. MS lets go when hold nears vdd, 0.5 to 0.9 us after the headroom
-appeared, and by then a 1 us ramp is over. With gob high, MTN empties the timer in about 0.2 us.
-The second inverter is needed because ready's low level rests on the tail, 0.22 to 0.28 V, where a
-gate on it still leaks a few hundred nanoamperes at 85 C, which is as much as the timer current
-(``doc/failures.rst``). MKC's gate oxide leaks about 30 nA at tt and 0.3 uA at ff_hot while the
-macro runs, which MKH supplies, and nothing in power-down, when hold is at 0.
+The clamp does not let go at once either. A supply switched on by a power switch rises in a
+microsecond or a few, and the loop cannot follow a supply that rises faster than about 0.25 V/us.
+To lift the gate with vdd the mirror must push Cc * dV/dt through Cc, and the output stands that
+current over g_m1 above its final value until the pair runs out of tail. A clamp that let go as soon
+as the headroom sense saw the tail conduct left the output to follow a 1 us ramp to almost 0.8 V
+(``doc/failures.rst``). MS's gate (hold) is therefore driven by a timer that runs only while the
+supply is steady:
+
+- A second inverter (MGP, MGN) turns the clamp inverter's output into a clean logic level gob.
+  Ready's low level rests on the tail, 0.22 to 0.28 V, where a gate on it still leaks a few hundred
+  nanoamperes at 85 C, as much as the timer current.
+- With gob low, MTP lets a copy of the replica current (MKH, 4/1 um, about 0.6 uA) charge hold,
+  which carries MKC, a 10/8 um NMOS used as a capacitor. MS lets go when hold nears vdd, about
+  1 us after the headroom appeared on a steady supply.
+- While vdd rises, the 0.38 pF MIM Cr drives its current into the diode XRD, and XRM takes eight
+  times that current back out of hold. Above about 0.2 V/us this outweighs MKH and the timer stops,
+  so it runs out 1 to 2 us after the end of any ramp.
+- Once hold passes mid-supply, the keeper (XKP, XKN, XKK) holds it at vdd. A line step of
+  0.24 V/us draws 0.7 uA through XRM, and MKC's gate oxide leaks 0.3 uA at ff_hot, and neither may
+  bring the clamp back. MTN, gob's pull-down on hold, still overrides the keeper when the headroom
+  goes or pd rises, and being long (0.3/4 um) it lets the gate rise over about 0.2 us.
+
+MS is 4/0.13 um, twice the first cut, because early in a fast ramp it must hold the gate near vdd
+against the pair while vdd is still low. With 2 um the gate sagged 0.25 V below vdd at ss_hot.
+Cr is a MIM because the gate leakage of a MOS capacitor of the same value, at ff_hot, is as large
+as the current of a 0.2 V/us ramp. With the timer and the ramp hold, ramps of 0.5 to 10 us peak
+within 3 mV of the final output at every corner (scratch runs of the schematic).
 
 MKN's gate sits on ib, not on nbias. nbias reaches Ib through XRN's 60 kOhm and carries the gates
 of the 384 trim fingers, so while Ib ramps it lags, and a replica on it sat near vdd and kept the
@@ -162,14 +177,16 @@ Layout
 
 The core (bias, error amplifier and trim array) is drawn by ``layout/gigrail_core.py``, a gdstk
 script that takes every transistor, tie and the rhigh from the kit's KLayout PCells and places and
-wires them by hand. ``make gds`` writes ``build/gds/gigrail_core.gds``, 102.7 by 76.6 um. The pass
+wires them by hand. ``make gds`` writes ``build/gds/gigrail_core.gds``, 102.7 by 78.1 um. The pass
 device and the capacitors stay schematic. The comp block's MIM lies between Metal5 and TopMetal1,
 so the macro's top level must not put the capacitors over the core, whose channel drops use Metal5.
 
 From the bottom up the core holds the trim array with its code row on the bottom edge (pins t4 to
-t0), a channel of Metal4 tracks (vss, ib, nbias, mirr, gate and vdd, with the ports vss, ib, gate
-and vdd at their left ends), a Metal1 vss rail, one band with the pair, the bias row, MKV and the
-start clamp, and the mirror under its vdd rail. Nets leave the rows on Metal5 drops into the
+t0), a channel of Metal4 tracks (vss, pd, ib, nbias, mirr, gate and vdd, with the ports vss, pd,
+ib, gate and vdd at their left ends), a Metal1 vss rail, one band with the pair, the bias row, MKV,
+the power-down group (the pd inverter, MKP, the bias switch and MBZ), the start clamp with its
+release timer and, at the right end, MKC, and the mirror under its vdd rail. pd enters beside ib
+because the macro's routes to the core's ports all arrive at that edge. Nets leave the rows on Metal5 drops into the
 channel and the trim array's pads come up on Metal3, so the two never cross. ref and sense enter on
 Metal2 at the left edge, next to the pair.
 
@@ -187,8 +204,9 @@ order repeated five times, so their centroids are equal. One poly strap carries 
 contacted on every M3 drain. The end dummies are tied wholly to vdd and keep the outer fingers'
 etch and stress like the inner ones.
 
-MB sits between the two MT units in one row, under one poly strap on ib, and each MT shares its
-diffusion with an outer dummy tied to vss.
+MB sits between the two MT units in one row, under one poly strap on bias, and each MT shares its
+diffusion with an outer dummy tied to vss. MB's drain is on ib and reaches the bias switch through
+the channel's ib track.
 
 Each trim unit is three legs, and each leg is four 0.5/11 um fingers in series in one diffusion.
 The 96 legs lie flat in 48 rows of two, drains facing the middle, with a short 0.5/2 um dummy at
@@ -274,3 +292,15 @@ injection at the sense line, so the loading of both sides stays in place.
 A failed operating point in ngspice falls back to a transient one without an error, so the op
 bench reads the quiescent current at the settled end of a 40 us start-up and keeps the operating
 point's figure beside it. The project row ``iq_op_agreement`` holds the two within 0.5 uA.
+
+The start-up records start from rest. Their transient begins at the operating point of time zero,
+where vdd and Ib are still 0, and never from initial conditions (``uic``), because ngspice then
+takes the harness's nodeset as the starting state. The start-up measure refuses a record whose
+output is above 1 mV at its first sample. The start-up bench takes the ramp time as a parameter,
+10 us for the locked rows and 1 us for the fast-ramp rows.
+
+The harness drives ``pd`` like the trim pins, through 1 kOhm at the corner's digital level, low
+unless a bench sets it. The power-down benches (``wakeup``, ``entry``, ``pdcurrent``) feed ib
+from a PMOS mirror on vdd (``benches/bias_source.spice``) rather than from an ideal source, so an
+ib pin that opens in power-down rises to the mirror's compliance, as it would on a chip, and the
+macro's own supply current is read apart from the mirror's.

@@ -491,13 +491,14 @@ class Ringing(Folder):
 # dropout
 
 class Dropout(Folder):
-    vin = np.linspace(0.6, 1.2, 601)
+    # the bench sweeps down from the corner's supply
+    vin = np.linspace(1.2, 0.6, 601)
 
-    def write(self, knee, slope, columns=("vout", "gate")):
+    def write(self, knee, slope, columns=("vout", "gate", "supply"), supply=None):
         # regulated at 0.6 V down to the knee, then the output follows the input down with a slope
         vout = np.where(self.vin >= knee, 0.6, 0.6 - slope * (knee - self.vin))
         gate = self.vin - 0.5
-        data = dict(vout=vout, gate=gate)
+        data = dict(vout=vout, gate=gate, supply=self.vin if supply is None else supply)
         write_table(self.folder / "dropout.txt", ("v-sweep", self.vin), [(name, data[name]) for name in columns])
 
     def test_known_answer(self):
@@ -517,9 +518,34 @@ class Dropout(Folder):
         with self.assertRaisesRegex(measure.MeasureError, "never falls"):
             self.figures_of("dropout")
 
+    def test_rising_sweep(self):
+        self.vin = self.vin[::-1]
+        self.write(0.9, 1.0)
+        figures, _ = self.figures_of("dropout")
+        self.assertAlmostEqual(figures["dropout"], 300.0, delta=0.01)
+
+    def test_point_solved_at_another_supply(self):
+        # ngspice's transient fallback solves a point at the source's dc value, 1.2 V here
+        supply = self.vin.copy()
+        supply[400] = 1.2
+        self.write(0.9, 1.0, supply=supply)
+        with self.assertRaisesRegex(measure.MeasureError, "at 0.8 V was solved with the supply at 1.2 V"):
+            self.figures_of("dropout")
+
+    def test_sweep_turning_back(self):
+        self.vin = np.concatenate([np.linspace(1.2, 0.8, 401), np.linspace(0.801, 0.9, 100)])
+        self.write(0.9, 1.0)
+        with self.assertRaisesRegex(measure.MeasureError, "not monotonic"):
+            self.figures_of("dropout")
+
     def test_missing_gate(self):
-        self.write(0.9, 1.0, columns=("vout",))
+        self.write(0.9, 1.0, columns=("vout", "supply"))
         with self.assertRaisesRegex(measure.MeasureError, "no column gate"):
+            self.figures_of("dropout")
+
+    def test_missing_supply(self):
+        self.write(0.9, 1.0, columns=("vout", "gate"))
+        with self.assertRaisesRegex(measure.MeasureError, "no column supply"):
             self.figures_of("dropout")
 
     def test_missing_file(self):

@@ -322,6 +322,31 @@ def ringing_files(folder):
     return {"ringing": worst}, notes
 
 
+def sweep(folder, filename, names):
+    """A dc sweep of the input in either direction, in rising order, each point checked to have been
+    solved at its own input: ngspice's transient fallback solves at the source's dc value instead."""
+    path = Path(folder) / filename
+    found, table = read_table(path)
+    if found != "v-sweep":
+        raise MeasureError(f"{path}: scale is {found}, expected v-sweep")
+    for name in names + ["supply"]:
+        if name not in table:
+            raise MeasureError(f"{path}: no column {name} (has {', '.join(sorted(table))})")
+    vin = table["v-sweep"]
+    if len(vin) < 3:
+        raise MeasureError(f"{path}: only {len(vin)} rows")
+    steps = np.diff(vin)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError(f"{path}: the sweep is not monotonic")
+    wrong = np.nonzero(np.abs(table["supply"] - vin) > 1e-6)[0]
+    if len(wrong):
+        first = int(wrong[0])
+        raise MeasureError(f"{path}: the point at {vin[first]:.4g} V was solved with the supply at "
+                           f"{table['supply'][first]:.4g} V ({len(wrong)} such points)")
+    order = np.argsort(vin)
+    return [vin[order]] + [table[name][order] for name in names]
+
+
 def dropout(vin, vout, gate):
     """Input, less output, where the output has fallen 2 % below its level at the top of the sweep."""
     if vin[-1] - vin[0] < 0.3:
@@ -491,7 +516,7 @@ KINDS = {
     "loadstep": lambda folder: loadstep(*signals(folder, "loadstep.txt", "time", ["vout", "iload"])),
     "linestep": lambda folder: linestep(*signals(folder, "linestep.txt", "time", ["vout", "vdd"])),
     "ringing": ringing_files,
-    "dropout": lambda folder: dropout(*signals(folder, "dropout.txt", "v-sweep", ["vout", "gate"])),
+    "dropout": lambda folder: dropout(*sweep(folder, "dropout.txt", ["vout", "gate"])),
     "startup": lambda folder: startup(*signals(folder, "startup.txt", "time", ["vout", "vdd"])),
     "wakeup": lambda folder: wakeup(*signals(folder, "wakeup.txt", "time", ["vout", "pd"])),
     "entry": lambda folder: entry(*signals(folder, "entry.txt", "time", ["vout", "pd"])),

@@ -131,7 +131,7 @@ def model_step_plot():
 def dropout_plot():
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in ("tt", "ss_cold", "fs_hot"):
-        vin, vout, _ = measure.signals(folder("dropout", corner), "dropout.txt", "v-sweep", ["vout", "gate"])
+        vin, vout, _ = measure.sweep(folder("dropout", corner), "dropout.txt", ["vout", "gate"])
         axis.plot(vin * 1e3, vout * 1e3, label=corner)
     axis.set_xlabel("vdd (mV)")
     axis.set_ylabel("out (mV)")
