@@ -24,9 +24,6 @@ xpass gate out vdd gigrail_pass
 Rbleed out 0 12k
 Cout out 0 150p
 
-* the clamp timer's keeper, as in the harness
-.nodeset v(xcore.xbias.hold)=1 v(xcore.xbias_hold)=1
-
 .control
 op
 let vout = v(out)

@@ -43,7 +43,4 @@ Bload out 0 I=v(demand)*0.5*(1+tanh((v(out)-0.05)/0.01))
 * singular matrix (fs_hot, code 10000). A nodeset only seeds the search, so the point found is
 * still a solution of the circuit. A transient with initial conditions (uic) would start from the
 * nodeset instead of from rest, so no bench uses them.
-* The start clamp's timer node hold has a keeper, a latch that the search finds hard to settle,
-* and the regulating circuit has it at vdd. Its name is xbias.hold in the schematic and
-* xbias_hold in the core's extraction; ngspice warns of the one that is absent and ignores it.
-.nodeset v(ib)=0.3 v(out)=0.6 v(xdut.xcore.xbias.hold)=1 v(xdut.xcore.xbias_hold)=1
+.nodeset v(ib)=0.3 v(out)=0.6

@@ -43,7 +43,9 @@ XMGP gob go vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMGN gob go vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * release timer: once the headroom is there, a copy of the replica current (about 0.6 uA) charges
-* hold, and MS lets go only when hold nears vdd, 0.5 to 0.9 us later
+* hold, and MS lets go only when hold nears vdd, 0.5 to 0.9 us later. A supply that rises in 1 us
+* is at its top by then; a clamp that let go at once left the gate behind the supply and the
+* output followed it to 790 mV.
 XMKH hsrc replica vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 XMTP hold gob hsrc vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * long: the timer empties in about 0.2 us, so the gate rises slowly enough on power-down that Cc
@@ -51,23 +53,7 @@ XMTP hold gob hsrc vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMTN hold gob vss vss sg13_lv_nmos w=0.3u l=4u ng=1
 * timer capacitance, inverted over most of hold's rise
 XMKC vss hold vss vss sg13_lv_nmos w=10u l=8u ng=1
-
-* supply ramp hold: while vdd still rises, Cr's current, eight times over, takes hold back down, so
-* the timer runs only once the supply is steady. The loop cannot follow a supply that rises faster
-* than about 0.25 V/us (Cc times the slope against the tail), and a clamp released during 1 to 5 us
-* ramps let the output overshoot to 660 to 710 mV. 8 x 0.38 pF against 0.6 uA stops the timer above
-* about 0.2 V/us. Cr is a MIM: a MOS capacitor's gate leakage at ff_hot equals a 0.2 V/us ramp.
-XRC rr vdd cap_cmim w=16u l=16u
-XRD rr rr vss vss sg13_lv_nmos w=1u l=1u ng=1
-XRM hold rr vss vss sg13_lv_nmos w=8u l=1u ng=1
-
-* keeper: once hold passes mid-supply it is held at vdd, so a line step's ramp current (0.7 uA at
-* 0.24 V/us) and MKC's gate leakage cannot pull it back; MTN still overrides it
-XKP holdb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XKN holdb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XKK hold holdb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
-
-* clamp: hold low pulls the pass gate to vdd against the pair's 20 uA; 4 um holds the gate within
-* reach of vdd while a 1 us ramp is still low, where 2 um let it sag 0.25 V at ss_hot
+* clamp: hold low pulls the pass gate to vdd against the pair's 20 uA; 4 um holds the gate near
+* vdd while a 1 us ramp is still low, where 2 um let it sag 0.25 V at ss_hot and the output peak at 658 mV
 XMS gate hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends gigrail_bias

@@ -106,33 +106,32 @@ threshold sits well below vdd/2 and the clamp catches the output while it still 
 vdd. With the first cut's 0.15 um MIN, two of ten mismatch samples at ff_hot let the output pass
 0.6 V and peak at 665 mV.
 
-The clamp does not let go at once either. A supply switched on by a power switch rises in a
-microsecond or a few, and the loop cannot follow a supply that rises faster than about 0.25 V/us.
-To lift the gate with vdd the mirror must push Cc * dV/dt through Cc, and the output stands that
-current over g_m1 above its final value until the pair runs out of tail. A clamp that let go as soon
-as the headroom sense saw the tail conduct left the output to follow a 1 us ramp to almost 0.8 V
-(``doc/failures.rst``). MS's gate (hold) is therefore driven by a timer that runs only while the
-supply is steady:
+The clamp does not let go at once either. A supply switched on by a power switch rises in about
+1 us, and the loop cannot follow a supply that rises faster than about 0.25 V/us. To lift the gate
+with vdd the mirror must push Cc * dV/dt through Cc, and the output stands that current over g_m1
+above its final value until the pair runs out of tail. A clamp that let go as soon as the headroom
+sense saw the tail conduct left the output to follow a 1 us ramp to almost 0.8 V
+(``doc/failures.rst``). MS's gate (hold) is therefore driven by a timer:
 
 - A second inverter (MGP, MGN) turns the clamp inverter's output into a clean logic level gob.
   Ready's low level rests on the tail, 0.22 to 0.28 V, where a gate on it still leaks a few hundred
   nanoamperes at 85 C, as much as the timer current.
 - With gob low, MTP lets a copy of the replica current (MKH, 4/1 um, about 0.6 uA) charge hold,
-  which carries MKC, a 10/8 um NMOS used as a capacitor. MS lets go when hold nears vdd, about
-  1 us after the headroom appeared on a steady supply.
-- While vdd rises, the 0.38 pF MIM Cr drives its current into the diode XRD, and XRM takes eight
-  times that current back out of hold. Above about 0.2 V/us this outweighs MKH and the timer stops,
-  so it runs out 1 to 2 us after the end of any ramp.
-- Once hold passes mid-supply, the keeper (XKP, XKN, XKK) holds it at vdd. A line step of
-  0.24 V/us draws 0.7 uA through XRM, and MKC's gate oxide leaks 0.3 uA at ff_hot, and neither may
-  bring the clamp back. MTN, gob's pull-down on hold, still overrides the keeper when the headroom
-  goes or pd rises, and being long (0.3/4 um) it lets the gate rise over about 0.2 us.
+  which carries MKC, a 10/8 um NMOS used as a capacitor. MS lets go gradually as hold nears vdd,
+  0.5 to 0.9 us after the headroom appeared. MKC's gate oxide leaks about 30 nA at tt and 0.3 uA
+  at ff_hot while the macro runs, which MKH supplies.
+- With gob high, MTN empties the timer. It is long (0.3/4 um), so on power-down the gate rises
+  over about 0.2 us and Cc does not lift the output.
 
 MS is 4/0.13 um, twice the first cut, because early in a fast ramp it must hold the gate near vdd
-against the pair while vdd is still low. With 2 um the gate sagged 0.25 V below vdd at ss_hot.
-Cr is a MIM because the gate leakage of a MOS capacitor of the same value, at ff_hot, is as large
-as the current of a 0.2 V/us ramp. With the timer and the ramp hold, ramps of 0.5 to 10 us peak
-within 3 mV of the final output at every corner (scratch runs of the schematic).
+against the pair while vdd is still low. With 2 um the gate sagged 0.25 V below vdd at ss_hot and a
+1 us ramp peaked at 658 mV.
+
+The timer starts when the replica leg is biased, early in a ramp, so a ramp of about 1.5 to 5 us
+can outlast it while still rising faster than the loop can follow. A 2 us ramp peaks at 707 mV at
+ss_hot, and this row is open (``runs/ramp_hold.md``). A detector that held the timer while vdd
+rose cured it on the schematic, but its keeper left the extracted core without an operating point
+at ss_cold, and the two variants without a keeper failed at ff_hot or slowed the wake-up to 4 us.
 
 MKN's gate sits on ib, not on nbias. nbias reaches Ib through XRN's 60 kOhm and carries the gates
 of the 384 trim fingers, so while Ib ramps it lags, and a replica on it sat near vdd and kept the

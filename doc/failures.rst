@@ -118,29 +118,21 @@ Output followed supply ramps of 1 to 5 us after the timer
     In the first whole run with the release timer, the 1 us ramp still peaked at 657.8 mV at
     ss_hot on the extracted core. MS, then 2/0.13 um, could not hold the gate at vdd while the
     supply was still low and the tail already pulled on it, so the gate sagged about 0.25 V below
-    vdd. With MS at 4/0.13 um the 1 us ramp read 604.5 mV, but slower ramps failed instead: a 2 us
-    ramp peaked at 706.8 mV at ss_hot and 3 to 5 us ramps at 642 to 653 mV at every corner but
-    ss_cold (scratch runs of the extracted core). Ready falls early in a ramp, so the timer starts
-    early and can run out while the supply still rises faster than the loop can follow, which is
-    about 0.25 V/us (Cc times the slope against the tail's current). The timer now waits for the
-    supply to stop rising. A 0.38 pF MIM from vdd feeds a diode, whose current, mirrored eight
-    times, takes hold back down while vdd rises faster than about 0.2 V/us, and a keeper holds hold
-    at vdd once it has passed mid-supply, so a line step cannot undo a release. Ramps of 0.5, 1, 2,
-    3, 5 and 10 us then peak at 602 to 605 mV at code 10000 and at most 626 mV at code 11111 at
-    every corner (scratch runs of the schematic).
+    vdd. MS is now 4/0.13 um and the 1 us ramp reads 602 to 605 mV. Slower ramps still fail: a
+    2 us ramp peaks at 706.8 mV at ss_hot, and 3 to 5 us ramps at 642 to 653 mV (scratch runs of
+    the extracted core). The timer starts early in a ramp and can run out while the supply still
+    rises faster than the loop can follow. Three supply-ramp detectors were tried (``runs/ramp_hold.md``)
+    and none is kept, so the 2 us ramp's row stays open. One of them is the next entry.
 
-Ramp detector on a MOS capacitor
-    The supply-ramp hold was first tried with a 10/5 um NMOS capacitor. At ff_hot its gate leakage
-    into the diode, mirrored four times, outweighed the timer current, the start-up stopped with the
-    clamp half on and the output at 12 mV. Gate leakage over gate capacitance is about 0.2 V/us at
-    ff_hot, the same as the ramp the detector must see, so no sizing helps. The capacitor is a MIM.
-
-Entry lifted the output 6.5 mV at ss_cold
-    With a 1/4 um MTN, which emptied the timer in a few tens of nanoseconds, and the 4 um MS, the
-    gate rose so fast on power-down that Cc pushed the output 6.5 mV above its regulated value at
-    ss_cold, against 10 mV allowed. MTN is 0.3/4 um again, and the keeper is 0.15/1 um so that MTN
-    still overrides it, and the rise reads 0.13 mV (scratch runs of the schematic). A 0.15/4 um
-    keeper was too weak to hold a released clamp through the line step at ss_cold.
+Supply-ramp detector broke the operating point at ss_cold
+    A 0.38 pF MIM from vdd into a diode, mirrored eight times out of the timer node, with a keeper
+    on that node, held the clamp through every ramp from 0.5 to 10 us on the schematic. Drawn and
+    extracted, it left ngspice without an operating point at ss_cold: the keeper is a latch, the
+    op bench fell back to a clamped state with the output at 4 mV, and the dropout and line
+    regulation sweeps ran past 30 minutes. The detector was taken out again. On the way, a MOS
+    capacitor in place of the MIM failed at ff_hot, because its gate leakage, mirrored, outweighed
+    the timer current, and a 1/4 um MTN that emptied the timer in tens of nanoseconds lifted the
+    output 6.5 mV on power-down entry at ss_cold, against 10 mV allowed.
 
 Dropout sweep stalled at ss_cold
     With MB's diode closed by an NMOS switch alone, the dropout bench at ss_cold had not finished

@@ -27,8 +27,6 @@ METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
 
 # rules the drawing keeps to (um)
 GRID = 0.005
@@ -53,8 +51,7 @@ SIZES = {
     "MIP": (0.3, 0.13, 1), "MIN": (1.2, 0.13, 1), "MGP": (0.6, 0.13, 1), "MGN": (0.3, 0.13, 1),
     "MKH": (4, 1, 1), "MTP": (0.3, 0.13, 1), "MTN": (0.3, 4, 1), "MKC": (10, 8, 1),
     "MS": (4, 0.13, 1),
-    "XRD": (1, 1, 1), "XRM": (8, 1, 1), "XKP": (0.6, 0.13, 1), "XKN": (0.3, 0.13, 1), "XKK": (0.15, 1, 1),
-    "XRN": (0.5, 20), "XRC": (16, 16),
+    "XRN": (0.5, 20),
 }
 
 
@@ -83,14 +80,12 @@ def devices():
         raise LayoutError("the rows want an even finger count for M1..M4 and one finger for MB and MT")
     unit_w, unit_l, _ = SIZES["MB"]
     resistor_w, resistor_l = SIZES["XRN"]
-    cap_w, cap_l = SIZES["XRC"]
     found = {
         "pair": mos("nmos", pair_w / pair_ng * (2 * pair_ng + 2), pair_l, 2 * pair_ng + 2),
         "mirror": mos("pmos", mirror_w / mirror_ng * (2 * mirror_ng + 2), mirror_l, 2 * mirror_ng + 2),
         "bias_end": mos("nmos", 2 * unit_w, unit_l, 2),
         "bias_mid": mos("nmos", unit_w, unit_l, 1),
         "xrn": ("rhigh", {"w": um(resistor_w), "l": um(resistor_l), "b": "0"}),
-        "xrc": ("cmim", {"w": um(cap_w), "l": um(cap_l)}),
         "ptap": ("ptap1", {}),
         "ntap_bar": ("ntap1", {"w": "4u", "l": "0.78u"}),
         "ntap": ("ntap1", {}),
@@ -98,8 +93,7 @@ def devices():
     for name, kind in (("XPDP", "pmos"), ("XPDN", "nmos"), ("XSW", "nmos"), ("XSWP", "pmos"), ("MBZ", "nmos"),
                        ("MKN", "nmos"), ("MKR", "pmos"), ("MKV", "nmos"), ("MKU", "pmos"), ("MKP", "pmos"),
                        ("MIP", "pmos"), ("MIN", "nmos"), ("MGP", "pmos"), ("MGN", "nmos"),
-                       ("MKH", "pmos"), ("MTP", "pmos"), ("MTN", "nmos"), ("MKC", "nmos"), ("MS", "pmos"),
-                       ("XRD", "nmos"), ("XRM", "nmos"), ("XKP", "pmos"), ("XKN", "nmos"), ("XKK", "pmos")):
+                       ("MKH", "pmos"), ("MTP", "pmos"), ("MTN", "nmos"), ("MKC", "nmos"), ("MS", "pmos")):
         found[name.lower()] = mos(kind, *SIZES[name])
     return found
 
@@ -564,9 +558,8 @@ def power_down(drawing, x, y, rail_top, ready_y, bias_y):
 
 
 def clamp(drawing, x, y, rail_top, ready_y, replica_y, bias_y):
-    """The start clamp with its release timer, ramp hold, keeper, XRN and MKC: the NMOS devices and XRN at y,
-    the PMOS devices in one well above, MKC at the right end, XKN, XRD and XRM in a row over the well, and
-    Cr on Metal5 and TopMetal1 below that row."""
+    """The start clamp with its release timer, XRN and MKC: the NMOS devices and XRN at y, the PMOS devices
+    in one well above and MKC at the right end."""
     well_y = y + 2.6
     vdd_y = well_y + 0.7
     hsrc_y = vdd_y + 0.6
@@ -627,6 +620,24 @@ def clamp(drawing, x, y, rail_top, ready_y, replica_y, bias_y):
     extend(drawing, mku.strips[1], ready_y - 0.145)
     strip_via(drawing, mku.strips[1], ready_y)
 
+    # vdd line over the well, with its tie over MKU in the middle of the well (LU.a)
+    pmos = [mkr, mkh, first, second, timer, ms, mku]
+    for device in pmos:
+        if device is not timer:
+            extend(drawing, device.strips[0], vdd_y + 0.145)
+            strip_via(drawing, device.strips[0], vdd_y)
+    extend(drawing, ms.strips[1], gate_y + 0.155)
+    drawing.drop("gate", 1, ms.strips[1].cx, gate_y)
+    left, right = min(d.activ.x0 for d in pmos), max(d.activ.x1 for d in pmos)
+    tie_x = max((left + right) / 2, mku.activ.x0 + 1.0)
+    tie = drawing.place("ntap", tie_x - drawing.shape("ntap").activ.cx, well_y + 1.2)
+    tie_y = tie.activ.cy
+    drawing.via(1, 2, tie_x, tie_y, pads=False)
+    drawing.vwire(2, tie_x, vdd_y, tie_y + 0.145, 0.3)
+    drawing.hwire(2, mkr.strips[0].x0, tie_x + 0.15, vdd_y)
+    drawing.drop("vdd", 2, tie_x, vdd_y)
+    drawing.rect(NWELL, left - 0.31, well_y - 0.31, right + 0.31, max(d.activ.y1 for d in pmos) + 0.31)
+
     # XRN under MKU, bias end on the left
     resistor = drawing.place("xrn", vss_x + 1.2 - drawing.shape("xrn", 90).box.x0, y + 0.2, rotation=90)
     heads = resistor.strips
@@ -634,46 +645,6 @@ def clamp(drawing, x, y, rail_top, ready_y, replica_y, bias_y):
     drawing.via(1, 2, bias_head.cx, bias_head.cy, pads=False)
     drawing.vwire(2, bias_head.cx, bias_y, bias_head.cy + 0.145)
     drawing.drop("nbias", 1, nbias_head.cx, nbias_head.cy)
-
-    # Cr goes halfway between the gate and nbias drops, so that no Metal5 of another net runs under or
-    # beside its bottom plate. XRD and XRM sit on its centre line in a row over the well.
-    centre = (ms.strips[1].cx + nbias_head.cx) / 2
-    well_top = max(d.activ.y1 for d in (mkr, mkh, ms))
-    row_y = well_top + 0.66        # NW.c and NW.d between the PMOS and NMOS actives
-    diode = drawing.shape("xrd", 90).activ
-    diode_x0 = centre - RR_GAP / 2 - (diode.x1 - diode.x0)
-
-    # keeper: XKN in the row left of XRD, over XKP at the top of the well, and XKK left of XKP
-    keep_n = drawing.place("xkn", diode_x0 - 0.5 - drawing.shape("xkn").activ.x1, row_y)
-    keep_p = drawing.place("xkp", keep_n.fingers[0].cx - drawing.shape("xkp").fingers[0].cx,
-                           well_top - drawing.shape("xkp").activ.y1)
-    gap = 0.7                      # keeps the two pSD areas 0.31 um apart (pSD.b)
-    keep_k = drawing.place("xkk", keep_p.activ.x0 - gap - drawing.shape("xkk").activ.x1,
-                           well_top - drawing.shape("xkk").activ.y1)
-
-    # vdd line over the well, with its tie over MKU in the middle of the well (LU.a)
-    pmos = [mkr, mkh, first, second, timer, ms, mku]
-    for device in pmos:
-        if device is not timer:
-            extend(drawing, device.strips[0], vdd_y + 0.145)
-            strip_via(drawing, device.strips[0], vdd_y)
-    for device in (keep_k, keep_p):
-        extend(drawing, device.strips[1], vdd_y - 0.145)
-        strip_via(drawing, device.strips[1], vdd_y)
-    extend(drawing, ms.strips[1], gate_y + 0.155)
-    drawing.drop("gate", 1, ms.strips[1].cx, gate_y)
-    well = pmos + [keep_k, keep_p]
-    left, right = min(d.activ.x0 for d in well), max(d.activ.x1 for d in well)
-    tie_x = max((left + right) / 2, mku.activ.x0 + 1.0)
-    tie = drawing.place("ntap", tie_x - drawing.shape("ntap").activ.cx, well_y + 1.2)
-    if keep_k.activ.x0 < tie.activ.x1 + 0.5:
-        raise LayoutError("the keeper comes too close to the clamp's well tie")
-    tie_y = tie.activ.cy
-    drawing.via(1, 2, tie_x, tie_y, pads=False)
-    drawing.vwire(2, tie_x, vdd_y, tie_y + 0.145, 0.3)
-    drawing.hwire(2, mkr.strips[0].x0, max(tie_x, keep_p.strips[1].cx) + 0.15, vdd_y)
-    drawing.drop("vdd", 2, tie_x, vdd_y)
-    drawing.rect(NWELL, left - 0.31, well_y - 0.31, right + 0.31, max(d.activ.y1 for d in well) + 0.31)
 
     # timer capacitance MKC at the right end, gate on hold at its top, the rest on vss
     mkc = drawing.place("mkc", max(mku.box.x1, resistor.box.x1) + 1.0, rail_top + 0.4)
@@ -685,67 +656,8 @@ def clamp(drawing, x, y, rail_top, ready_y, replica_y, bias_y):
     drawing.via(1, 2, hold.cx, top_y, pads=False)
     drawing.hwire(2, hold.cx - 0.15, top_x + 0.15, top_y)
 
-    # keeper: hold into XKN's gate and XKK's drain, holdb from the joined drains to XKK's gate
-    finger = keep_n.fingers[0]
-    drawing.rect(POLY, finger.x0, keep_p.fingers[0].y1 - 0.01, finger.x1, finger.y0 + 0.01)
-    tap_x, tap_y = gate_tap(drawing, finger, "top")
-    drawing.rect(METAL[1], tap_x - 0.145, tap_y, tap_x + 0.145, top_y + 0.145)
-    drawing.via(1, 2, tap_x, top_y, pads=False)
-    holdb = keep_p.strips[0]
-    drawing.rect(METAL[1], holdb.x0, holdb.y1 - 0.01, holdb.x1, keep_n.strips[0].y0 + 0.01)
-    tap_x, tap_y = gate_tap(drawing, keep_k.fingers[0], "top")
-    drawing.rect(METAL[1], tap_x, tap_y - CONT_M1_PAD / 2, holdb.x1, tap_y + CONT_M1_PAD / 2)
-    extend(drawing, keep_k.strips[0], top_y + 0.145)
-    drawing.via(1, 2, keep_k.strips[0].cx, top_y, pads=False)
-
-    # ramp hold and Cr, sources on a bar from XKN's source to MKC
-    plate = ramp_hold(drawing, centre, row_y, top_y, keep_n.strips[1].x0, mkc.strips[0].x1)
-
     return {"ready_x1": mku.strips[1].cx + 0.15, "replica_x1": mkr.strips[1].cx + 0.15,
-            "bias_x1": bias_head.cx + 0.15, "x1": mkc.activ.x1, "top": top_y + CONT_M1_PAD / 2, "cr": plate}
-
-
-RR_GAP = 1.0            # XRD to XRM, room for the rr contact on their common gate
-CR_CLEARANCE = 2.0      # Cr's bottom plate to a Metal5 drop of another net
-
-
-def ramp_hold(drawing, centre, y, hold_y, vss_x0, vss_x1):
-    """XRD and XRM side by side at y, turned so that one poly line carries both gates, with the rr contact
-    between them on `centre`, and Cr below them on the same centre line. Their sources go on a Metal1 bar
-    from vss_x0 to vss_x1. Returns Cr's bottom plate."""
-    diode = drawing.place("xrd", centre - RR_GAP / 2 - drawing.shape("xrd", 90).activ.x1, y, rotation=90)
-    copy = drawing.place("xrm", centre + RR_GAP / 2 - drawing.shape("xrm", 90).activ.x0, y, rotation=90)
-    gate = diode.fingers[0]
-    rr_y = gate.cy
-
-    # one gate line, rr contact between the two devices, XRD's drain onto it
-    drawing.rect(POLY, diode.activ.x1, gate.y0, copy.activ.x0, gate.y1)
-    drawing.cont(centre, rr_y)
-    half = CONT_M1_PAD / 2
-    drain = diode.strips[1]
-    drawing.rect(METAL[1], centre - half, rr_y - half, centre + half, drain.y1)
-    drawing.rect(METAL[1], drain.x0, drain.y0, centre + half, drain.y1)
-
-    # sources on the vss bar, XRM's drain up to hold
-    drawing.rect(METAL[1], vss_x0, y, vss_x1, diode.strips[0].y1)
-    out = copy.strips[1]
-    drawing.rect(METAL[1], out.cx - 0.145, out.y0, out.cx + 0.145, hold_y + 0.145)
-    drawing.via(1, 2, out.cx, hold_y, pads=False)
-
-    # rr up to TopMetal1, with 0.1 um of Metal5 around TopVia1 (TV1.c)
-    drawing.via(1, 5, centre, rr_y)
-    pad = 0.31
-    drawing.rect(METAL[5], centre - pad, rr_y - pad, centre + pad, rr_y + pad)
-    drawing.rect(TOPVIA1, centre - 0.21, rr_y - 0.21, centre + 0.21, rr_y + 0.21)
-
-    # Cr under the row, top plate out to TopVia1 on a TopMetal1 neck of 1.64 um (TM1.a), bottom plate
-    # down to the vdd track
-    shape = drawing.shape("xrc").box
-    cap = drawing.place("xrc", centre - shape.cx, rr_y - pad - 0.5 - shape.y1)
-    plate = cap.box
-    drawing.rect(TOPMETAL1, centre - 0.82, plate.cy, centre + 0.82, rr_y + 0.82)
-    drawing.drop("vdd", 5, centre, plate.cy)
-    return plate
+            "bias_x1": bias_head.cx + 0.15, "x1": mkc.activ.x1, "top": top_y + CONT_M1_PAD / 2}
 
 
 def vss_rail(drawing, x0, x1, y):
@@ -1385,11 +1297,6 @@ def draw(work):
     drawing.drop("ib", 1, bias["ib"].cx, device_y + 4.0)
     drawing.drop("vss", 1, bias["x1"] + 1.0, rail_y + 0.4)
     drawing.drop("vdd", 1, mirror["rail"].x1 - 1.5, mirror["rail"].cy)
-    # no drop of another net beside Cr
-    plate = parts["cr"]
-    for net, x, _ in drawing.drops:
-        if net != "vdd" and plate.x0 - CR_CLEARANCE < x < plate.x1 + CR_CLEARANCE:
-            raise LayoutError(f"the {net} drop at x = {x:g} runs beside Cr")
     channel(drawing, trim_top, trim["terminals"])
     return drawing
 
