@@ -7,7 +7,9 @@ supply a quiet low-voltage domain. It runs from 1.08 to 1.32 V and needs a 0.6 V
 output to 590..610 mV in production. The pass device is a common-source PMOS, and the output drives
 the error amplifier's input directly, with no divider.
 
-The core (bias, error amplifier and trim array) is drawn. Figures marked "extracted" come from its
+A power-down pin switches the macro off, with the output discharged and only leakage drawn, and
+back on within 5 us. The core (bias, error amplifier and trim array) is drawn. Figures marked
+"extracted" come from its
 extraction (C only) with the schematic pass device and capacitors, and figures marked "model" from
 the Verilog-A model fitted at each corner. Typical values are at tt (1.2 V, 27 C), and worst values
 are over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), fs_hot (1.08 V, 85 C) and ff_hot
@@ -24,7 +26,11 @@ The runs named in the tables are these:
      - What
      - Netlist
    * - S
-     - ``signoff run signoff/gigrail.toml`` at commit 1b88c8c, ``runs/2026-12-25-1b88c8c.md``
+     - ``signoff run signoff/gigrail.toml`` at commit 5f3b579, ``runs/2026-12-25-5f3b579.md``
+     - extracted
+   * - W
+     - ``signoff sim signoff/gigrail.toml wakeup --corner ss_hot`` after 5f3b579, the wake-up over
+       mismatch at its slowest corner, ``runs/2026-12-25-5f3b579.md``
      - extracted
    * - T
      - exploratory trim sweeps, ``runs/trim_carry.md`` (Attempts, 3)
@@ -53,7 +59,10 @@ Pins
      - regulated output, 0 to 5 mA
    * - ib
      - input
-     - bias current, 10 uA into the pin
+     - bias current, 10 uA into the pin; open in power-down
+   * - pd
+     - input
+     - power-down when high; a static CMOS level at vdd, always driven (no pull)
    * - t4..t0
      - input
      - trim code (t4 the MSB), offset binary, 10000 is no trim, static CMOS levels
@@ -108,8 +117,10 @@ Operating conditions
      - 0 to 5 mA
    * - Load capacitance
      - 100 pF (the benches' load), besides the macro's own 50 pF
-   * - Trim pins
-     - static, at the digital level of the corner (vdd here)
+   * - Trim pins and pd
+     - at the digital level of the corner (vdd here); the trim pins static
+   * - Supply ramp from 0
+     - 1 us or faster, or 10 us or slower (2 us peaks at 707 mV at ss_hot, see below)
 
 Electrical characteristics
 --------------------------
@@ -127,7 +138,7 @@ Electrical characteristics
    * - Output before trim
      - 0 mA
      - 602.0 mV
-     - 600.3..603.5 mV (16 samples, tt)
+     - 600.5..603.8 mV (16 samples, tt)
      - 580..620 mV
      - S
    * - Output after trim
@@ -145,7 +156,7 @@ Electrical characteristics
    * - Trim step at the 01111 to 10000 carry
      - 27 C, 1.2 V, 10 samples
      -
-     - 1.15..1.32 mV (ss)
+     - 1.16..1.29 mV (ss)
      - 0..1.4 mV
      - S
    * - Trimmed output, 0 to 5 mA change
@@ -175,7 +186,7 @@ Electrical characteristics
    * - Dropout
      - 5 mA, output 2 % low
      - 238 mV
-     - 284.6 mV (ss_cold)
+     - 284.8 mV (ss_cold)
      - 300 mV
      - S
    * - DC loop gain
@@ -199,7 +210,7 @@ Electrical characteristics
    * - Gain margin
      - 0, 0.5, 5 mA
      - 20.0 dB (5 mA)
-     - 16.0 dB (ss_cold, 5 mA)
+     - 15.8 dB (ss_cold, 5 mA)
      - 10 dB (project row)
      - S
    * - Ringing after a tenth more load
@@ -228,26 +239,26 @@ Electrical characteristics
      - M
    * - Load step undershoot
      - 0 to 5 mA, 1 us edges
-     - 73.4 mV
-     - 97.0 mV (ss_hot, code 00000)
+     - 74.2 mV
+     - 97.8 mV (ss_hot, code 00000)
      - 200 mV
      - S
    * - Release overshoot
      - 5 to 0 mA, 1 us edges
-     - 81.1 mV
-     - 106.7 mV (ss_hot, code 11111)
+     - 81.8 mV
+     - 107.3 mV (ss_hot, code 11111)
      - 250 mV
      - S
    * - Settling to 1 %
      - after step / release
-     - 1.19 / 1.79 us
-     - 1.39 / 2.15 us (ss_hot, code 00000)
+     - 1.17 / 1.79 us
+     - 1.36 / 2.15 us (ss_hot, code 00000)
      - 5 us
      - S
    * - Line step
      - 1.08 to 1.32 V and back, 5 mA
-     - 35.9 mV
-     - 48.3 mV (ss_hot, code 00000)
+     - 36.5 mV
+     - 48.8 mV (ss_hot, code 00000)
      - 150 mV
      - S
    * - Output noise
@@ -258,27 +269,51 @@ Electrical characteristics
      - S
    * - Start-up peak
      - vdd ramped in 10 us, Ib with vdd / 10 us late
-     - 625.4 / 602.1 mV
-     - 631.4 mV (ss_hot)
+     - 624.7 / 602.4 mV
+     - 630.1 mV (ss_hot)
      - 660 mV
      - S
    * - Start-up peak, trim ends
      - codes 00000 and 11111
-     - 640.6 mV (11111)
-     - 649.3 mV (ss_hot, 11111)
+     - 640.1 mV (11111)
+     - 647.4 mV (ss_hot, 11111)
      - 660 mV
      - S
    * - Start-up peak over mismatch
      - 10 samples, fs_hot, ss_cold
      -
-     - 634.3 mV (fs_hot)
+     - 629.6 mV (fs_hot)
      - 660 mV
      - S
    * - Start-up settling to 1 %
      - from the start of the vdd ramp
-     - 10.1 / 14.4 us
-     - 16.2 us (ss_hot, 11111, Ib late)
+     - 10.1 / 15.6 us
+     - 16.6 us (ss_hot, 00000, Ib late)
      - 50 us
+     - S
+   * - Start-up peak, fast ramp
+     - vdd ramped in 1 us, Ib with vdd / 10 us late
+     - 603.9 / 603.9 mV
+     - 605.0 mV (ff_hot)
+     - 660 mV (project row)
+     - S
+   * - Start-up settling, fast ramp
+     - from the start of the 1 us ramp
+     - 2.0 / 12.2 us
+     - 12.3 us (ss_cold, Ib late)
+     - 50 us (project row)
+     - S
+   * - Start-up peak, 2 us ramp
+     - vdd ramped in 2 us, Ib with vdd
+     - 603.9 mV
+     - 706.8 mV (ss_hot), open
+     - 660 mV (project row)
+     - S
+   * - Power-down current
+     - vdd and ib pins, bias source on / off
+     - 0.032 / 0.027 uA
+     - 1.47 uA (ff_hot, on)
+     - 1 uA at tt, 5 uA (project rows)
      - S
    * - Gate below vdd
      - 0 mA
@@ -339,6 +374,78 @@ Trim register
      - at least 0
      - S
 
+Power-down
+----------
+
+Driving pd high cuts the bias and holds the pass gate at vdd, and the output discharges through
+the macro's 12 kOhm bleed. The ib pin is left open, so the bias source may stay on. The trim code
+on t4..t0 is kept. When pd falls, the macro restarts its bias, waits 0.5 to 0.9 us on its start
+clamp and then regulates. The timing below is measured from the middle of pd's 10 ns edge, with
+the bias source a PMOS mirror from vdd and 100 pF of load (run S unless stated, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 14 20 10
+
+   * - Parameter
+     - Condition
+     - Typical
+     - Worst
+     - Limit
+   * - Wake-up time to 1 % of the final output
+     - 0 / 5 mA, code 10000
+     - 1.68 / 2.08 us
+     - 2.29 us (ss_hot, 5 mA)
+     - 5 us
+   * - Peak output on wake-up
+     - 0 and 5 mA
+     - 603.9 mV
+     - 605.2 mV (ff_hot)
+     - 660 mV
+   * - Wake-up time, trim ends
+     - codes 00000 and 11111
+     - 1.75..2.24 us
+     - 2.67 us (ss_cold, 00000, 0 mA)
+     - 5 us
+   * - Wake-up after a pd pulse
+     - pulse of 0.2 or 1 us during regulation
+     - 1.37..2.21 us
+     - 2.36 us (ss_hot, 1 us, 5 mA)
+     - 5 us
+   * - Wake-up after vdd ramped with pd high
+     - 10 us ramp, pd released 2 us after
+     - 1.68 / 2.08 us
+     - 2.29 us (ss_hot, 5 mA)
+     - 5 us
+   * - Wake-up with the bias source switched on with pd
+     - 0 / 5 mA
+     - 1.70 / 2.10 us
+     - 2.31 us (ss_hot, 5 mA)
+     - 5 us
+   * - Wake-up over mismatch (run W)
+     - 10 samples, ss_hot
+     -
+     - 2.35 us / 607.0 mV peak
+     - 5 us / 660 mV
+   * - Entry: output below 60 mV
+     - 0 mA, from pd rising
+     - 4.77 us
+     - 7.13 us (ss_cold)
+     - 20 us
+   * - Entry: rise of the output above its regulated value
+     - 0 mA
+     - 0.19 mV
+     - 0.79 mV (ss_cold)
+     - 10 mV
+   * - Power-down current, vdd and ib pins
+     - bias source on / off
+     - 0.032 / 0.027 uA
+     - 1.47 uA (ff_hot, on)
+     - 1 uA at tt, 5 uA
+
+As the released gate falls, the output dips below ground by up to 27 mV (ss_cold, 5 mA) for a few
+hundred nanoseconds before it rises.
+
 Trim procedure
 --------------
 
@@ -392,6 +499,10 @@ Start-up at tt with Ib present and 10 us late, and at ss_hot with code 11111, th
 the locked and trim-end rows (run S, extracted):
 
 .. image:: startup.png
+
+Wake-up at tt and ss_hot, 0 and 5 mA, from pd falling (run S, extracted):
+
+.. image:: wakeup.png
 
 Model parameters
 ----------------
@@ -526,10 +637,10 @@ of the extracted core and the schematic pass device and capacitors (run M; run S
 Layout
 ------
 
-The drawn core, 102.7 by 76.6 um, from ``layout/gigrail_core.py``. From the bottom up: the code
+The drawn core, 102.7 by 78.1 um, from ``layout/gigrail_core.py``. From the bottom up: the code
 row with the trim switches and inverters, the trim array's 48 rows of two legs, a channel of Metal4
-tracks with the ports vss, ib, gate and vdd, one band with the pair, the bias row, the start clamp
-and the rhigh, and the mirror under its vdd rail. DRC is clean and LVS matches (``signoff run
-signoff/gigrail_core.toml`` at 1b88c8c). The pass device and the capacitors are not drawn.
+tracks with the ports vss, pd, ib, gate and vdd, one band with the pair, the bias row, the
+power-down group, the start clamp with its timer and the rhigh, and the mirror under its vdd rail.
+DRC is clean and LVS matches 432 devices (``signoff run signoff/gigrail_core.toml`` at 5f3b579). The pass device and the capacitors are not drawn.
 
 .. image:: layout.png

@@ -9,9 +9,10 @@ error amplifier's tail is twice the 10 uA bias current that the user drives into
 
 In normal operation the output sits within a few millivolts of the reference. The gate rests about
 0.28 V below vdd at no load and falls towards 0.5 V at 5 mA. The whole macro draws 82 uA at tt with
-Ib included. The core (bias, error amplifier and trim) is drawn, and every bench simulates its
+Ib included. A power-down pin cuts the bias and holds the pass gate at vdd, and the macro wakes
+within 2.3 us. The core (bias, error amplifier and trim) is drawn, and every bench simulates its
 extraction with the schematic pass device and capacitors. Figures below come from that extracted
-core in run ``2026-12-25-1b88c8c`` (``runs/2026-12-25-1b88c8c.md``) unless another run is named.
+core in run ``2026-12-25-5f3b579`` (``runs/2026-12-25-5f3b579.md``) unless another run is named.
 
 This note lists each change from the textbook circuit and why we made it.
 
@@ -49,7 +50,7 @@ Pass device
 
 MP is 2.4 mm/0.3 um in 240 fingers. The worst corner for dropout is fs_hot, where the fast pair
 holds the gate floor at 0.38 V while the slow PMOS is at its weakest. The first cut's 1.8 mm gave
-312 mV of dropout there, and 2.4 mm gives 285 mV (284.6 mV worst, at ss_cold and fs_hot).
+312 mV of dropout there, and 2.4 mm gives 284.5 mV (284.8 mV worst, at ss_cold).
 
 We chose L = 0.3 um rather than the minimum because the ratio of on-current at fs_hot to
 off-current at ff_hot is best from 0.3 um up. The wider device leaks more at ff_hot, which pushes
@@ -82,9 +83,9 @@ Cc is 15 pF (three 5 pF tiles), not the 80 pF of the reference design. During st
 must follow a supply that rises at 0.12 V/us, and the pair has to supply Cc * dV/dt to move it, so
 the output stands about Cc * dV/dt / g_m1 above its final value while vdd rises. With 80 pF the
 output peaked at 689 mV at tt. With 30 pF the peak was 652 mV at mid-scale, but a die trimmed to
-code 11111 peaked at 670 mV at ff_hot (``doc/failures.rst``). With 15 pF the worst peak is 631 mV
-at mid-scale and 649 mV at code 11111 (ss_hot). A smaller Cc also raises the crossover (836 kHz at
-ss_hot, 5 mA) and cuts the settling after a load step to 1.4 us.
+code 11111 peaked at 670 mV at ff_hot (``doc/failures.rst``). With 15 pF the worst peak is 630 mV
+at mid-scale and 647 mV at code 11111 (ss_hot). A smaller Cc also raises the crossover (836 kHz at
+ss_hot, 5 mA) and cuts the settling after a load step to 1.3 us.
 
 Start clamp
 -----------
@@ -140,6 +141,82 @@ NMOS pair's tail, the output then followed vdd and peaked at 667 mV (``doc/failu
 
 Note that the clamp sets the top of the common-mode window at ss_cold. Above a reference of about
 0.78 V it holds the gate at vdd and the output drops to zero (``runs/headroom.md``).
+
+Power-down
+----------
+
+The pin ``pd`` switches the macro off when high. It is a static CMOS level at vdd and must always
+be driven, because it has no pull: a pull-down would draw current in power-down. The trim code on
+t4..t0 is left alone, since the register that holds it lives elsewhere.
+
+In power-down the bias is cut and the clamp holds the pass gate at vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - In power-down
+     - Held by
+   * - pdn
+     - 0
+     - the pd inverter (XPDP, XPDN)
+   * - ib (pin)
+     - open, at the bias source's compliance; takes no current
+     - the switch XSW, XSWP open, MB off
+   * - bias (MB, MT, MKN, XRN)
+     - 0
+     - XMBZ
+   * - tail, trim units, replica leg
+     - no current
+     - their gates at 0 (nbias through XRN)
+   * - ready
+     - vdd
+     - XMKP
+   * - go, gob
+     - 0, vdd
+     - the clamp's two inverters
+   * - hold
+     - 0
+     - MTN
+   * - gate
+     - vdd
+     - MS
+   * - out
+     - Rb times the pass device's off-current
+     - Rb
+
+The chain that holds the gate (pd, pdn, MKP, ready, the two inverters, MTN, hold, MS) rests on no
+node that the cut bias leaves floating (tail, replica, nbias, mirr). MB's diode connection runs
+through the switch XSW, XSWP, so with the switch open MB is off and the ib pin floats up to the bias
+source's compliance and takes no current. A macro that held ib low instead would sink the source's
+10 uA, ten times the budget. The switch is a transmission gate: at a low vdd the NMOS half alone
+barely conducts at ib's 0.45 V (ss_cold), and a dropout sweep then lost its operating point.
+
+The vdd and ib pins together take 0.032 uA at tt and 1.47 uA at worst (ff_hot, bias source on),
+nearly all of it the pass device's off-current. The power-down benches feed ib from a PMOS mirror
+on vdd, so an open ib pin behaves there as on a chip.
+
+Wake-up runs the same sequence as a start-up with Ib late. When pd falls, the switch closes MB's
+diode and XMBZ lets go, so Ib charges the bias node and the tail, the replica leg and, through XRN,
+the trim units start. MKP releases ready, and once the tail conducts and the replica stands a
+threshold above it, MKV pulls ready low and the timer starts. About 0.5 to 0.9 us later MS lets go,
+the amplifier pulls the gate down at about I_tail/Cc, the pass device charges the output and the
+loop takes over. The output is within 1 % of its final value 1.68 us (no load) and 2.08 us (5 mA)
+after pd falls at tt, and 2.29 us at worst (ss_hot, 5 mA), against 5 us. Its highest peak is
+605.2 mV (ff_hot, no load). The slowest case of all is code 00000 at ss_cold (2.67 us), where nbias
+settles through XRN's 60 kOhm and the trim imbalance settles with it.
+
+As the released gate falls, Cc pulls the still-empty output below ground by up to 27 mV
+(ss_cold, 5 mA) for a few hundred nanoseconds before the pass device charges it.
+
+On entry, MTN empties the timer over about 0.2 us, so MS lifts the gate gradually and Cc pushes
+little charge into the output: it rises 0.79 mV at worst before Rb and the load capacitance
+take it below 60 mV, 7.13 us after pd rises at worst (ss_cold, where rhigh is highest). A pd
+pulse as short as 0.2 us empties the timer, so the wake-up that follows is a full one.
+
+The Verilog-A model's pd turns the transconductor off and pulls the gate to vdd through 1 kOhm.
+It has no bias restart and no timer, so its wake-up is faster than the transistors' and it must
+not stand in for the wake-up rows, and it keeps its 40 kOhm load on ib in power-down.
 
 Trim
 ----

@@ -6,9 +6,13 @@ had only the specification and the architecture. They worked concrete cases by h
 only faults they could show. A second reading of the architecture added one more case. Rows 7 to
 16 cover the work that closed the corners after the first cut: the cases that the review of that
 work showed, and those that its runs found. Rows 17 to 22 cover the model, the trim register and
-its bench. Every fix below is in the design, and no limit was eased. The runs named are recorded in
-``runs/``. Figures in the last column without a run name come from ``2026-12-25-1b88c8c``, on the
-extracted core with the schematic pass device and capacitors. Figures that describe a failing case before its fix come from the schematic runs
+its bench. Rows 23 to 27 are the cases that the review of the power-down pin and the whole macro
+showed, and rows 28 and 29 two faults that the start-up records showed at that review. Every fix
+below is in the design or, where the row says so, planned with the drawing of the whole macro, and
+no limit was eased. The runs named are recorded in
+``runs/``. Figures in the last column without a run name come from ``2026-12-25-1b88c8c`` in rows
+1 to 22 and from ``2026-12-25-5f3b579`` in rows 23 to 29, both on the extracted core with the
+schematic pass device and capacitors. Figures that describe a failing case before its fix come from the schematic runs
 named in ``doc/failures.rst``.
 
 .. list-table::
@@ -239,3 +243,75 @@ named in ``doc/failures.rst``.
      - ``runs/model_records.md``: 1 kHz supply rejection within 0.5 dB of the transistors at 5 mA
        at all five corners, 3 to 5 dB low at no load; ``tests/test_model.py`` (local slopes, both
        signs).
+   * - 23
+     - The pass device drawn with a vdd strap sized for current density alone (about 30 squares
+       of Metal2 to Metal5, 2.6 to 3.1 Ohm). At fs_hot and 5 mA each ohm between the vdd pin and
+       MP's sources costs about 10.6 mV of dropout (2.1 times I R, as the drop lowers V_SG against
+       a fixed gate floor), and 3 Ohm gives 313 to 318 mV against 300 mV. Extraction is C only, so
+       no bench would see it.
+     - serious
+     - Planned with the pass device's drawing: at most 1 Ohm from the vdd pin to every MP source,
+       finger Metal1 included, and the drawing script measures its own vdd and out path
+       resistance, which the loaded benches put in series with the pins.
+     - Not built yet: the pass device is still schematic. Row ``dropout`` at fs_hot will carry the
+       measured resistance.
+   * - 24
+     - Planted faults once the capacitors are drawn. ``cc_to_vss`` and ``cc_one_tile`` patch
+       ``cells/gigrail_comp.spice``; once that block is drawn every bench simulates its extraction,
+       the patch moves nothing and the faults check fails.
+     - serious
+     - Planned with the capacitors' drawing: each circuit fault patches the schematic and the
+       drawing script alike, with a build that redraws, or moves into the top level. The power-down
+       fault ``pd_bias_uncut`` already does so on the drawn core.
+     - Today ``gigrail_comp`` is schematic and both faults are caught (phase margin 15.0 to 37.6 deg and fitted Cc 4.5 to 5.5 pF). ``pd_bias_uncut``
+       is caught by ``pd_current`` while LVS still matches.
+   * - 25
+     - pd high with Ib on. A macro that holds ib low in power-down sinks the bias source's 10 uA,
+       so the chip draws about 11 uA against the 1 uA budget, while a row on the vdd pin alone
+       passes.
+     - serious
+     - MB's diode connection runs through a transmission gate that pd opens, and XMBZ pulls the
+       mirror gates to vss, so the ib pin floats to the source's compliance and takes no current.
+       The power-down current counts the vdd and ib pins, with the bias source (a PMOS mirror with
+       its compliance) on and off.
+     - Rows ``pd_current_tt`` (0.032 uA) and ``pd_current`` (1.47 uA at ff_hot); the planted fault
+       ``pd_bias_uncut`` (the switch and pull-down left out of schematic and drawing) is caught by
+       ``pd_current`` (38.8 uA at ff_hot).
+   * - 26
+     - Run time with the pass device drawn. 240 extracted fingers add 41 % to the core's 591
+       devices and would put the model bench near 79 s against 60 s a run, while 24 fingers of
+       100 um cost about 1.25 Ohm of Metal1 alone.
+     - moderate
+     - Planned with the pass device's drawing: finger count and strap metals chosen together, and
+       the model bench's time step capped or its fit split from its load steps.
+     - Not built yet; ``runs/run_time.md`` holds today's run times.
+   * - 27
+     - Power-down entry at no load with a fast gate pull-up. The gate jumps 0.38 V in about 20 ns
+       and Cc pushes charge into the output, which rises 6.1 mV at ss_cold before it falls. A row
+       asking for no rise at all could never be met.
+     - moderate
+     - The entry row bounds the rise at 10 mV above the regulated value. MTN, which empties the
+       clamp's timer, is 0.3/4 um, so MS lifts the gate over about 0.2 us. A 1/4 um MTN was tried
+       and gave 6.5 mV at ss_cold (``doc/failures.rst``).
+     - Rows ``entry_rise`` (0.79 mV) and ``entry_fall`` (7.13 us to below 60 mV).
+   * - 28
+     - Start-up records that did not start from rest. The harness's nodeset was applied as the
+       initial state of every transient with initial conditions, so each start-up opened with the
+       output at 380 mV while vdd was 0, and about 14 mA flowed back into the supply.
+     - moderate
+     - No bench uses initial conditions. Start-up transients begin at the operating point of time
+       zero, where vdd and Ib are 0, and the start-up measure refuses a record whose output is
+       above 1 mV at its first sample.
+     - ``tests/test_measure.py`` (a record opening at 380 mV fails, for the start-up and the op
+       bench's record); every start-up row of run ``2026-12-25-5f3b579``.
+   * - 29
+     - vdd ramped in 1 us with Ib. The clamp let go once the tail conducted, the 20 uA tail cannot
+       lift the gate of the 2.4 mm pass device against 15 pF of Cc at 1 V/us, and the output followed
+       vdd to 776 to 844 mV at tt, ss_hot, fs_hot and ff_hot (scratch runs of the schematic
+       before the power-down pin).
+     - serious
+     - The clamp's release waits on a 0.5 to 0.9 us timer and MS is 4/0.13 um. Ramps of about
+       1.5 to 5 us can still outlast the timer, and the 2 us ramp's row is open after four
+       attempts.
+     - Rows ``startup_peak_fast_ramp`` (605.0 mV worst) and ``startup_settle_fast_ramp``
+       (12.3 us worst); row ``startup_peak_2us_ramp`` (706.8 mV at ss_hot, open), ``runs/ramp_hold.md``.

@@ -84,7 +84,7 @@ def wakeup_plot():
     figure, (pd_axis, out_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                                gridspec_kw={"height_ratios": [1, 3]})
     for case, label in (("tt_iload_0", "tt, 0 mA"), ("tt_iload_0.005", "tt, 5 mA"),
-                        ("ss_cold_iload_0", "ss_cold, 0 mA"), ("ss_cold_iload_0.005", "ss_cold, 5 mA")):
+                        ("ss_hot_iload_0", "ss_hot, 0 mA"), ("ss_hot_iload_0.005", "ss_hot, 5 mA")):
         time, vout, pd = measure.signals(folder("wakeup", case), "wakeup.txt", "time", ["vout", "pd"])
         edge = time[np.argmax(pd < 0.5 * pd.max())]
         out_axis.plot((time - edge) * 1e6, vout * 1e3, label=label)

@@ -36,35 +36,42 @@ no current taken from vdd or ib beyond leakage, and back on within 5 us.
 
 The core (bias, error amplifier and trim array) is drawn (`layout/gigrail_core.py`), and every
 bench simulates its extraction (C only) with the schematic pass device and capacitors. The figures
-marked "extracted" come from run `2026-12-25-1b88c8c` (`signoff run signoff/gigrail.toml` at
-commit 1b88c8c), recorded in `runs/2026-12-25-1b88c8c.md`, and those marked "model" from the fitted
+marked "extracted" come from run `2026-12-25-5f3b579` (`signoff run signoff/gigrail.toml` at
+commit 5f3b579), recorded in `runs/2026-12-25-5f3b579.md`, and those marked "model" from the fitted
 Verilog-A model's records at commit 08ed34e (`make records`, `runs/model_records.md`). Worst of the
 five corners (tt, ss_cold, ss_hot, fs_hot, ff_hot) unless the row says otherwise. The core alone
 passes DRC and LVS (`signoff run signoff/gigrail_core.toml`, recorded in the same file).
 
 | Figure | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Output before trim, tt, 16 mismatch samples | 580..620 mV | 600.3..603.5 mV | tt | extracted |
+| Output before trim, tt, 16 mismatch samples | 580..620 mV | 600.5..603.8 mV | tt | extracted |
 | Output before trim, every corner | 580..620 mV | 601.5..602.9 mV | ss_hot | extracted |
 | Output after trim, 27 C, 1.2 V, 0/0.5/5 mA, 10 samples | 590..610 mV | 596.5..603.5 mV | tt, ss_cold, ff_hot | extracted |
-| Trim step at the 01111 to 10000 carry, 10 samples | 0..1.4 mV | 1.15..1.32 mV | ss_cold | extracted |
+| Trim step at the 01111 to 10000 carry, 10 samples | 0..1.4 mV | 1.16..1.29 mV | ss_cold | extracted |
 | Trim transfer, 32 codes, each corner at its own supply and temperature | | 576..581 to 616..621 mV, carry 1.03..1.31 mV | | model |
 | Quiescent current, Ib included | at most 100 uA | 82.3 uA | tt | extracted |
 | Load regulation | at most 4 V/A | 1.57 V/A | ss_hot | extracted |
 | Line regulation | at most 3 %/V | 0.64 %/V | fs_hot, 5 mA | extracted |
-| Dropout at 5 mA | at most 300 mV | 284.6 mV | ss_cold | extracted |
+| Dropout at 5 mA | at most 300 mV | 284.8 mV | ss_cold | extracted |
 | DC loop gain, 5 mA | at least 45 dB | 62.6 dB | fs_hot | extracted |
 | Crossover, 5 mA | at least 150 kHz | 836 kHz | ss_hot | extracted |
 | Phase margin, 0/0.5/5 mA | at least 55 deg | 63.7 deg | tt, 0 mA | extracted |
 | Ringing after a tenth more load | at most 5 % | 0.21 % | ff_hot | extracted |
 | Supply rejection at 1 kHz, 5 mA / 0 mA | at least 30 / 20 dB | 45.1 / 50.2 dB | fs_hot, ss_hot | extracted |
 | Supply rejection at 1 kHz, 5 mA / 0 mA | | 45.3 / 45.8 dB | fs_hot | model |
-| Load step undershoot / release overshoot, codes 00000, 10000, 11111 | at most 200 / 250 mV | 97.0 / 106.7 mV | ss_hot | extracted |
-| Settling after step / release, codes 00000, 10000, 11111 | at most 5 us | 1.39 / 2.15 us | ss_hot | extracted |
-| Line step 1.08 to 1.32 V and back, 5 mA, codes 00000, 10000, 11111 | at most 150 mV | 48.3 mV | ss_hot | extracted |
+| Load step undershoot / release overshoot, codes 00000, 10000, 11111 | at most 200 / 250 mV | 97.8 / 107.3 mV | ss_hot | extracted |
+| Settling after step / release, codes 00000, 10000, 11111 | at most 5 us | 1.36 / 2.15 us | ss_hot | extracted |
+| Line step 1.08 to 1.32 V and back, 5 mA, codes 00000, 10000, 11111 | at most 150 mV | 48.8 mV | ss_hot | extracted |
 | Output noise, 10 Hz to 100 kHz, 5 mA | at most 30 uV | 19.4 uV | tt | extracted |
-| Start-up peak, Ib with vdd or 10 us late, code 10000 / 00000 and 11111 / 10 mismatch samples | at most 660 mV | 631.4 / 649.3 / 634.3 mV | ss_hot, ss_hot, fs_hot | extracted |
-| Start-up settling to 1 %, same cases | at most 50 us | 15.0 / 16.2 / 15.1 us | ss_cold, ss_hot, ss_cold | extracted |
+| Start-up peak, Ib with vdd or 10 us late, code 10000 / 00000 and 11111 / 10 mismatch samples | at most 660 mV | 630.1 / 647.4 / 629.6 mV | ss_hot, ss_hot, fs_hot | extracted |
+| Start-up settling to 1 %, same cases | at most 50 us | 15.8 / 16.6 / 15.9 us | ss_cold, ss_hot, ss_cold | extracted |
+| Start-up with vdd ramped in 1 us, Ib with vdd or 10 us late: peak / settling | at most 660 mV / 50 us | 605.0 mV / 12.3 us | ff_hot, ss_cold | extracted |
+| Start-up peak with vdd ramped in 2 us | at most 660 mV | 706.8 mV, open | ss_hot | extracted |
+| Power-down current, vdd and ib pins, bias source on and off | at most 1 uA at tt, 5 uA | 0.032 uA / 1.47 uA | tt / ff_hot | extracted |
+| Wake-up to 1 % after pd falls, 0 and 5 mA / its peak | at most 5 us / 660 mV | 2.29 us / 605.2 mV | ss_hot / ff_hot | extracted |
+| Wake-up at codes 00000 and 11111, after a 0.2 or 1 us pd pulse, after a ramp with pd high, with Ib switched on with pd | at most 5 us | 2.67 / 2.36 / 2.29 / 2.31 us | ss_cold, ss_hot | extracted |
+| Wake-up over 10 mismatch samples: time / peak | at most 5 us / 660 mV | 2.35 us / 607.0 mV | ss_hot | extracted (`signoff sim ... wakeup --corner ss_hot`) |
+| Power-down entry at 0 mA: output below 60 mV / rise above its regulated value | at most 20 us / 10 mV | 7.13 us / 0.79 mV | ss_cold | extracted |
 | Gate floor at dropout (error amplifier budget) | at most 0.33 V | 0.398 V, open | ff_hot | extracted |
 | Model against transistors, load step undershoot | at most 15 % | 3.4 % (1.4 to 3.4 %) | ss_cold | model and extracted |
 | Fitted Cc (project row) | 13..17 pF | 13.5..16.5 pF | ff_hot, ss_hot | model fit |
@@ -72,9 +79,10 @@ passes DRC and LVS (`signoff run signoff/gigrail_core.toml`, recorded in the sam
 | Trim register flow: route violations, derate | 0, at least 5 % | 0, 5 % | | OpenROAD |
 | Trim register setup / hold slack, slow and fast corners | at least 0 | 15.27 / 0.455 ns, 15.69 / 0.191 ns | | OpenROAD |
 
-Three planted faults are caught in the same run: Cc returned to vss (`cc_to_vss`, phase margin),
-Cc built from one tile of three (`cc_one_tile`, fitted Cc), and the trim register reset to 00000
-(`reset_zero`, the self-checking bench). A fourth, a pair finger's drain via dropped from the
+Four planted faults are caught in the same run: Cc returned to vss (`cc_to_vss`, phase margin),
+Cc built from one tile of three (`cc_one_tile`, fitted Cc), the trim register reset to 00000
+(`reset_zero`, the self-checking bench), and the bias cut left out of the core's schematic and
+drawing alike (`pd_bias_uncut`, power-down current 38.8 uA at ff_hot). A fourth, a pair finger's drain via dropped from the
 layout (`pair_drain_via`), is caught by LVS in `signoff/gigrail_core.toml`.
 
 The open items, with their reasons, are listed in `signoff/pending`. The datasheet
