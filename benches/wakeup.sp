@@ -14,7 +14,7 @@ Rsense out sense 1
 Vdemand demand 0 {iload}
 
 * The record starts from the operating point with pd high, the settled off state. 20 ns steps
-* hold the settling time to a few nanoseconds against 10 ns steps.
+* read the wake-up time within 0.5 ns of 10 ns steps (tt and ss_hot, 5 mA).
 .control
 set wr_singlescale
 set wr_vecnames
