@@ -79,8 +79,8 @@ def read_table(path):
     return scale, table
 
 
-def signals(folder, filename, scale, names, complex_values=False):
-    path = Path(folder) / filename
+def columns(path, scale, names, complex_values=False):
+    """The scale and the named columns of a wrdata file, each checked to be there and of its kind."""
     found, table = read_table(path)
     if found != scale:
         raise MeasureError(f"{path}: scale is {found}, expected {scale}")
@@ -92,10 +92,15 @@ def signals(folder, filename, scale, names, complex_values=False):
             kind = "complex" if complex_values else "real"
             raise MeasureError(f"{path}: {name} is not a {kind} vector")
         result.append(table[name])
+    if len(result[0]) < 3:
+        raise MeasureError(f"{path}: only {len(result[0])} rows")
+    return result
 
+
+def signals(folder, filename, scale, names, complex_values=False):
+    path = Path(folder) / filename
+    result = columns(path, scale, names, complex_values)
     axis = result[0]
-    if len(axis) < 3:
-        raise MeasureError(f"{path}: only {len(axis)} rows")
     if scale == "frequency":
         if axis[0] <= 0 or np.any(np.diff(axis) <= 0):
             raise MeasureError(f"{path}: frequency is not positive and increasing")
@@ -326,25 +331,17 @@ def sweep(folder, filename, names):
     """A dc sweep of the input in either direction, in rising order, each point checked to have been
     solved at its own input: ngspice's transient fallback solves at the source's dc value instead."""
     path = Path(folder) / filename
-    found, table = read_table(path)
-    if found != "v-sweep":
-        raise MeasureError(f"{path}: scale is {found}, expected v-sweep")
-    for name in names + ["supply"]:
-        if name not in table:
-            raise MeasureError(f"{path}: no column {name} (has {', '.join(sorted(table))})")
-    vin = table["v-sweep"]
-    if len(vin) < 3:
-        raise MeasureError(f"{path}: only {len(vin)} rows")
+    vin, *values, supply = columns(path, "v-sweep", names + ["supply"])
     steps = np.diff(vin)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasureError(f"{path}: the sweep is not monotonic")
-    wrong = np.nonzero(np.abs(table["supply"] - vin) > 1e-6)[0]
+    wrong = np.nonzero(np.abs(supply - vin) > 1e-6)[0]
     if len(wrong):
         first = int(wrong[0])
         raise MeasureError(f"{path}: the point at {vin[first]:.4g} V was solved with the supply at "
-                           f"{table['supply'][first]:.4g} V ({len(wrong)} such points)")
+                           f"{supply[first]:.4g} V ({len(wrong)} such points)")
     order = np.argsort(vin)
-    return [vin[order]] + [table[name][order] for name in names]
+    return [vin[order]] + [column[order] for column in values]
 
 
 def dropout(vin, vout, gate):
@@ -385,22 +382,25 @@ def startup(time, vout, vdd):
 
 # power-down pin
 
-def pd_levels(pd):
+def pd_switching(pd):
+    """pd's middle level, and the sample indices where it falls through it and where it rises."""
     low, high = pd.min(), pd.max()
     if not high > 0.3 or high - low < 0.5 * high:
         raise MeasureError(f"pd does not switch between levels ({low:.3g} to {high:.3g} V)")
-    return 0.5 * (low + high)
+    middle = 0.5 * (low + high)
+    above = pd > middle
+    falls = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    return middle, falls, rises
 
 
 def wakeup(time, vout, pd):
     """Time from pd's last fall to vout within 1 % of its final value for good, and the peak after it."""
-    middle = pd_levels(pd)
-    above = pd > middle
-    falls = np.nonzero(above[:-1] & ~above[1:])[0] + 1
+    middle, falls, rises = pd_switching(pd)
     if not len(falls):
         raise MeasureError("pd never falls in the record")
     index = int(falls[-1])
-    if above[index:].any():
+    if np.any(rises > index):
         raise MeasureError("pd rises again after its last fall")
     edge = crossing(time, pd, index, middle)
     end = len(time) - 1
@@ -413,13 +413,11 @@ def wakeup(time, vout, pd):
 
 def entry(time, vout, pd):
     """Rise of vout above its level before pd's first rise, and the time from that rise to vout below 60 mV."""
-    middle = pd_levels(pd)
-    above = pd > middle
-    rises = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    middle, falls, rises = pd_switching(pd)
     if not len(rises):
         raise MeasureError("pd never rises in the record")
     index = int(rises[0])
-    if not above[index:].all():
+    if np.any(falls > index):
         raise MeasureError("pd falls again after its rise")
     edge = crossing(time, pd, index, middle)
     level = vout[edge_start(pd, index, pd.min())]
