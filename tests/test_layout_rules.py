@@ -10,7 +10,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
-import gigrail_core as layout  # noqa: E402
+import drawing as layout  # noqa: E402
+import gigrail_core  # noqa: E402
 
 N_PLUS = (layout.ACTIV, (0, 0, 1, 1))
 
@@ -116,6 +117,19 @@ class Rules(unittest.TestCase):
         self.assertIn("rule 0.6 um", metal)
         self.assertFalse(good)
 
+    def test_top_metal2_needs_5_um_over_a_long_run(self):
+        for gap, run, held in ((4.0, 60, False), (5.5, 60, True), (4.0, 40, True)):
+            with self.subTest(gap=gap, run=run):
+                lines, good = self.measure([N_PLUS] + NEAR_TIE + [
+                    (layout.METAL[7], (0, 0, 6, run)), (layout.METAL[7], (6 + gap, 0, 8 + gap, run))])
+                metal = self.line(lines, "TopMetal2")
+                if run > 50:
+                    self.assertIn(f"{gap:.3f} um", metal)
+                    self.assertIn("rule 5 um", metal)
+                else:
+                    self.assertIn("no wide line", metal)
+                self.assertEqual(good, held)
+
     def test_space_on_either_side(self):
         # the neighbour left of the wide line and the one above it are both found
         for neighbour in ((-0.36, 0, -0.2, 5), (0, 5.2, 0.5, 5.36)):
@@ -147,8 +161,8 @@ class Rules(unittest.TestCase):
         library.add(cell)
         path = Path(self.folder.name) / "far.gds"
         library.write_gds(str(path))
-        self.assertEqual(layout.main(["--measure", str(path)]), 1)
-        self.assertEqual(layout.main(["--measure", str(Path(self.folder.name) / "absent.gds")]), 1)
+        self.assertEqual(gigrail_core.main(["--measure", str(path)]), 1)
+        self.assertEqual(gigrail_core.main(["--measure", str(Path(self.folder.name) / "absent.gds")]), 1)
 
 
 if __name__ == "__main__":
