@@ -4,11 +4,13 @@
 * Rz 3 kOhm: three bleed units in series, so Rz = Rb/4 tracks the bleed over process and temperature
 * three units rather than one because the smaller Cc needs the zero lower: 64 deg worst at 0 mA,
 * where one unit gave 55 deg and two 60 deg
+* drawn in the middle of one row with Rb's twelve, a dummy at each end, so that Rz tracks Rb along the row
 XRZ1 gate z1 vss rhigh w=2u l=1.3u
 XRZ2 z1 z2 vss rhigh w=2u l=1.3u
 XRZ3 z2 zc vss rhigh w=2u l=1.3u
 
 * Cc 15 pF: 3 tiles of 5 pF (57.74 um square, under the 8 pF PCell limit), bottom plate on out
+* drawn in the middle of the array's lower row, Co on both sides and above, the resistor row below
 * While vdd ramps at start-up the pair must supply Cc*dV/dt to lift the gate, so the output stands
 * about Cc*dV/dt/g_m1 above its final value while Ib is still ramping. At code 11111 on ff_hot
 * (623 mV final) 30 pF peaked at 670 mV and 15 pF peaks at 647 mV.

@@ -39,6 +39,10 @@ POLY_SPACE = 0.18
 TAP_OFFSET = 0.32       # gate pad centre beyond the poly end, so its Metal1 clears the strips
 WIRE = 0.30
 SUPPLY = 1.2
+# cut size, space and space in arrays of more than three rows and columns, by the metal below:
+# Via1 to Via4, TopVia1, TopVia2
+CUT = {1: (0.19, 0.22, 0.29), 2: (0.19, 0.22, 0.29), 3: (0.19, 0.22, 0.29), 4: (0.19, 0.22, 0.29),
+       5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 1.06)}
 
 
 class LayoutError(RuntimeError):
@@ -204,6 +208,30 @@ class Drawing:
         for level in range(lower, upper):
             self.rect(VIA[level], x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
 
+    def cuts(self, level, x0, y0, x1, y1):
+        """As many cuts from metal `level` to the one above as fit in the box, centred in it.
+
+        The metal around them, with its enclosure, is the caller's. Returns the number of cuts.
+        """
+        size, space, array_space = CUT[level]
+
+        def fit(low, high, gap):
+            count = int((high - low + gap) / (size + gap) + 1e-6)
+            start = snap(low + (high - low - count * size - (count - 1) * gap) / 2)
+            return count, start
+
+        columns, x = fit(x0, x1, space)
+        rows, y = fit(y0, y1, space)
+        if columns > 3 and rows > 3:
+            columns, x = fit(x0, x1, array_space)
+            rows, y = fit(y0, y1, array_space)
+            space = array_space
+        for column in range(columns):
+            for row in range(rows):
+                left, bottom = x + column * (size + space), y + row * (size + space)
+                self.rect(VIA[level], left, bottom, left + size, bottom + size)
+        return columns * rows
+
     def poly_contact(self, x, y):
         """A gate contact centred on (x, y): poly pad, contact and a Metal1 pad."""
         self.rect(POLY, x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
@@ -365,14 +393,17 @@ def samples(polygon):
 
 
 def latch_up_ties(cell):
-    """LU.b: the largest distance from any N+ area outside a well to a substrate tie, and where."""
+    """LU.b: the largest distance from any N+ area outside a well to a substrate tie, and where.
+
+    A drawing with no N+ area outside a well gives (None, None).
+    """
     active = flat(cell, ACTIV)
     psd = flat(cell, PSD)
     well = flat(cell, NWELL)
     n_plus = gdstk.boolean(gdstk.boolean(active, psd, "not"), well, "not")
     ties = gdstk.boolean(gdstk.boolean(active, psd, "and"), well, "not")
     if not n_plus:
-        raise RuleError("the drawing holds no N+ area outside a well")
+        return None, None
     if not ties:
         raise RuleError("the drawing holds no substrate tie")
     tie_edges = edges(ties)[:, :4]
@@ -463,10 +494,14 @@ def measure(path):
     lines = []
     good = True
     distance, where = latch_up_ties(top)
-    held = distance <= LU_B
-    good &= held
-    lines.append(f"LU.b: farthest N+ area from a substrate tie {distance:.2f} um at "
-                 f"({where[0]:.2f}, {where[1]:.2f}), limit {LU_B:g} um: {'met' if held else 'MISSED'}")
+    if distance is None:
+        # a drawing of PMOS devices in wells only, such as the pass device
+        lines.append("LU.b: no N+ area outside a well, so none needs a substrate tie: met")
+    else:
+        held = distance <= LU_B
+        good &= held
+        lines.append(f"LU.b: farthest N+ area from a substrate tie {distance:.2f} um at "
+                     f"({where[0]:.2f}, {where[1]:.2f}), limit {LU_B:g} um: {'met' if held else 'MISSED'}")
     for level in sorted(WIDE):
         found = wide_spacing(top, level)
         name = METAL_NAMES[level]

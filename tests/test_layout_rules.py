@@ -75,6 +75,11 @@ class Rules(unittest.TestCase):
         self.assertIn("2.00 um", self.line(lines, "LU.b"))
         self.assertTrue(good)
 
+    def test_wells_only_need_no_tie(self):
+        lines, good = self.measure([N_PLUS, (layout.NWELL, (-1, -1, 2, 2))])
+        self.assertIn("no N+ area outside a well", self.line(lines, "LU.b"))
+        self.assertTrue(good)
+
     def test_no_tie_fails(self):
         with self.assertRaises(layout.RuleError):
             self.measure([N_PLUS])
