@@ -16,9 +16,13 @@ all: gds tables
 	@head -2 $(SIM).op/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 $(SIM).$$bench/spec/table.md; done
 
-# the drawn core, with our own measure of LU.b and the wide-line spacing
+# the three drawn leaves and the macro with its LEF, each with our own measure of LU.b and the
+# wide-line spacing, and the pass device's and the macro's path resistances
 gds:
 	$(PYTHON) layout/gigrail_core.py
+	$(PYTHON) layout/gigrail_pass.py
+	$(PYTHON) layout/gigrail_comp.py
+	$(PYTHON) layout/gigrail.py
 
 tables:
 	$(PYTHON) tools/gmid.py build
@@ -42,7 +46,8 @@ records:
 # datasheet curves, from the last signoff run and the records
 plots:
 	$(PYTHON) tools/plots.py
-	$(PYTHON) tools/layout_png.py build/gds/gigrail_core.gds doc/layout.png
+	$(or $(PYTHON_EXE),$(PYTHON)) tools/layout_png.py build/gds/gigrail_core.gds doc/layout.png
+	$(or $(PYTHON_EXE),$(PYTHON)) tools/layout_png.py build/gds/gigrail.gds doc/macro_layout.png
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -19,6 +21,12 @@ SOURCE = ROOT / "model/gigrail.va"
 LOADSTEP = ROOT / "benches/loadstep.sp"
 MACRO = re.compile(r"^\.subckt gigrail .*?^\.ends gigrail\s*$", re.M | re.S | re.I)
 PORTS = "ref sense out ib pd t4 t3 t2 t1 t0 vdd vss"
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+)(\S+)", re.M | re.I)
+
+# The undershoot is over within about a microsecond of the 0 to 5 mA edge (3 to 4 us), and the
+# release at 19 us adds nothing to it, so the record stops 6 us after the edge, past the 5 us
+# settling limit. The run takes its time steps as the whole bench does, so the figure is the same.
+STEP_END = "7u"
 
 
 class BenchError(RuntimeError):
@@ -27,7 +35,7 @@ class BenchError(RuntimeError):
 
 def compile_model(work):
     """Compile model/gigrail.va with OpenVAF into work; the OSDI file is never kept in the project."""
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     target = work / "gigrail.osdi"
     if shutil.which("openvaf") is None:
@@ -74,6 +82,14 @@ def swap_macro(deck, params):
     return MACRO.sub(lambda _: model_macro(params).rstrip("\n"), deck)
 
 
+def step_only(deck):
+    """The load step deck with its record cut off after the step, before the release."""
+    found = TRAN.findall(deck)
+    if len(found) != 1:
+        raise BenchError(f"found {len(found)} tran lines in the load step deck, expected one")
+    return TRAN.sub(lambda match: match.group(1) + STEP_END, deck)
+
+
 def model_deck(path, header, params, values=None):
     """A bench deck on the model."""
     return swap_macro(decks.bench_deck(path, header, "", values or {}), params)
@@ -81,12 +97,30 @@ def model_deck(path, header, params, values=None):
 
 def run_model(deck, work, osdi, name):
     """Run a deck on the model, with a .spiceinit that loads it."""
-    return ngspice.run(deck, work, name, init=ngspice.write_init(Path(work) / "spiceinit_model", [osdi]))
+    init = ngspice.write_init(Path(work).resolve() / "spiceinit_model", [Path(osdi).resolve()])
+    return ngspice.run(deck, work, name, init=init)
 
 
 def undershoot(folder):
-    figures, _ = measure.measure("loadstep", folder)
-    return figures["undershoot"]
+    """Undershoot in mV on the load step, as the loadstep bench reads it, from a record that may end
+    before the release."""
+    time, vout, iload = measure.signals(folder, "loadstep.txt", "time", ["vout", "iload"])
+    low, high = iload.min(), iload.max()
+    step = high - low
+    if not step > 1e-3 * np.max(np.abs(iload)):
+        raise BenchError("the load never steps")
+    rise_level = low + measure.EDGE * step
+    fall_level = high - measure.EDGE * step
+    rise = int(np.argmax(iload > rise_level))
+    top = rise + int(np.argmax(iload[rise:] >= fall_level))
+    after = np.nonzero(iload[top:] < fall_level)[0]
+    end = top + int(after[0]) if len(after) else len(time) - 1
+    start = measure.edge_start(iload, rise, low)
+
+    # the output must have come back and be steady at the end, or the trough may lie beyond it
+    measure.settle_time(time, vout, rise, end, measure.crossing(time, iload, rise, rise_level), time[end],
+                        "load step")
+    return (vout[start] - vout[start:end + 1].min()) * 1e3
 
 
 def error_percent(model, transistors):
@@ -103,11 +137,12 @@ def main():
         osdi = compile_model(work / "model")
 
         header_text = Path(header).read_text()
-        run_model(model_deck(LOADSTEP, header_text, params), work / "model", osdi, "loadstep")
+        run_model(step_only(model_deck(LOADSTEP, header_text, params)), work / "model", osdi, "loadstep")
         on_model = undershoot(work / "model")
 
         cells = Path(netlist).read_text()
-        ngspice.run(decks.bench_deck(LOADSTEP, header_text, cells, {}), work / "transistors", "loadstep")
+        deck = step_only(decks.bench_deck(LOADSTEP, header_text, cells, {}))
+        ngspice.run(deck, work / "transistors", "loadstep")
         on_transistors = undershoot(work / "transistors")
     except (fit.FitError, BenchError, ngspice.SimulationError, measure.MeasureError,
             decks.DeckError, subprocess.TimeoutExpired) as error:
@@ -116,6 +151,8 @@ def main():
 
     print(f"pass device fit: {extra['pass_fit_rms'] * 100:.2f} % rms in current; amplifier source limit "
           f"{extra['i_source'] * 1e6:.2f} uA; gate held at {extra['v_gate_bleed']:.4f} V")
+    print(f"capacitor leaf on the gate {extra['c_g_comp'] * 1e15:.1f} fF; pass device on out beyond its "
+          f"gate {extra['c_o_pass'] * 1e15:.1f} fF")
     print("\n".join(fit.printed(params)))
     print(f"undershoot_model = {on_model:.6g}")
     print(f"undershoot_transistors = {on_transistors:.6g}")

@@ -23,7 +23,7 @@ BITS = 5
 # error amplifier runs
 TRANSFER = (0.2, 0.75, 2.5e-3)      # sense sweep; above about 0.8 V the start clamp's sense leg turns off
 OFFSET_SPAN = 0.05                  # sense sweep either side of V_REF for each trim code
-OFFSET_STEP = 0.5e-3
+OFFSET_STEP = 2e-3
 LINEAR = 10e-3                      # g_m1 from the slope within this distance of the crossing
 SATURATED = 0.3                     # the sink limit is read this far below the crossing
 GATE_MARGIN = 0.05                  # gate sweep beyond its no-load and full-load levels, for R_ea
@@ -31,7 +31,7 @@ SUPPLY_SPAN = 0.01                  # supply sweep either side of the corner's l
 LOCAL = 0.0101                      # window of the local slopes at the no-load point
 
 # pass device sweep and its fit window
-PASS_VSG = (0.0, 0.8, 4e-3)
+PASS_VSG = (0.0, 0.8, 8e-3)
 PASS_VSD = (0.05, 0.8, 0.05)
 PASS_WINDOW = (5e-6, 12e-3)
 FULL_LOAD = 5e-3
@@ -42,6 +42,7 @@ CC_BAND = (1e4, 1e6)
 RZ_BAND = (3e6, 3e7)
 CO_BAND = (1e5, 1e6)
 CG_BAND = (1e5, 1e6)
+ROUNDING = 1e-15                    # a femtofarad, far below any capacitance that moves the fit
 
 
 class FitError(RuntimeError):
@@ -250,18 +251,32 @@ def fit_trim(offsets):
 
 # ---- Passives and the gate node ----
 
-def fit_comp(freq, y_gate, y_out, i_bleed, v_out):
-    """Cc and Rz from the gate side with out grounded, Co and Rb from the out side with gate grounded."""
-    z = 1 / y_gate
+def fit_comp(freq, y_gate, y_out, y_branch, i_bleed, v_out):
+    """Cc and Rz from the branch between gate and out, Co and Rb from the out side.
+
+    y_gate and y_out are the admittances of each side with the other held, y_branch the current
+    into the held out for 1 V on the gate. What either side has beyond the branch is capacitance
+    to ground: Co on out, and the wiring of the drawn leaf on the gate, returned apart for the
+    gate node's total.
+    """
+    z = 1 / y_branch
     f, zc = band(freq, z, CC_BAND)
     c_c = positive("c_c", float(np.median(-1 / (2 * np.pi * f * zc.imag))))
     f, zr = band(freq, z, RZ_BAND)
     r_z = positive("r_z", float(np.median(zr.real)))
     r_b = positive("r_b", v_out / i_bleed)
-    branch = 1 / (r_z + 1 / (2j * np.pi * freq * c_c))
-    f, rest = band(freq, y_out - branch, CO_BAND)
+    f, rest = band(freq, y_out - y_branch, CO_BAND)
     c_o = positive("c_o", float(np.median(rest.imag / (2 * np.pi * f))))
-    return {"c_c": c_c, "r_z": r_z, "c_o": c_o, "r_b": r_b}
+    c_gate = at_least_zero("the capacitor leaf's gate capacitance", *band(freq, y_gate - y_branch, CG_BAND))
+    return {"c_c": c_c, "r_z": r_z, "c_o": c_o, "r_b": r_b}, c_gate
+
+
+def at_least_zero(name, freq, admittance):
+    """Capacitance to ground from an admittance that may hold none; rounding may leave it a hair below zero."""
+    value = float(np.median(admittance.imag / (2 * np.pi * freq)))
+    if not math.isfinite(value) or value < -ROUNDING:
+        raise FitError(f"{name} is {value:.4g} F, below zero")
+    return max(value, 0.0)
 
 
 def capacitance(name, freq, admittance):
@@ -269,13 +284,15 @@ def capacitance(name, freq, admittance):
     return positive(name, float(np.median(y.imag / (2 * np.pi * f))))
 
 
-def fit_gate(freq, bleed, middle, full, coupled):
-    """Gate capacitance as charge over swing between no load and full load, and its part to out.
+def fit_gate(freq, bleed, middle, full, coupled, output):
+    """Gate capacitance as charge over swing between no load and full load, its part to out, and out's own.
 
     bleed, middle and full are the gate node's admittances at its no-load level, halfway and at
-    full load, with vdd and out held; coupled is the current into the held gate for 1 V on out.
-    The pass device's gate capacitance nearly doubles over the load step, so the model takes the
-    charge that the swing moves (Simpson's rule over the three levels), not one level's value.
+    full load, with vdd and out held; coupled is the current into the held gate for 1 V on out,
+    and output the admittance of out itself in that run. The pass device's gate capacitance nearly
+    doubles over the load step, so the model takes the charge that the swing moves (Simpson's rule
+    over the three levels), not one level's value. Out's capacitance beyond c_gd (the drain's
+    junction and wiring) goes to Co.
     """
     levels = [capacitance(f"c_g at the {name} level", freq, y)
               for name, y in (("no-load", bleed), ("middle", middle), ("full-load", full))]
@@ -283,7 +300,10 @@ def fit_gate(freq, bleed, middle, full, coupled):
     c_gd = capacitance("c_gd", freq, coupled)
     if c_gd >= c_g:
         raise FitError(f"the gate's capacitance to out, {c_gd:.4g} F, is not below its total {c_g:.4g} F")
-    return c_g, c_gd, levels
+    c_out = capacitance("out's capacitance in the gate run", freq, output) - c_gd
+    if c_out < -ROUNDING:
+        raise FitError(f"out's capacitance in the gate run is {c_out + c_gd:.4g} F, below its part to the gate")
+    return c_g, c_gd, levels, max(c_out, 0.0)
 
 
 # ---- Block decks ----
@@ -338,28 +358,33 @@ def comp_deck(includes, v_gate):
         f"ac {AC_DECK}",
         "let y = -i(Vgate)",
         "wrdata gate_ac.txt y",
+        "let y = i(Vout)",
+        "wrdata branch_ac.txt y",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def core_deck(includes, vdd, vdig, v_gate, v_gate_full, wire):
-    """Amplifier transfer, gate sweep and trim offsets with the gate held, then the gate node's AC."""
+def core_lines(includes, vdd, vdig, v_gate):
     lines = [
-        "* gigrail model fit: error amplifier, trim and gate node",
         *[f".include {path}" for path in includes],
         "xcore ref sense gate ib pd t4 t3 t2 t1 t0 vdd 0 gigrail_core",
-        "xpass gate out vdd gigrail_pass",
-        *wire,
         f"Vdd vdd 0 {vdd}",
         "Iib vdd ib 10u",
         "Rpd pd 0 1k",
         f"Vref ref 0 {V_REF}",
         f"Vsense sense 0 {V_REF}",
         f"Vgate gate 0 dc {v_gate:.6f} ac 1",
-        f"Vout out 0 dc {V_REF} ac 0",
     ]
-    lines += [f"Vt{bit} t{bit} 0 {vdig * level:g}" for bit, level in enumerate(code_bits(RESET_CODE))]
+    return lines + [f"Vt{bit} t{bit} 0 {vdig * level:g}" for bit, level in enumerate(code_bits(RESET_CODE))]
+
+
+def amplifier_deck(includes, vdd, vdig, v_gate, v_gate_full):
+    """Amplifier transfer, gate sweep and trim offsets with the gate held.
+
+    The gate is held, so the pass device would add nothing here but its device evaluations.
+    """
+    lines = ["* gigrail model fit: error amplifier and trim", *core_lines(includes, vdd, vdig, v_gate)]
     lines += [
         ".control",
         "set wr_singlescale",
@@ -384,7 +409,22 @@ def core_deck(includes, vdd, vdig, v_gate, v_gate_full, wire):
             "let iea = i(Vgate)",
             f"wrdata code{code:02d}.txt iea",
         ]
-    lines += [f"alter Vt{bit} dc = {vdig * level:g}" for bit, level in enumerate(code_bits(RESET_CODE))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gate_deck(includes, vdd, vdig, v_gate, v_gate_full):
+    """AC runs of the gate node, core and pass device together, at three gate levels, then out driven."""
+    lines = [
+        "* gigrail model fit: gate node",
+        *core_lines(includes, vdd, vdig, v_gate),
+        "xpass gate out vdd gigrail_pass",
+        f"Vout out 0 dc {V_REF} ac 0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+    ]
     for name, level in (("bleed", v_gate), ("middle", (v_gate + v_gate_full) / 2), ("full", v_gate_full)):
         lines += [
             f"alter Vgate dc = {level:.6f}",
@@ -399,50 +439,21 @@ def core_deck(includes, vdd, vdig, v_gate, v_gate_full, wire):
         f"ac {AC_DECK}",
         "let y = i(Vgate)",
         "wrdata gate_coupled.txt y",
+        "let y = -i(Vout)",
+        "wrdata gate_output.txt y",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def wire_loads(top=ROOT / "cells/gigrail.spice"):
-    """The macro's wire-load capacitors, as (name, first node, second node, value)."""
-    for line in top.read_text().splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0].upper().startswith("C"):
-            yield fields[0], fields[1], fields[2], fields[3]
-
-
-def wire_capacitors(top=ROOT / "cells/gigrail.spice"):
-    """The wire-load capacitors on the gate, with vss as ground (the gate node's run)."""
-    found = [" ".join([name, *["0" if node == "vss" else node for node in (first, second)], value])
-             for name, first, second, value in wire_loads(top) if "gate" in (first, second)]
-    if not found:
-        raise FitError(f"{top.name} holds no wire capacitor on the gate")
-    return found
-
-
-def wire_output(top=ROOT / "cells/gigrail.spice"):
-    """Sum of the macro's wire-load capacitors from out to vss, in farads."""
-    return sum(spice_number(value) for _, first, second, value in wire_loads(top)
-               if sorted((first, second)) == ["out", "vss"])
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    text = text.lower()
-    for suffix in sorted(SCALE, key=len, reverse=True):
-        if text.endswith(suffix):
-            return float(text[: -len(suffix)]) * SCALE[suffix]
-    return float(text)
-
-
 # ---- Whole fit ----
 
-def fit_runs(work, vdd, v_gate, v_gate_full, pass_params, comp):
-    """Fit the amplifier, trim and gate node from the core run's outputs in work."""
+def fit_runs(work, vdd, v_gate, v_gate_full, pass_params, comp, c_gate_comp):
+    """Fit the amplifier, trim and gate node from the amplifier and gate runs' outputs in work.
+
+    c_gate_comp is the capacitor leaf's own capacitance on the gate, beyond its branch to out.
+    """
     work = Path(work)
     transfer = read_table(work / "transfer.txt", 2)
     output = read_table(work / "output.txt", 2)
@@ -456,28 +467,32 @@ def fit_runs(work, vdd, v_gate, v_gate_full, pass_params, comp):
         table = read_table(work / f"code{code:02d}.txt", 2)
         offsets[code] = crossing(table[:, 0] - V_REF, table[:, 1] - bias)
     v_os, weights = fit_trim(offsets)
+
     gate = {}
-    for name in ("bleed", "middle", "full", "coupled"):
+    for name in ("bleed", "middle", "full", "coupled", "output"):
         freq, gate[name] = complex_response(read_table(work / f"gate_{name}.txt", 3))
         if name == "bleed":
             first = freq
         elif len(freq) != len(first) or not np.allclose(freq, first):
             raise FitError(f"gate_{name}.txt differs in frequency from the other gate runs")
-    c_g, c_gd, levels = fit_gate(freq, gate["bleed"], gate["middle"], gate["full"], gate["coupled"])
+    c_g, c_gd, levels, c_out = fit_gate(freq, gate["bleed"], gate["middle"], gate["full"], gate["coupled"],
+                                        gate["output"])
+
     params = {"g_m1": amplifier["g_m1"], "i_tail": amplifier["i_tail"], "r_ea": r_ea, "g_dd": g_dd,
               "v_dd0": vdd, "v_os": v_os}
     params.update({f"w_{bit}": weight for bit, weight in enumerate(weights)})
-    params.update({"c_g": c_g, "c_gd": c_gd})
+    params.update({"c_g": c_g + c_gate_comp, "c_gd": c_gd})
     params.update(comp)
+    params["c_o"] = comp["c_o"] + c_out
     params.update({name: pass_params[name] for name in PASS_NAMES})
     extra = {"i_source": amplifier["i_source"], "offset_reset": amplifier["offset_reset"],
-             "c_g_levels": levels,
+             "c_g_levels": levels, "c_g_comp": c_gate_comp, "c_o_pass": c_out,
              "pass_fit_rms": pass_params["pass_fit_rms"]}
     return params, extra
 
 
 def fit_corner(header, netlist, work, vdd, vdig, temp):
-    """Run the three block decks at one corner and fit every model parameter."""
+    """Run the block decks at one corner and fit every model parameter."""
     work = Path(work)
     includes = [Path(header).resolve(), Path(netlist).resolve()]
     u_t = thermal_voltage(temp)
@@ -496,19 +511,20 @@ def fit_corner(header, netlist, work, vdd, vdig, temp):
     figures = ngspice.figures(log)
     if "ibleed" not in figures:
         raise FitError("the compensation run printed no bleed current")
-    freq, y_out = complex_response(read_table(work / "out_ac.txt", 3))
-    freq_gate, y_gate = complex_response(read_table(work / "gate_ac.txt", 3))
-    if len(freq) != len(freq_gate) or not np.allclose(freq, freq_gate):
-        raise FitError("the two AC runs of the compensation differ in frequency")
-    comp = fit_comp(freq, y_gate, y_out, figures["ibleed"], V_REF)
-    comp["c_o"] += wire_output()
+    responses = [complex_response(read_table(work / name, 3))
+                 for name in ("out_ac.txt", "gate_ac.txt", "branch_ac.txt")]
+    freq = responses[0][0]
+    if any(len(other) != len(freq) or not np.allclose(other, freq) for other, _ in responses[1:]):
+        raise FitError("the AC runs of the compensation differ in frequency")
+    y_out, y_gate, y_branch = (y for _, y in responses)
+    comp, c_gate_comp = fit_comp(freq, y_gate, y_out, y_branch, figures["ibleed"], V_REF)
     i_bleed = figures["ibleed"]
     v_gate = vdd - source_gate(pass_params, i_bleed, v_out_sd, u_t)
     v_full = vdd - source_gate(pass_params, i_bleed + FULL_LOAD, v_out_sd, u_t)
 
-    deck = core_deck(includes, vdd, vdig, v_gate, v_full, wire_capacitors())
-    ngspice.run(deck, work, "fit_core")
-    params, extra = fit_runs(work, vdd, v_gate, v_full, pass_params, comp)
+    ngspice.run(amplifier_deck(includes, vdd, vdig, v_gate, v_full), work, "fit_amplifier")
+    ngspice.run(gate_deck(includes, vdd, vdig, v_gate, v_full), work, "fit_gate")
+    params, extra = fit_runs(work, vdd, v_gate, v_full, pass_params, comp, c_gate_comp)
     extra.update({"v_gate_bleed": v_gate, "v_gate_full": v_full})
     return params, extra
 

@@ -30,14 +30,25 @@ class RecordError(RuntimeError):
     pass
 
 
-def corner_files(corner, core, work):
+def leaf_netlist(core, drawn):
+    """The core's extraction, then the pass device and the capacitors: drawn[name] where given, else the schematic."""
+    files = [Path(core)] + [drawn.get(name) or decks.CELLS / f"{name}.spice" for name in decks.SCHEMATIC_LEAVES]
+    text = "".join(decks.read(path).rstrip("\n") + "\n\n" for path in files)
+    found = set(decks.SUBCKT.findall(text))
+    missing = [name for name in ["gigrail_core", *decks.SCHEMATIC_LEAVES] if name not in found]
+    if missing:
+        raise decks.DeckError(f"the leaf netlist defines no subcircuit {', '.join(missing)}")
+    return text
+
+
+def corner_files(corner, core, drawn, work):
     """Header and leaf netlist of one locked corner, written into work."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     header = ngspice.corner_header(corner.process, corner.temp, res=corner.res, cap=corner.cap)
     header += f".param vdd={corner.vdd:g}\n.param vdig={corner.vdd:g}\n"
     (work / "header.spice").write_text(header)
-    (work / "cells.spice").write_text(decks.leaf_netlist(core))
+    (work / "cells.spice").write_text(leaf_netlist(core, drawn))
     return work / "header.spice", work / "cells.spice"
 
 
@@ -47,7 +58,8 @@ def model_header(corner):
 
 
 def deck(title, corner, params, values, control, extra=()):
-    # The harness sets its own defaults, so the values come again after it, as in a bench deck.
+    # The harness sets its own defaults, so the values come again after it, as in a bench deck. It
+    # includes the pass device's measured strap resistances, which must be in place in the work folder.
     text = "\n".join([
         f"* {title}",
         model_header(corner).rstrip("\n"),
@@ -104,9 +116,9 @@ def frequency_records(corner, params, work, osdi):
     return curves
 
 
-def one_corner(corner, core, work):
+def one_corner(corner, core, drawn, work):
     work = Path(work) / corner.name
-    header, cells = corner_files(corner, core, work / "fit")
+    header, cells = corner_files(corner, core, drawn, work / "fit")
     params, extra = fit.fit_corner(header, cells, work / "fit", corner.vdd, corner.vdd, corner.temp)
     osdi = bench.compile_model(work / "model")
     trim = trim_transfer(corner, params, work / "model", osdi)
@@ -147,14 +159,22 @@ def revision():
     return done.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def record(results, core, command):
+def leaves_used(drawn):
+    """How the record names the pass device and the capacitors it was fitted on."""
+    words = {"gigrail_pass": "pass device", "gigrail_comp": "capacitors"}
+    extracted = [f"the {words[name]} from `{drawn[name]}`" for name in words if drawn.get(name)]
+    schematic = [f"the schematic {words[name]}" for name in words if not drawn.get(name)]
+    return " and ".join(extracted + schematic)
+
+
+def record(results, core, drawn, command):
     names = list(results)
     lines = [
         "# Long records on the fitted model",
         "",
         f"Command: `{command}`, at {revision()}, with the core from `{core}`. Every figure here comes",
-        "from the Verilog-A model, fitted at each corner from block runs of the extracted core and the",
-        "schematic pass device and capacitors.",
+        "from the Verilog-A model, fitted at each corner from block runs of the extracted core and",
+        f"{leaves_used(drawn)}.",
         "",
         "## Fitted parameters",
         "",
@@ -189,17 +209,22 @@ def record(results, core, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--core", type=Path, required=True, help="the core's extracted netlist")
+    parser.add_argument("--pass-device", type=Path, help="the pass device's extracted netlist, once it is drawn")
+    parser.add_argument("--comp", type=Path, help="the capacitors' extracted netlist, once they are drawn")
     parser.add_argument("--work", type=Path, default=ROOT / "build/records")
     parser.add_argument("--out", type=Path, default=ROOT / "runs/model_records.md")
     parser.add_argument("--workers", type=int, default=3)
     args = parser.parse_args(argv)
-    command = "python3 model/records.py --core " + str(args.core)
+    drawn = {"gigrail_pass": args.pass_device, "gigrail_comp": args.comp}
+    command = " ".join(["python3 model/records.py --core", str(args.core)]
+                       + [f"{flag} {path}" for flag, path in (("--pass-device", args.pass_device),
+                                                               ("--comp", args.comp)) if path])
     try:
         corners = crossings.locked_corners()
         with ThreadPoolExecutor(max_workers=min(args.workers, 5)) as pool:
-            done = list(pool.map(lambda corner: one_corner(corner, args.core, args.work), corners))
+            done = list(pool.map(lambda corner: one_corner(corner, args.core, drawn, args.work), corners))
         results = {corner.name: result for corner, result in zip(corners, done)}
-        text = record(results, args.core, command)
+        text = record(results, args.core, drawn, command)
     except (fit.FitError, bench.BenchError, RecordError, ngspice.SimulationError, decks.DeckError,
             crossings.CrossingError) as error:
         print(f"records: {error}", file=sys.stderr)

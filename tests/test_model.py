@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
 import fit  # noqa: E402
+import measure  # noqa: E402
 import ngspice  # noqa: E402
 
 CASES = ROOT / "tests/cases/model"
@@ -130,31 +131,88 @@ class Trim(unittest.TestCase):
 class Passives(unittest.TestCase):
     freq = np.logspace(3, 8, 51)
 
-    def test_known_network(self):
+    def network(self, c_gate):
+        """Admittances of the capacitor leaf: the branch, Co with Rb on out, and c_gate to ground on the gate."""
         w = 2j * np.pi * self.freq
         branch = 1 / (3e3 + 1 / (w * 15e-12))
-        found = fit.fit_comp(self.freq, branch, 1 / 12e3 + w * 50e-12 + branch, 0.6 / 12e3, 0.6)
+        return branch + w * c_gate, 1 / 12e3 + w * 50e-12 + branch, branch
+
+    def test_known_network(self):
+        y_gate, y_out, y_branch = self.network(1e-12)
+        found, c_gate = fit.fit_comp(self.freq, y_gate, y_out, y_branch, 0.6 / 12e3, 0.6)
         self.assertAlmostEqual(found["c_c"] / 15e-12, 1, delta=1e-3)
         self.assertAlmostEqual(found["r_z"] / 3e3, 1, delta=1e-3)
         self.assertAlmostEqual(found["c_o"] / 50e-12, 1, delta=1e-3)
         self.assertAlmostEqual(found["r_b"] / 12e3, 1, delta=1e-6)
+        self.assertAlmostEqual(c_gate / 1e-12, 1, delta=1e-3)
+
+    def test_swapped_gate_and_branch_fail(self):
+        y_gate, y_out, y_branch = self.network(2e-12)
+        with self.assertRaisesRegex(fit.FitError, "below zero"):
+            fit.fit_comp(self.freq, y_branch, y_out, y_gate, 0.6 / 12e3, 0.6)
+
+    def test_schematic_leaf_has_no_gate_wiring(self):
+        y_gate, y_out, y_branch = self.network(0)
+        _, c_gate = fit.fit_comp(self.freq, y_gate, y_out, y_branch, 0.6 / 12e3, 0.6)
+        self.assertEqual(c_gate, 0)
+
+    def test_gate_side_below_the_branch_fails(self):
+        y_gate, y_out, y_branch = self.network(-0.1e-12)
+        with self.assertRaisesRegex(fit.FitError, "below zero"):
+            fit.fit_comp(self.freq, y_gate, y_out, y_branch, 0.6 / 12e3, 0.6)
+
+    def gate_node(self, c_out):
+        w = 2j * np.pi * self.freq
+        return w * 4e-12, w * 5e-12, w * 6.5e-12, w * 0.9e-12, 1e-4 + w * (0.9e-12 + c_out)
 
     def test_gate_charge_over_swing(self):
-        w = 2j * np.pi * self.freq
-        c_g, c_gd, levels = fit.fit_gate(self.freq, w * 4e-12, w * 5e-12, w * 6.5e-12, w * 0.9e-12)
+        c_g, c_gd, levels, c_out = fit.fit_gate(self.freq, *self.gate_node(0.4e-12))
         self.assertAlmostEqual(c_g / ((4 + 20 + 6.5) / 6 * 1e-12), 1, delta=1e-6)
         self.assertAlmostEqual(c_gd / 0.9e-12, 1, delta=1e-6)
         self.assertEqual([round(c * 1e13) for c in levels], [40, 50, 65])
+        self.assertAlmostEqual(c_out / 0.4e-12, 1, delta=1e-6)
+
+    def test_output_below_its_part_to_the_gate_fails(self):
+        with self.assertRaisesRegex(fit.FitError, "below its part to the gate"):
+            fit.fit_gate(self.freq, *self.gate_node(-0.5e-12))
 
     def test_inductive_gate_fails(self):
-        w = 2j * np.pi * self.freq
+        bleed, middle, full, coupled, output = self.gate_node(0.4e-12)
         with self.assertRaises(fit.FitError):
-            fit.fit_gate(self.freq, 1 / w, w * 5e-12, w * 6e-12, w * 0.9e-12)
+            fit.fit_gate(self.freq, 1 / bleed, middle, full, coupled, output)
 
     def test_coupling_above_total_fails(self):
-        w = 2j * np.pi * self.freq
+        bleed, middle, full, _, output = self.gate_node(0.4e-12)
         with self.assertRaises(fit.FitError):
-            fit.fit_gate(self.freq, w * 4e-12, w * 5e-12, w * 6e-12, w * 9e-12)
+            fit.fit_gate(self.freq, bleed, middle, full, bleed * 2.25, output)
+
+
+class Decks(unittest.TestCase):
+    INCLUDES = [Path("/models/header.spice"), Path("/cells/leaves.spice")]
+
+    def elements(self, deck):
+        """Names of the deck's element lines, ahead of its control block."""
+        circuit = deck.lower().split(".control")[0]
+        return [line.split()[0] for line in circuit.splitlines()
+                if line.strip() and not line.lstrip().startswith(("*", "."))]
+
+    def test_amplifier_runs_on_the_core_alone(self):
+        deck = fit.amplifier_deck(self.INCLUDES, 1.2, 1.2, 0.92, 0.71)
+        self.assertIn("xcore", self.elements(deck))
+        self.assertNotIn("gigrail_pass", deck)
+
+    def test_gate_node_has_only_the_leaves(self):
+        # the top's wiring is in the drawn leaves now: no capacitor of our own on any node
+        deck = fit.gate_deck(self.INCLUDES, 1.2, 1.2, 0.92, 0.71)
+        found = self.elements(deck)
+        self.assertEqual([name for name in found if name.startswith("x")], ["xcore", "xpass"])
+        self.assertFalse([name for name in found if name.startswith("c")])
+        self.assertIn("wrdata gate_output.txt", deck)
+
+    def test_compensation_writes_the_branch(self):
+        deck = fit.comp_deck(self.INCLUDES, 0.9)
+        self.assertEqual(self.elements(deck)[0], "xcomp")
+        self.assertIn("let y = i(Vout)\nwrdata branch_ac.txt y", deck)
 
 
 class Runs(unittest.TestCase):
@@ -178,16 +236,7 @@ class Runs(unittest.TestCase):
     def test_missing_core_run_fails(self):
         with tempfile.TemporaryDirectory() as work:
             with self.assertRaises(fit.FitError):
-                fit.fit_runs(work, 1.2, 0.92, 0.71, {**PASS, "pass_fit_rms": 0.03}, {})
-
-    def test_wire_capacitors_of_the_macro(self):
-        self.assertEqual(fit.wire_capacitors(), ["CWG gate 0 200f"])
-        self.assertAlmostEqual(fit.wire_output(), 1e-12)
-
-    def test_spice_numbers(self):
-        self.assertAlmostEqual(fit.spice_number("200f"), 2e-13)
-        self.assertAlmostEqual(fit.spice_number("3meg"), 3e6)
-        self.assertAlmostEqual(fit.spice_number("1.5m"), 1.5e-3)
+                fit.fit_runs(work, 1.2, 0.92, 0.71, {**PASS, "pass_fit_rms": 0.03}, {}, 0)
 
 
 class BenchFigures(unittest.TestCase):
@@ -216,6 +265,66 @@ class BenchFigures(unittest.TestCase):
     def test_deck_without_macro_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.model_deck(CASES / "no_macro.sp", "* header\n", {"g_m1": 1e-4})
+
+    def test_step_record_keeps_its_time_steps(self):
+        deck = bench.model_deck(bench.LOADSTEP, "* header\n", {"g_m1": 1e-4})
+        before = [line.split() for line in deck.splitlines() if line.split()[:1] == ["tran"]]
+        after = [line.split() for line in bench.step_only(deck).splitlines() if line.split()[:1] == ["tran"]]
+        self.assertEqual(len(before), 1)
+        self.assertEqual(after, [before[0][:2] + [bench.STEP_END] + before[0][3:]])
+
+    def test_step_record_needs_one_tran(self):
+        with self.assertRaisesRegex(bench.BenchError, "found 0 tran"):
+            bench.step_only("* no transient\nop\n.end\n")
+        with self.assertRaisesRegex(bench.BenchError, "found 2 tran"):
+            bench.step_only("* two\ntran 5n 36u\ntran 5n 40u 0 10n\n.end\n")
+
+
+class Undershoot(unittest.TestCase):
+    """The step's undershoot read from records that end after the step or run on past the release."""
+
+    def setUp(self):
+        scratch = tempfile.TemporaryDirectory()
+        self.addCleanup(scratch.cleanup)
+        self.folder = Path(scratch.name)
+
+    def record(self, end, dip=0.08, tau=0.3e-6, demand=5e-3):
+        """0.6 V before the 1 us edge at 3 us; a dip that recovers to 0.595 V; the release at 19 us
+        lifts the output 0.1 V and then sinks it 0.2 V below, which the undershoot must not see."""
+        time = np.arange(0, end + 1e-12, 10e-9)
+        edge = np.clip((time - 3e-6) / 1e-6, 0, 1)
+        release = np.clip((time - 19e-6) / 1e-6, 0, 1)
+        iload = demand * (edge - release)
+        after = np.maximum(time - 3.2e-6, 0)
+        vout = 0.6 - 0.005 * edge - dip * np.where(time > 3.2e-6, np.exp(-after / tau), edge / 0.2)
+        vout += np.where(time > 19.2e-6, 0.1 - 0.3 * np.clip((time - 21e-6) / 1e-6, 0, 1), 0)
+        vout += np.where(time > 23e-6, 0.2 + 0.005, 0)
+        lines = [" time vout iload"] + [f" {t:.10e} {v:.10e} {i:.10e}" for t, v, i in zip(time, vout, iload)]
+        (self.folder / "loadstep.txt").write_text("\n".join(lines) + "\n")
+
+    def test_cut_record(self):
+        self.record(7e-6)
+        self.assertAlmostEqual(bench.undershoot(self.folder), 80 + 1, delta=0.01)
+
+    def test_whole_record_agrees_with_the_loadstep_bench(self):
+        self.record(36e-6)
+        figures, _ = measure.measure("loadstep", self.folder)
+        self.assertAlmostEqual(bench.undershoot(self.folder), figures["undershoot"], places=9)
+        self.assertAlmostEqual(bench.undershoot(self.folder), 81, delta=0.01)
+
+    def test_record_cut_before_the_output_returns_fails(self):
+        self.record(7e-6, tau=3e-6)
+        with self.assertRaisesRegex(measure.MeasureError, "run longer"):
+            bench.undershoot(self.folder)
+
+    def test_record_without_a_step_fails(self):
+        self.record(7e-6, demand=0)
+        with self.assertRaisesRegex(bench.BenchError, "never steps"):
+            bench.undershoot(self.folder)
+
+    def test_missing_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            bench.undershoot(self.folder)
 
 
 class Equations(unittest.TestCase):

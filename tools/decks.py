@@ -48,8 +48,9 @@ def leaf_netlist(core=None):
 
 
 def bench_lines():
-    """The harness and the steady supply, Ib, sense and demand lines, for a deck's own analysis."""
-    return read(HARNESS).rstrip("\n") + "\n" + read(SUPPLY).rstrip("\n") + "\n"
+    """The harness and the steady supply, Ib, sense and demand lines, for a deck's own analysis, with
+    the project files that they include (the pass device's measured path resistances) in place."""
+    return expand(HARNESS).rstrip("\n") + "\n" + expand(SUPPLY).rstrip("\n") + "\n"
 
 
 def expand(path, depth=0):

@@ -177,8 +177,8 @@ def setting():
         raise TrimError("environment lacks " + ", ".join(missing))
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    includes = [header, netlist, decks.TOP, decks.HARNESS, decks.SUPPLY]
-    for path in includes:
+    includes = [header, netlist, decks.TOP]
+    for path in includes + [decks.HARNESS, decks.SUPPLY]:
         if not path.is_file():
             raise TrimError(f"missing file {path}")
     return includes, Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -187,6 +187,8 @@ def setting():
 def deck(includes, code, iload):
     lines = [f"* gigrail trim read, code {binary(code)}, load {iload * 1e3:g} mA"]
     lines += [f".include {path}" for path in includes]
+    # the harness and supply in place, with the project files they include, since ngspice runs in the work folder
+    lines += [decks.bench_lines().rstrip("\n")]
     lines += [
         f".param code={code} iload={iload:g}",
         ".control",
