@@ -35,13 +35,16 @@ headroom:
 	$(PYTHON) tools/headroom.py --out runs/headroom.md
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives,
-# outside CI; CORE=path takes the core from its extraction
+# outside CI; CORE=, PASS= and COMP= take the leaves from their extractions
 crossings:
-	$(PYTHON) tools/crossings.py --out runs/crossings.md $(if $(CORE),--core $(CORE))
+	$(PYTHON) tools/crossings.py --out runs/crossings.md $(if $(CORE),--core $(CORE)) \
+		$(if $(PASS),--pass-device $(PASS)) $(if $(COMP),--comp $(COMP))
 
 # the model's long records at the five corners, outside CI; they also write model/gigrail_fit_tt.svh
 records:
-	$(PYTHON) model/records.py --core $(or $(CORE),build/signoff/gigrail/netlists/gigrail_core.spice)
+	$(PYTHON) model/records.py --core $(or $(CORE),build/signoff/gigrail/netlists/gigrail_core.spice) \
+		--pass-device $(or $(PASS),build/signoff/gigrail/netlists/gigrail_pass.spice) \
+		--comp $(or $(COMP),build/signoff/gigrail/netlists/gigrail_comp.spice)
 
 # datasheet curves, from the last signoff run and the records
 plots:

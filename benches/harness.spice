@@ -31,9 +31,10 @@ Rt0 t0d t0 1k
 Vpd pdd 0 pulse({vdig*pd} {vdig*(1-pd)} {pd_edge} 10n 10n {pd_width} {pd_width+1})
 Rpd pdd pd 1k
 
-* The pass device's vdd and out straps, as its layout script measures them on the drawing: the
-* extraction holds no resistance, so the drop that costs dropout is put in series with the pins.
-.include build/gds/gigrail_pass.paths.spice
+* The vdd and out paths from the macro's pins to the pass device's sources and drains, as the macro's
+* layout script measures them on the drawing: the extraction holds no resistance, so the drop that
+* costs dropout is put in series with the pins.
+.include build/gds/gigrail.paths.spice
 Rvdd_path vdd vdd_pin {r_vdd_path}
 Rout_path out_pin out {r_out_path}
 xdut ref sense out_pin ib pd t4 t3 t2 t1 t0 vdd_pin 0 gigrail

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import gdstk
 
+import resistance
 from drawing import KIT, METAL, PIN, ROOT, TEXT, Drawing, LayoutError, Rect, script, snap
 
 GDS = ROOT / "build/gds/gigrail.gds"
@@ -119,6 +120,7 @@ def draw(work):
     # lower band
     core.place(drawing, MARGIN, 0.0)
     pass_device.place(drawing, core.outline.x1 + PASS_GAP, 0.0)
+    drawing.pass_outline = pass_device.outline
     band_top = max(core.outline.y1, pass_device.outline.y1)
 
     # channel lines and the array over them
@@ -231,12 +233,31 @@ def write_lef(gds, lef, ports):
     return lef
 
 
+LIMIT = 1.0                # ohm from the vdd pin to every pass device source (case 11)
+
+
+def paths(path, box):
+    """The vdd and out path resistances from the macro's pins to the pass device's sources and
+    drains, written for the benches' harness; the vdd path must hold LIMIT."""
+    found = resistance.measure(path, ("vdd", "out"), within=(box.x0, box.y0, box.x1, box.y1))
+    lines = []
+    for net, (value, (x, y)) in found.items():
+        print(f"{net} path, pin to the pass device: {value:.3f} ohm, worst terminal at ({x:.2f}, {y:.2f})")
+        lines.append(f".param r_{net}_path={value:.3f}")
+    written = path.with_name(path.stem + ".paths.spice")
+    written.write_text(f"* written by layout/gigrail.py from its measure of {path.name}\n" + "\n".join(lines) + "\n")
+    held = found["vdd"][0] <= LIMIT
+    print(f"vdd path: limit {LIMIT:g} ohm: {'met' if held else 'MISSED'}")
+    return held
+
+
 def report(drawing, path):
+    held = paths(path, drawing.pass_outline)
     ports = [label.text for label in drawing.cell.labels]
     lef = write_lef(path, LEF, ports)
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"macro {x1 - x0:.2f} x {y1 - y0:.2f} um, {len(ports)} ports; wrote {lef}")
-    return True
+    return held
 
 
 def main(argv=None):

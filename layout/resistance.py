@@ -306,8 +306,12 @@ def solve(network, pin, terminals):
     return potential[terminals]
 
 
-def path_resistance(layout, net):
-    """Largest drop from the pin to a terminal of the net per ampere, and where that terminal is."""
+def path_resistance(layout, net, within=None):
+    """Largest drop from the pin to a terminal of the net per ampere, and where that terminal is.
+
+    within, a box (x0, y0, x1, y1), keeps only the terminals whose contacts lie inside it: in the
+    macro, the pass device's, which carry the load, and not the core's, which carry microamperes.
+    """
     level, start, pins = layout.pin(net)
     reached = layout.net(level, start)
     network = Network()
@@ -324,7 +328,7 @@ def path_resistance(layout, net):
                 joins.append((low, high, found[index], ohms(CUTS[cut_level])))
     contacts, owner = layout.terminals
     taps = [(contacts[index], (1, int(owner[index]))) for index in range(len(contacts))
-            if (1, int(owner[index])) in reached]
+            if (1, int(owner[index])) in reached and inside(contacts[index], within)]
     if not taps:
         raise PathError(f"the net {net} reaches no transistor source or drain contact")
     for box, item in taps:
@@ -361,7 +365,11 @@ def path_resistance(layout, net):
     return float(drops[worst]), ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def measure(path, nets):
-    """{net: (ohms, worst terminal)} for each net on the GDS at path."""
+def inside(box, within):
+    return within is None or (within[0] <= box[0] and box[2] <= within[2] and within[1] <= box[1] and box[3] <= within[3])
+
+
+def measure(path, nets, within=None):
+    """{net: (ohms, worst terminal)} for each net on the GDS at path, to its terminals within a box if given."""
     layout = Layout(read(path))
-    return {net: path_resistance(layout, net) for net in nets}
+    return {net: path_resistance(layout, net, within) for net in nets}

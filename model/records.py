@@ -30,17 +30,6 @@ class RecordError(RuntimeError):
     pass
 
 
-def leaf_netlist(core, drawn):
-    """The core's extraction, then the pass device and the capacitors: drawn[name] where given, else the schematic."""
-    files = [Path(core)] + [drawn.get(name) or decks.CELLS / f"{name}.spice" for name in decks.SCHEMATIC_LEAVES]
-    text = "".join(decks.read(path).rstrip("\n") + "\n\n" for path in files)
-    found = set(decks.SUBCKT.findall(text))
-    missing = [name for name in ["gigrail_core", *decks.SCHEMATIC_LEAVES] if name not in found]
-    if missing:
-        raise decks.DeckError(f"the leaf netlist defines no subcircuit {', '.join(missing)}")
-    return text
-
-
 def corner_files(corner, core, drawn, work):
     """Header and leaf netlist of one locked corner, written into work."""
     work = Path(work)
@@ -48,7 +37,7 @@ def corner_files(corner, core, drawn, work):
     header = ngspice.corner_header(corner.process, corner.temp, res=corner.res, cap=corner.cap)
     header += f".param vdd={corner.vdd:g}\n.param vdig={corner.vdd:g}\n"
     (work / "header.spice").write_text(header)
-    (work / "cells.spice").write_text(leaf_netlist(core, drawn))
+    (work / "cells.spice").write_text(decks.leaf_netlist(core, drawn))
     return work / "header.spice", work / "cells.spice"
 
 

@@ -62,6 +62,20 @@ class Cells(unittest.TestCase):
         with self.assertRaisesRegex(decks.DeckError, "no subcircuit gigrail_core"):
             decks.leaf_netlist(CASES / "core_without_subckt.spice")
 
+    def test_drawn_leaf_in_place_of_its_schematic(self):
+        text = decks.leaf_netlist(drawn={"gigrail_pass": CASES / "pass_extracted.spice", "gigrail_comp": None})
+        self.assertIn("C1 gate vdd 1f", text)
+        self.assertNotIn("w=2400u", text)
+        self.assertIn(".subckt gigrail_comp ", text)
+
+    def test_drawn_leaf_without_its_subcircuit_fails(self):
+        with self.assertRaisesRegex(decks.DeckError, "no subcircuit gigrail_pass"):
+            decks.leaf_netlist(drawn={"gigrail_pass": CASES / "pass_misnamed.spice"})
+
+    def test_missing_drawn_leaf_fails(self):
+        with self.assertRaisesRegex(decks.DeckError, "cannot read"):
+            decks.leaf_netlist(drawn={"gigrail_comp": CASES / "absent.spice"})
+
     def test_missing_core_fails(self):
         with self.assertRaisesRegex(decks.DeckError, "cannot read"):
             decks.leaf_netlist(CASES / "absent.spice")

@@ -84,6 +84,17 @@ class Paths(unittest.TestCase):
                 self.assertOhms(value, 80 * METAL1 / 2, CONT / 2)
                 self.assertEqual(x > 0, side > 0)
 
+    def test_terminals_within_a_box(self):
+        # one terminal 10 squares out, one 80 squares out; the box keeps the near one, then neither
+        shapes = [(layout.METAL[1], (-1, 0, 80.16, 1))] + pin(1, "vdd", -1, 0, 0, 1)
+        shapes += terminal(10, 0, 10.16, 1) + terminal(80, 0, 80.16, 1)
+        path = self.write(shapes)
+        value, (x, _) = resistance.measure(path, ["vdd"], within=(5, -1, 20, 2))["vdd"]
+        self.assertOhms(value, 10 * METAL1, CONT)
+        self.assertLess(x, 20)
+        with self.assertRaises(resistance.PathError):
+            resistance.measure(path, ["vdd"], within=(30, -1, 40, 2))
+
     def test_via_stack_adds_its_cuts(self):
         stack = (-0.5, 0, 0, 1)
         shapes = [(layout.METAL[1], (-0.5, 0, 10.16, 1))] + terminal(10, 0, 10.16, 1)

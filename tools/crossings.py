@@ -309,6 +309,8 @@ def main(argv=None):
     parser.add_argument("--out", default="runs/crossings.md")
     parser.add_argument("--work", default="build/crossings")
     parser.add_argument("--core", help="a netlist of gigrail_core (an extraction) in place of its schematic")
+    parser.add_argument("--pass-device", help="a netlist of gigrail_pass (an extraction) in place of its schematic")
+    parser.add_argument("--comp", help="a netlist of gigrail_comp (an extraction) in place of its schematic")
     parser.add_argument("--workers", type=int, default=MAX_WORKERS)
     parser.add_argument("--only", help="crossings to run, with commas between names")
     parser.add_argument("--locked", action="store_true", help="the locked corners in place of the crossings")
@@ -320,7 +322,8 @@ def main(argv=None):
     try:
         crossings = locked_corners() if args.locked else CROSSINGS
         benches, rows = load_config()
-        cells = decks.leaf_netlist(args.core)
+        drawn = {"gigrail_pass": args.pass_device, "gigrail_comp": args.comp}
+        cells = decks.leaf_netlist(args.core, drawn)
     except (CrossingError, decks.DeckError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
@@ -337,7 +340,9 @@ def main(argv=None):
         if unknown:
             parser.error("no bench " + ", ".join(unknown) + " among the crossings' runs")
         runs = [run for run in RUNS if run.bench in names]
-    netlist = "schematic" if args.core is None else f"core netlist {args.core} with the schematic pass device and capacitors"
+    netlist = ", ".join([f"core netlist {args.core}" if args.core else "schematic core",
+                         f"pass device netlist {args.pass_device}" if args.pass_device else "schematic pass device",
+                         f"capacitor netlist {args.comp}" if args.comp else "schematic capacitors"])
 
     jobs = [(crossing, run) for crossing in crossings for run in runs]
     with ThreadPoolExecutor(max_workers=args.workers) as pool:

@@ -29,17 +29,19 @@ def read(path):
         raise DeckError(f"cannot read {path}: {error.strerror or error}") from error
 
 
-def leaf_files(core=None):
-    """The leaf cells' netlists: the core's schematic files, or one netlist of the core in their place."""
+def leaf_files(core=None, drawn=None):
+    """The leaf cells' netlists: the core's schematic files, or one netlist of the core in their place,
+    then the pass device and the capacitors, each from drawn[name] (an extraction) where given."""
+    drawn = drawn or {}
     if core is None:
         files = [CELLS / f"{name}.spice" for name in CORE_FILES]
     else:
         files = [Path(core)]
-    return files + [CELLS / f"{name}.spice" for name in SCHEMATIC_LEAVES]
+    return files + [Path(drawn[name]) if drawn.get(name) else CELLS / f"{name}.spice" for name in SCHEMATIC_LEAVES]
 
 
-def leaf_netlist(core=None):
-    text = "".join(read(path).rstrip("\n") + "\n\n" for path in leaf_files(core))
+def leaf_netlist(core=None, drawn=None):
+    text = "".join(read(path).rstrip("\n") + "\n\n" for path in leaf_files(core, drawn))
     found = set(SUBCKT.findall(text))
     for name in ["gigrail_core"] + SCHEMATIC_LEAVES:
         if name not in found:
