@@ -637,10 +637,86 @@ of the extracted core and the schematic pass device and capacitors (run M; run S
 Layout
 ------
 
-The drawn core, 102.7 by 78.1 um, from ``layout/gigrail_core.py``. From the bottom up: the code
-row with the trim switches and inverters, the trim array's 48 rows of two legs, a channel of Metal4
-tracks with the ports vss, pd, ib, gate and vdd, one band with the pair, the bias row, the
-power-down group, the start clamp with its timer and the rhigh, and the mirror under its vdd rail.
-DRC is clean and LVS matches 432 devices (``signoff run signoff/gigrail_core.toml`` at 5f3b579). The pass device and the capacitors are not drawn.
+The macro ``gigrail`` is 426.98 by 226.15 um in its LEF abstract (``build/lef/gigrail.lef``,
+written by Magic's ``lef write`` from ``build/gds/gigrail.gds``; the GDS outline is 426.98 by
+226.07 um). It holds three drawn leaves: the core, 102.7 by 78.1 um, in the lower left corner; the
+pass device, 44.9 by 60.1 um, to its right; and the capacitor array, 427.0 by 134.1 um, over both.
+The lower right corner, about 140 by 170 um, is empty. Metal1 to Metal5, TopMetal1 and the MIM
+between Metal5 and TopMetal1 are used; TopMetal2 is free over the whole macro.
+
+Pin map (origin at the lower left corner, positions in um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Pin shape
+   * - ref
+     - left
+     - Metal2
+     - y 60.95..61.25
+   * - sense
+     - left
+     - Metal2
+     - y 54.93..55.23
+   * - ib
+     - left
+     - Metal4
+     - y 47.19..47.59
+   * - pd
+     - left
+     - Metal4
+     - y 46.29..46.69
+   * - t4, t3, t2, t1, t0
+     - bottom
+     - Metal2, 0.2 wide
+     - x 56.05, 58.55, 61.05, 69.55, 72.05 (left edges)
+   * - vss
+     - bottom
+     - Metal5, 1.2 wide
+     - x 2.90..4.10
+   * - vdd
+     - bottom
+     - TopMetal1, 5 wide
+     - x 126.69..131.69
+   * - out
+     - bottom
+     - TopMetal1, 5 wide
+     - x 166.63..171.63
+
+Path resistance from the pins to the pass device, measured on the drawing by
+``layout/gigrail.py`` at the process specification's maximum sheet and cut resistances at 85 C
+(the extraction holds capacitance only, so every loaded bench puts these in series with the pins):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Measured
+     - Limit
+   * - vdd pin to every pass device source
+     - 0.181 Ohm
+     - 1 Ohm
+   * - out pin to every pass device drain
+     - 0.189 Ohm
+     -
+
+The vdd and out straps are sized for 6 mA at the kit's current density at 85 C with margin (the
+narrowest, the pass device's end bands, carry 9.7 mA on each of Metal3 to Metal5 and 73 mA on
+TopMetal1). vss carries the core's current and the bleed only, below 0.2 mA; the load's return
+current does not pass through the macro.
+
+Each leaf and the macro pass the kit's DRC and match LVS, and the macro's LEF passes signoff's
+check (``signoff run`` on ``signoff/gigrail_core.toml``, ``gigrail_pass.toml``,
+``gigrail_comp.toml`` and ``gigrail_macro.toml``, run R below).
+
+.. image:: macro_layout.png
+
+The drawn core. From the bottom up: the code row with the trim switches and inverters, the trim
+array's 48 rows of two legs, a channel of Metal4 tracks with the ports vss, pd, ib, gate and vdd,
+one band with the pair, the bias row, the power-down group, the start clamp with its timer and the
+rhigh, and the mirror under its vdd rail.
 
 .. image:: layout.png

@@ -260,6 +260,35 @@ Rule measure read 0.201 um for a 0.200 um space
     gdstk's default precision, which moved its edges by 1 nm. The offsets now run at 0.1 nm and the
     result is snapped to the 5 nm grid, and a test with a 0.200 um space holds it.
 
+Pass device of 50 um fingers simulated at a twentieth of its current
+    The pass device was first drawn as 48 fingers of 50 um, one row with the fewest devices for
+    the extraction to carry. Its dropout at fs_hot read 501 mV, schematic and extracted alike,
+    against 284.5 mV for the 240-finger schematic. The kit's model of sg13_lv_pmos loses current
+    for fingers wider than about 12 um: at fs, 85 C, V_S 0.888 V, V_D 0.588 V and the gate at
+    0.35 V, 2.4 mm in fingers of 5, 10, 12, 15, 20, 30 and 50 um gave 8.56, 8.38, 8.35, 8.06,
+    5.16, 1.26 and 0.25 mA (exploratory single runs). The device is now 240 fingers of 10 um in
+    five rows of 48, as the schematic always was, and the extraction carries 240 devices for it.
+
+Trim reads lost the harness's include
+    Once the harness included the measured path resistances (``.include build/gds/...``), every
+    trim read failed in the unit tests: the trim tool included the harness by its path, and
+    ngspice, run in the read's own folder, found no ``build/gds`` there. The trim reads and the
+    model's records now put the harness in place with its project files expanded, as the bench
+    decks already were.
+
+Pass current row missed at ss_cold with the hot corners' gate floor
+    The pass device's own row first held the gate at 0.33 V, the error amplifier's budget, at every
+    corner, and read 4.52 mA at ss_cold against 6 mA. The cold PMOS needs more V_SG than 0.56 V,
+    and the amplifier gives it: its floor at ss_cold is 0.304 V (``runs/crossings.md``), where the
+    extracted device carries 6.82 mA. The row now takes the floor of its corner, and the macro's
+    dropout row at ss_cold, with the core's own floor, holds the same point.
+
+Wire loads in the macro's schematic
+    As with the core, LVS of the macro cannot match the estimated wire loads of the top schematic
+    (200 fF on the gate, 1 pF on out), which are ideal capacitors. They left ``cells/gigrail.spice``,
+    and the benches take the wiring from the three leaves' extractions. The design note
+    (Layout) compares them with the macro's extracted wiring.
+
 Model and logic
 ---------------
 
