@@ -251,8 +251,8 @@ the 7 mV that the trim budget allows.
 Layout
 ------
 
-The macro is drawn as three leaves and a top cell, each by a gdstk script: the core (bias, error
-amplifier and trim array) by ``layout/gigrail_core.py``, the pass device by
+The macro is drawn as three leaves and a top cell, each by its own gdstk script. The core (bias,
+error amplifier and trim array) is drawn by ``layout/gigrail_core.py``, the pass device by
 ``layout/gigrail_pass.py``, the capacitors and resistors by ``layout/gigrail_comp.py`` and the top
 cell by ``layout/gigrail.py``. The leaf scripts take every transistor, tie, rhigh and MIM tile from
 the kit's KLayout PCells and place and wire them by hand, with the placement, the drawing
@@ -268,7 +268,7 @@ Pass device
 
 MP is drawn as the schematic has it, 240 fingers of 10/0.3 um, in five rows of 48 in one n-well
 with a ring of ntap around it (every P+ area within 20 um of a well tie, LU.a). Fingers of 10 um
-are the widest the kit's model holds: 2.4 mm in 50 um fingers simulates at a twentieth of the
+are the widest the kit's model holds, and 2.4 mm in 50 um fingers simulates at a twentieth of the
 current (``doc/failures.rst``), so fewer, wider fingers would not shorten the runs without
 breaking the dropout. The gate is a poly strap at both ends of every row, with one strap shared
 between neighbouring rows, each strap under Metal1 and Metal2 and the Metal2 joined by a line at
@@ -285,36 +285,36 @@ bands on the right. The vdd bands also cross the tie ring, which they join throu
 Strap widths. Every strap carries the 6 mA budget at the kit's current density at 85 C (Metal2 to
 Metal5 2 mA/um, TopMetal1 15 mA/um, Via 0.4 mA and TopVia1 1.4 mA a cut). The narrowest band,
 4.84 um at each end of the array, carries 9.7 mA on any one of Metal3 to Metal5 and 73 mA on its
-TopMetal1; the inner bands are 9.38 um. The spines carry 75 mA. Each source strip carries 5 mA/120,
+TopMetal1, and the inner bands are 9.38 um. The spines carry 75 mA. Each source strip carries 5 mA/120,
 42 uA, and each Via1 column of a strip holds several cuts. The widths are set by resistance, not by
-current: case 11 of the design review allows 1 Ohm from the vdd pin to every MP source, about
+current. Case 11 of the design review allows 1 Ohm from the vdd pin to every MP source, about
 10.6 mV of dropout an ohm at fs_hot, and TopMetal1 at 21 mOhm a square over Metal3 to Metal5 keeps
 the path below a fifth of that.
 
 Path resistance. Extraction is C only, so ``layout/resistance.py`` measures the vdd and out paths
-on the drawing: the net's metal, found by connectivity from its pin label, is cut into a grid on
+on the drawing. The net's metal, found by connectivity from its pin label, is cut into a grid on
 every shape's edges and cuts, each cell a resistor at the process specification's maximum sheet
 resistance raised to 85 C (Metal1 0.162, Metal2 to Metal5 0.124, TopMetal1 0.025 Ohm a square),
 each cut at its maximum (Cont 22, Via 20, TopVia1 4 Ohm). 1 A is drawn evenly from every source
-(or drain) contact of the net, and the figure is the largest drop from the pin, per ampere: the
+(or drain) contact of the net, and the figure is the largest drop from the pin per ampere, the
 drop that the worst finger sees at the full load current, finger Metal1 included. The pass leaf
-reads 0.093 Ohm on vdd and 0.095 Ohm on out from its spines' middles; the macro, from its pins on
+reads 0.093 Ohm on vdd and 0.095 Ohm on out from its spines' middles. The macro, from its pins on
 the bottom edge to the pass device's contacts, reads 0.181 and 0.189 Ohm. The macro script writes
 these into ``build/gds/gigrail.paths.spice``, and the harness puts them in series with the vdd and
-out pins, so every bench that carries load sees them; at 0.181 Ohm the vdd path costs about 2 mV
+out pins, so every bench that carries load sees them. At 0.181 Ohm the vdd path costs about 2 mV
 of dropout at fs_hot. Both scripts fail if the vdd path passes 1 Ohm.
 
 Capacitor array
 ~~~~~~~~~~~~~~~
 
 Cc and Co are thirteen cap_cmim tiles of 57.74 um (5 pF each) in two rows, the upper row set off by
-half a pitch: the lower row holds Co, Co, Cc, Cc, Cc, Co, Co, so Cc's three tiles lie together in
+half a pitch. The lower row holds Co, Co, Cc, Cc, Cc, Co, Co, so Cc's three tiles lie together in
 the middle next to the resistor row and its internal node zc stays short, and the upper row six Co
 tiles. Neighbouring tiles join one's bottom plate (Metal5) to the other's top plate (TopMetal1)
 through a TopVia1 column in the 3.6 um gap between them. Rz (three units) and Rb (twelve) are one
 row of fifteen 2/1.3 um rhigh units with a dummy at each end, Rz in the middle of Rb so that the
 two share a centre and track along the row. Under them the out bus on TopMetal1, 10 um tall and
-the array's full width, is the leaf's out port; vss and gate come down on Metal5 and Metal4. The
+the array's full width, is the leaf's out port, and vss and gate come down on Metal5 and Metal4. The
 bus carries 150 mA, far above the current of the capacitors' charge.
 
 Floorplan
@@ -328,20 +328,20 @@ through Via4 and TopVia1, and its out spine run up to the array's out bus and do
 edge as the out pin. The capacitor array lies over the channel, its gate and vss ports dropping to
 their lines. ref, sense, ib and pd are pins at the left edge, t4 to t0, vdd, out and vss at the
 bottom edge, every pin labelled on metal in the top cell. The lower right corner, about 140 by
-170 um, holds nothing: the array's seven tiles set the width and the core and the pass device
+170 um, holds nothing, because the array's seven tiles set the width and the core and the pass device
 need only a third of it. A two-row array of five tiles would square the macro, and is left for a
-later floorplan. The channel lines are 1.2 um (vdd, vss) and 0.5 um (gate) of Metal4: they carry
+later floorplan. The channel lines are 1.2 um (vdd, vss) and 0.5 um (gate) of Metal4, since they carry
 the core's current only, below 0.1 mA, and the gate's charging current.
 
 Wiring against the removed estimates. The top schematic held 200 fF on the gate and 1 pF on out
-as wire-load estimates until the leaves were drawn; they are gone, so that LVS of the macro
+as wire-load estimates until the leaves were drawn. They are gone, so that LVS of the macro
 matches. The macro's extraction (``signoff run signoff/gigrail_macro.toml``) holds 347 fF of wiring
 on the gate, of which the three leaves' own extractions hold 305 fF (the pass device's gate straps
 252 fF, the core 52 fF, the array 1 fF) and the top-level routes about 42 fF, and 727 fF on out, of
 which the leaves hold 720 fF (the pass device 336 fF, the array's bus 384 fF) and the top about
 7 fF. The estimate was 147 fF low on the gate, about 3 % of the pass device's own 5 pF, and 270 fF
 high on out. The benches simulate the three extracted leaves and leave out the top-level routes'
-49 fF; the macro's own configuration runs the phase margin on the whole extracted macro, routes
+49 fF, and the macro's own configuration runs the phase margin on the whole extracted macro, routes
 included.
 
 From the bottom up the core holds the trim array with its code row on the bottom edge (pins t4 to

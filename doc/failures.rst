@@ -283,6 +283,21 @@ Pass current row missed at ss_cold with the hot corners' gate floor
     extracted device carries 6.82 mA. The row now takes the floor of its corner, and the macro's
     dropout row at ss_cold, with the core's own floor, holds the same point.
 
+Operating points of minutes with the leaves extracted
+    The first whole run with three extracted leaves spent 232 s on the loop bench at ss_hot and no
+    load, and 141 s on the ringing at ss_hot. The extraction leaves the body of each rhigh unit as
+    a net of its own, tied to ground by 1e15 Ohm (17 of them in the capacitor leaf). The first
+    Newton search of the operating point fails, and gmin stepping then fails after minutes before
+    source stepping finds the point. Run alone in one thread, that operating point took over
+    4 minutes as it was and 3 s with gmin stepping off, on the same solution (out 602.9225 mV, gate
+    814.2783 mV). The next whole run turned gmin stepping off, and at ss_cold source stepping then
+    met a singular matrix on Rz's nodes and every operating point there fell back on a transient
+    that failed after 10 minutes. With the floating nets tied by 1 GOhm in place of 1e15 Ohm the
+    ss_hot point took 12 s, which showed the cause. The models configuration now adds a shunt of
+    1 pS on every node (``gshunt=1e-12``, under 1 nA over the macro's 700 nodes) and keeps gmin
+    stepping; the ss_hot and ss_cold points take 16 and 10 s, within 2 uV of the points found
+    before.
+
 Wire loads in the macro's schematic
     As with the core, LVS of the macro cannot match the estimated wire loads of the top schematic
     (200 fF on the gate, 1 pF on out), which are ideal capacitors. They left ``cells/gigrail.spice``,

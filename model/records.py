@@ -34,7 +34,8 @@ def corner_files(corner, core, drawn, work):
     """Header and leaf netlist of one locked corner, written into work."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    header = ngspice.corner_header(corner.process, corner.temp, res=corner.res, cap=corner.cap)
+    header = ngspice.corner_header(corner.process, corner.temp, res=corner.res, cap=corner.cap,
+                                   options=ngspice.config_options())
     header += f".param vdd={corner.vdd:g}\n.param vdig={corner.vdd:g}\n"
     (work / "header.spice").write_text(header)
     (work / "cells.spice").write_text(decks.leaf_netlist(core, drawn))

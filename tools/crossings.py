@@ -178,7 +178,8 @@ def corner_values(crossing, values):
 
 def run_deck(bench, crossing, values, work, cells):
     deck = ROOT / bench["deck"]
-    header = ngspice.corner_header(crossing.process, crossing.temp, res=crossing.res, cap=crossing.cap)
+    header = ngspice.corner_header(crossing.process, crossing.temp, res=crossing.res, cap=crossing.cap,
+                                   options=ngspice.config_options())
     text = decks.bench_deck(deck, header, cells, corner_values(crossing, values))
     log = ngspice.run(text, work)
     found = figure_lists(log)
@@ -198,7 +199,7 @@ def run_command(bench, crossing, work, cells):
     work.mkdir(parents=True, exist_ok=True)
     vdd, temp = TRIM_SETTING["vdd"], TRIM_SETTING["temp"]
     header = ngspice.corner_header(crossing.process, temp, res=crossing.res, cap=crossing.cap,
-                                   mismatch=True, seed=TRIM_SEED)
+                                   mismatch=True, seed=TRIM_SEED, options=ngspice.config_options())
     (work / "header.spice").write_text(header + f".param vdd={vdd:g}\n.param vdig={vdd:g}\n")
     (work / "netlist.spice").write_text(cells)
     env = dict(os.environ, SIGNOFF_HEADER=str(work / "header.spice"), SIGNOFF_NETLIST=str(work / "netlist.spice"),

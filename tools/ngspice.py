@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -26,15 +27,30 @@ def models_dir():
     return pdk_root() / KIT / "libs.tech/ngspice/models"
 
 
-def corner_header(process, temp, res="typ", cap="typ", mismatch=False, seed=1):
-    """Model sections, seed and temperature for one corner, in the form signoff writes them."""
+CONFIG = Path(__file__).resolve().parents[1] / "signoff/gigrail.toml"
+
+
+def config_options(path=CONFIG):
+    """The simulator options of the models configuration ([spice] options), which its runs carry."""
+    try:
+        with open(path, "rb") as handle:
+            options = tomllib.load(handle).get("spice", {}).get("options", "")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    if not isinstance(options, str):
+        raise SimulationError(f"{path}: [spice] options is not a string")
+    return options
+
+
+def corner_header(process, temp, res="typ", cap="typ", mismatch=False, seed=1, options=""):
+    """Model sections, seed, options and temperature for one corner, in the form signoff writes them."""
     tail = "_mismatch" if mismatch else ""
     models = models_dir()
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{process}{tail}",
         f".lib {models}/cornerRES.lib res_{res}{tail}",
         f".lib {models}/cornerCAP.lib cap_{cap}{tail}",
-        f".option seed={seed}",
+        f".option seed={seed}" + (f" {options}" if options else ""),
         f".temp {temp}",
     ]) + "\n"
 
