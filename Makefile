@@ -5,10 +5,10 @@ CONFIG := signoff/gigrail.toml
 BENCHES := $(shell $(PYTHON) -c "import tomllib; print(*(bench['name'] for bench in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 SIM := build/signoff/gigrail.sim
 
-.PHONY: all gds tables trim-cell test unit signoff headroom crossings records plots clean
+.PHONY: all gds netlists tables trim-cell test unit signoff headroom crossings records plots clean
 
 # main job: every bench of the whole circuit at tt, then the results table
-all: gds tables
+all: gds netlists tables
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -23,6 +23,11 @@ gds:
 	$(PYTHON) layout/gigrail_pass.py
 	$(PYTHON) layout/gigrail_comp.py
 	$(PYTHON) layout/gigrail.py
+
+# the pass device's extraction with its fingers merged, which the models configuration simulates
+netlists: gds
+	signoff extract signoff/gigrail_pass.toml gigrail_pass
+	$(PYTHON) layout/pass_netlist.py
 
 tables:
 	$(PYTHON) tools/gmid.py build
@@ -61,7 +66,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: gds unit signoff
+test: gds netlists unit signoff
 	@echo
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

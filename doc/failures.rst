@@ -267,7 +267,7 @@ Pass device of 50 um fingers simulated at a twentieth of its current
     for fingers wider than about 12 um: at fs, 85 C, V_S 0.888 V, V_D 0.588 V and the gate at
     0.35 V, 2.4 mm in fingers of 5, 10, 12, 15, 20, 30 and 50 um gave 8.56, 8.38, 8.35, 8.06,
     5.16, 1.26 and 0.25 mA (exploratory single runs). The device is now 240 fingers of 10 um in
-    five rows of 48, as the schematic always was, and the extraction carries 240 devices for it.
+    five rows of 48, as the schematic always was.
 
 Trim reads lost the harness's include
     Once the harness included the measured path resistances (``.include build/gds/...``), every
@@ -283,20 +283,24 @@ Pass current row missed at ss_cold with the hot corners' gate floor
     extracted device carries 6.82 mA. The row now takes the floor of its corner, and the macro's
     dropout row at ss_cold, with the core's own floor, holds the same point.
 
-Operating points of minutes with the leaves extracted
+Operating points of minutes with the pass fingers extracted
     The first whole run with three extracted leaves spent 232 s on the loop bench at ss_hot and no
-    load, and 141 s on the ringing at ss_hot. The extraction leaves the body of each rhigh unit as
-    a net of its own, tied to ground by 1e15 Ohm (17 of them in the capacitor leaf). The first
-    Newton search of the operating point fails, and gmin stepping then fails after minutes before
-    source stepping finds the point. Run alone in one thread, that operating point took over
-    4 minutes as it was and 3 s with gmin stepping off, on the same solution (out 602.9225 mV, gate
-    814.2783 mV). The next whole run turned gmin stepping off, and at ss_cold source stepping then
-    met a singular matrix on Rz's nodes and every operating point there fell back on a transient
-    that failed after 10 minutes. With the floating nets tied by 1 GOhm in place of 1e15 Ohm the
-    ss_hot point took 12 s, which showed the cause. The models configuration now adds a shunt of
-    1 pS on every node (``gshunt=1e-12``, under 1 nA over the macro's 700 nodes) and keeps gmin
-    stepping; the ss_hot and ss_cold points take 16 and 10 s, within 2 uV of the points found
-    before.
+    load, and 141 s on the ringing there. With the 240 pass fingers as separate devices the first
+    Newton search of an operating point fails, and gmin stepping then failed after minutes before
+    source stepping found the point. Run alone in one thread, that operating point took over
+    4 minutes. Three simulator settings were tried on whole runs or single decks. With gmin
+    stepping off, the ss_hot point took 3 s, but at ss_cold source stepping met a singular matrix on
+    Rz's nodes and every operating point there fell back on a transient that failed after
+    10 minutes. A shunt of 1 pS on every node settled both points in 10 to 16 s, but the dropout
+    sweep at ss_cold then solved one point at the nominal supply (the measure refused it), the
+    pass device's I-V sweep for the model ran past 600 s, and the wake-up after a 0.2 us pd pulse at
+    tt stopped with a time step too small, with or without either option. The fingers were the
+    cause: with them merged into one device of 240 fingers, or with the wiring capacitors left out,
+    the same wake-up ran through. Since the extraction holds capacitance only, the fingers share
+    gate, out and vdd with nothing between them, so ``layout/pass_netlist.py`` now merges them into
+    one device with the summed drain and source areas and every wiring capacitor, and the models
+    configuration simulates that netlist. The ss_hot and ss_cold operating points take 2 to 3 s,
+    and the options are as before.
 
 Wire loads in the macro's schematic
     As with the core, LVS of the macro cannot match the estimated wire loads of the top schematic

@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -316,11 +317,48 @@ def sweep(limits):
     return f"{limits[0]:g} {limits[1]:g} {limits[2]:g}"
 
 
-def pass_deck(includes, vdd):
-    return "\n".join([
-        "* gigrail model fit: pass device I-V",
-        *[f".include {path}" for path in includes],
-        "xpass gate out vdd gigrail_pass",
+def pass_fingers(netlist):
+    """The kinds of finger in gigrail_pass, each as a device line on its own out node, with its count.
+
+    The extraction holds capacitance only, so the drawn device is its fingers in parallel with
+    nothing between them, and its current is each kind of finger's current times its count. ngspice
+    sweeps 240 separate fingers poorly (at ss_cold each point fell back on gmin and source stepping,
+    and the sweep ran past 600 s), so the I-V runs one finger of each kind. Fingers differ only in
+    orientation and in the end strips' larger areas, which gives four kinds.
+    """
+    found = re.search(r"^\.subckt\s+gigrail_pass\s+gate\s+out\s+vdd\s*$(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not found:
+        raise FitError("the netlist has no subcircuit gigrail_pass with ports gate out vdd")
+    kinds = {}
+    for line in found.group(1).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].upper() not in "XM":
+            continue
+        if len(fields) < 6:
+            raise FitError(f"gigrail_pass: unreadable device line: {line.strip()}")
+        drain, gate, source, bulk = fields[1:5]
+        if gate != "gate" or bulk != "vdd" or {drain, source} != {"out", "vdd"}:
+            raise FitError(f"gigrail_pass: {fields[0]} is not a finger between gate, out and vdd")
+        kind = (drain, *fields[5:])
+        kinds[kind] = kinds.get(kind, 0) + 1
+    if not kinds:
+        raise FitError("gigrail_pass holds no device")
+    found = []
+    for index, ((drain, *rest), count) in enumerate(kinds.items()):
+        node = f"out{index}"
+        terminals = f"{node} gate vdd vdd" if drain == "out" else f"vdd gate {node} vdd"
+        found.append((f"XF{index} {terminals} {' '.join(rest)}", node, count))
+    return found
+
+
+def pass_deck(header, fingers, vdd):
+    """The I-V sweep of one finger of each kind, each on an ammeter from out; id is the whole device's."""
+    lines = [f"* gigrail model fit: pass device I-V, {sum(count for *_, count in fingers)} fingers",
+             f".include {header}"]
+    for index, (line, node, _) in enumerate(fingers):
+        lines += [line, f"Vm{index} out {node} 0"]
+    total = " + ".join(f"{count} * i(Vm{index})" for index, (*_, count) in enumerate(fingers))
+    return "\n".join(lines + [
         f"Vdd vdd 0 {vdd}",
         "Vsg vdd gate 0",
         "Vsd vdd out 0.6",
@@ -329,7 +367,7 @@ def pass_deck(includes, vdd):
         "set wr_vecnames",
         "option numdgt=10",
         f"dc Vsg {sweep(PASS_VSG)} Vsd {sweep(PASS_VSD)}",
-        "let id = -i(Vsd)",
+        f"let id = -({total})",
         "wrdata pass.txt id",
         ".endc",
         ".end",
@@ -497,7 +535,7 @@ def fit_corner(header, netlist, work, vdd, vdig, temp):
     includes = [Path(header).resolve(), Path(netlist).resolve()]
     u_t = thermal_voltage(temp)
 
-    ngspice.run(pass_deck(includes, vdd), work, "fit_pass")
+    ngspice.run(pass_deck(includes[0], pass_fingers(Path(netlist).read_text()), vdd), work, "fit_pass")
     table = read_table(work / "pass.txt", 2)
     levels = np.arange(PASS_VSD[0], PASS_VSD[1] + PASS_VSD[2] / 2, PASS_VSD[2])
     if len(table) % len(levels):

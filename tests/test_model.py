@@ -187,6 +187,34 @@ class Passives(unittest.TestCase):
             fit.fit_gate(self.freq, bleed, middle, full, bleed * 2.25, output)
 
 
+class PassFingers(unittest.TestCase):
+
+    def test_schematic_is_one_device(self):
+        fingers = fit.pass_fingers((ROOT / "cells/gigrail_pass.spice").read_text())
+        self.assertEqual(len(fingers), 1)
+        line, node, count = fingers[0]
+        self.assertEqual(count, 1)
+        self.assertTrue(line.startswith(f"XF0 {node} gate vdd vdd sg13_lv_pmos"))
+        self.assertIn("ng=240", line)
+
+    def test_kinds_and_counts(self):
+        fingers = fit.pass_fingers((CASES / "pass_fingers.spice").read_text())
+        self.assertEqual([count for *_, count in fingers], [2, 1])
+        self.assertTrue(fingers[0][0].startswith("XF0 vdd gate out0 vdd "))
+        self.assertTrue(fingers[1][0].startswith("XF1 out1 gate vdd vdd "))
+        self.assertIn("as=3.4p", fingers[1][0])
+        deck = fit.pass_deck(Path("/models/header.spice"), fingers, 1.2)
+        self.assertIn("let id = -(2 * i(Vm0) + 1 * i(Vm1))", deck)
+        self.assertIn("Vm1 out out1 0", deck)
+
+    def test_stray_device_missing_and_empty_fail(self):
+        texts = [(CASES / "pass_stray.spice").read_text(), "* nothing\n",
+                 ".subckt gigrail_pass gate out vdd\nC0 gate out 1f\n.ends gigrail_pass\n"]
+        for text in texts:
+            with self.subTest(text=text[:30]), self.assertRaises(fit.FitError):
+                fit.pass_fingers(text)
+
+
 class Decks(unittest.TestCase):
     INCLUDES = [Path("/models/header.spice"), Path("/cells/leaves.spice")]
 

@@ -21,9 +21,7 @@ class Options(unittest.TestCase):
         return path
 
     def test_models_configuration(self):
-        options = ngspice.config_options().split()
-        self.assertIn("gshunt=1e-12", options)
-        self.assertIn("pivrel=1e-2", options)
+        self.assertEqual(ngspice.config_options().split(), ["pivrel=1e-2"])
 
     def test_none_given(self):
         self.assertEqual(ngspice.config_options(self.write('kind = "analog"\n')), "")
