@@ -8,9 +8,9 @@ output to 590..610 mV in production. The pass device is a common-source PMOS, an
 the error amplifier's input directly, with no divider.
 
 A power-down pin switches the macro off, with the output discharged and only leakage drawn, and
-back on within 5 us. The core (bias, error amplifier and trim array) is drawn. Figures marked
-"extracted" come from its
-extraction (C only) with the schematic pass device and capacitors, and figures marked "model" from
+back on within 5 us. The whole macro is drawn. Figures marked "extracted" come from the
+extractions (C only) of its three leaves, the core, the pass device and the capacitors, with the
+pass device's measured strap resistances in series with the vdd and out pins, and figures marked "model" from
 the Verilog-A model fitted at each corner. Typical values are at tt (1.2 V, 27 C), and worst values
 are over tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), fs_hot (1.08 V, 85 C) and ff_hot
 (1.32 V, 85 C), and over mismatch where the condition says so. The reference has 20 kOhm of source
@@ -26,11 +26,12 @@ The runs named in the tables are these:
      - What
      - Netlist
    * - S
-     - ``signoff run signoff/gigrail.toml`` at commit 5f3b579, ``runs/2026-12-25-5f3b579.md``
-     - extracted
-   * - W
-     - ``signoff sim signoff/gigrail.toml wakeup --corner ss_hot`` after 5f3b579, the wake-up over
-       mismatch at its slowest corner, ``runs/2026-12-25-5f3b579.md``
+     - ``signoff run signoff/gigrail.toml`` at commit 7f79c16, ``runs/2026-12-26-7f79c16.md``
+     - extracted (core, pass device and capacitors)
+   * - R
+     - ``signoff run`` on ``signoff/gigrail_core.toml``, ``gigrail_pass.toml``,
+       ``gigrail_comp.toml`` and ``gigrail_macro.toml`` at commit 7f79c16,
+       ``runs/2026-12-26-7f79c16.md``
      - extracted
    * - T
      - exploratory trim sweeps, ``runs/trim_carry.md`` (Attempts, 3)
@@ -161,8 +162,8 @@ Electrical characteristics
      - S
    * - Trimmed output, 0 to 5 mA change
      - 27 C, 1.2 V
-     - 5.77..5.80 mV
-     - 5.90 mV (ss)
+     - 5.76..5.82 mV
+     - 5.92 mV (ss)
      - 7 mV
      - S
    * - Quiescent current
@@ -185,8 +186,8 @@ Electrical characteristics
      - S
    * - Dropout
      - 5 mA, output 2 % low
-     - 238 mV
-     - 284.8 mV (ss_cold)
+     - 238.8 mV
+     - 285.7 mV (ss_cold)
      - 300 mV
      - S
    * - DC loop gain
@@ -197,26 +198,26 @@ Electrical characteristics
      - S
    * - Crossover
      - 5 mA
-     - 1130 kHz
-     - 836 kHz (ss_hot)
+     - 1121 kHz
+     - 829 kHz (ss_hot)
      - 150 kHz
      - S
    * - Phase margin
      - 0, 0.5, 5 mA
-     - 63.7 deg (0 mA)
-     - 63.7 deg (tt, 0 mA)
+     - 63.9 deg (0 mA)
+     - 63.9 deg (tt, 0 mA)
      - 55 deg
      - S
    * - Gain margin
      - 0, 0.5, 5 mA
-     - 20.0 dB (5 mA)
-     - 15.8 dB (ss_cold, 5 mA)
+     - 20.1 dB (5 mA)
+     - 16.3 dB (ss_cold, 5 mA)
      - 10 dB (project row)
      - S
    * - Ringing after a tenth more load
      - 0 to 5 mA staircase
      - below 0.001 %
-     - 0.21 % (ff_hot)
+     - 0.17 % (ff_hot)
      - 5 %
      - S
    * - Supply rejection at 1 kHz
@@ -239,26 +240,26 @@ Electrical characteristics
      - M
    * - Load step undershoot
      - 0 to 5 mA, 1 us edges
-     - 74.2 mV
-     - 97.8 mV (ss_hot, code 00000)
+     - 74.3 mV
+     - 97.9 mV (ss_hot, code 00000)
      - 200 mV
      - S
    * - Release overshoot
      - 5 to 0 mA, 1 us edges
-     - 81.8 mV
-     - 107.3 mV (ss_hot, code 11111)
+     - 82.2 mV
+     - 107.9 mV (ss_hot, code 11111)
      - 250 mV
      - S
    * - Settling to 1 %
      - after step / release
      - 1.17 / 1.79 us
-     - 1.36 / 2.15 us (ss_hot, code 00000)
+     - 1.37 / 2.15 us (ss_hot, code 00000)
      - 5 us
      - S
    * - Line step
      - 1.08 to 1.32 V and back, 5 mA
-     - 36.5 mV
-     - 48.8 mV (ss_hot, code 00000)
+     - 36.4 mV
+     - 48.6 mV (ss_hot, code 00000)
      - 150 mV
      - S
    * - Output noise
@@ -269,20 +270,20 @@ Electrical characteristics
      - S
    * - Start-up peak
      - vdd ramped in 10 us, Ib with vdd / 10 us late
-     - 624.7 / 602.4 mV
-     - 630.1 mV (ss_hot)
+     - 624.6 / 602.4 mV
+     - 629.9 mV (ss_hot)
      - 660 mV
      - S
    * - Start-up peak, trim ends
      - codes 00000 and 11111
-     - 640.1 mV (11111)
-     - 647.4 mV (ss_hot, 11111)
+     - 639.9 mV (11111)
+     - 647.2 mV (ss_hot, 11111)
      - 660 mV
      - S
    * - Start-up peak over mismatch
      - 10 samples, fs_hot, ss_cold
      -
-     - 629.6 mV (fs_hot)
+     - 629.4 mV (fs_hot)
      - 660 mV
      - S
    * - Start-up settling to 1 %
@@ -293,8 +294,8 @@ Electrical characteristics
      - S
    * - Start-up peak, fast ramp
      - vdd ramped in 1 us, Ib with vdd / 10 us late
-     - 603.9 / 603.9 mV
-     - 605.0 mV (ff_hot)
+     - 603.8 / 603.8 mV
+     - 604.9 mV (ff_hot)
      - 660 mV (project row)
      - S
    * - Start-up settling, fast ramp
@@ -305,8 +306,8 @@ Electrical characteristics
      - S
    * - Start-up peak, 2 us ramp
      - vdd ramped in 2 us, Ib with vdd
-     - 603.9 mV
-     - 706.8 mV (ss_hot), open
+     - 603.8 mV
+     - 706.1 mV (ss_hot), open
      - 660 mV (project row)
      - S
    * - Power-down current
@@ -394,48 +395,48 @@ the bias source a PMOS mirror from vdd and 100 pF of load (run S unless stated, 
      - Limit
    * - Wake-up time to 1 % of the final output
      - 0 / 5 mA, code 10000
-     - 1.68 / 2.08 us
-     - 2.29 us (ss_hot, 5 mA)
+     - 1.69 / 2.09 us
+     - 2.30 us (ss_hot, 5 mA)
      - 5 us
    * - Peak output on wake-up
      - 0 and 5 mA
      - 603.9 mV
-     - 605.2 mV (ff_hot)
+     - 605.1 mV (ff_hot)
      - 660 mV
    * - Wake-up time, trim ends
      - codes 00000 and 11111
-     - 1.75..2.24 us
+     - 1.76..2.25 us
      - 2.67 us (ss_cold, 00000, 0 mA)
      - 5 us
    * - Wake-up after a pd pulse
      - pulse of 0.2 or 1 us during regulation
-     - 1.37..2.21 us
-     - 2.36 us (ss_hot, 1 us, 5 mA)
+     - 1.38..2.22 us
+     - 2.37 us (ss_hot, 1 us, 5 mA)
      - 5 us
    * - Wake-up after vdd ramped with pd high
      - 10 us ramp, pd released 2 us after
-     - 1.68 / 2.08 us
-     - 2.29 us (ss_hot, 5 mA)
+     - 1.69 / 2.09 us
+     - 2.30 us (ss_hot, 5 mA)
      - 5 us
    * - Wake-up with the bias source switched on with pd
      - 0 / 5 mA
-     - 1.70 / 2.10 us
-     - 2.31 us (ss_hot, 5 mA)
+     - 1.71 / 2.11 us
+     - 2.32 us (ss_hot, 5 mA)
      - 5 us
-   * - Wake-up over mismatch (run W)
+   * - Wake-up over mismatch
      - 10 samples, ss_hot
      -
-     - 2.35 us / 607.0 mV peak
+     - 2.37 us / 606.8 mV peak
      - 5 us / 660 mV
    * - Entry: output below 60 mV
      - 0 mA, from pd rising
-     - 4.77 us
-     - 7.13 us (ss_cold)
+     - 4.76 us
+     - 7.12 us (ss_cold)
      - 20 us
    * - Entry: rise of the output above its regulated value
      - 0 mA
-     - 0.19 mV
-     - 0.79 mV (ss_cold)
+     - 0.20 mV
+     - 0.93 mV (ss_cold)
      - 10 mV
    * - Power-down current, vdd and ib pins
      - bias source on / off
@@ -443,7 +444,7 @@ the bias source a PMOS mirror from vdd and 100 pF of load (run S unless stated, 
      - 1.47 uA (ff_hot, on)
      - 1 uA at tt, 5 uA
 
-As the released gate falls, the output dips below ground by up to 27 mV (ss_cold, 5 mA) for a few
+As the released gate falls, the output dips below ground by up to 28 mV (ss_cold, 5 mA, bias source switched on with pd) for a few
 hundred nanoseconds before it rises.
 
 Trim procedure
@@ -465,7 +466,7 @@ Curves
 ------
 
 The plots are drawn by ``tools/plots.py`` (``make plots``) from the runs that ``signoff run
-signoff/gigrail.toml`` leaves in ``build/``, here run S on the extracted core, and from the
+signoff/gigrail.toml`` leaves in ``build/``, here run S on the three extracted leaves, and from the
 model's records of run M.
 
 Load step, 0 to 5 mA and back, at tt and ss_hot (run S, extracted):

@@ -282,6 +282,14 @@ a column of Via1 and Via2 on a 0.29 um Metal1 and Metal2 pad, and the bands join
 TopVia1 arrays. A TopMetal1 spine of 5 um joins the vdd bands on the left and one joins the out
 bands on the right. The vdd bands also cross the tie ring, which they join through Via1 and Via2.
 
+The benches simulate the pass device's extraction with its 240 fingers merged into one device of
+240 fingers (``layout/pass_netlist.py``), with the drain and source areas summed on the side where
+each finger has them and every wiring capacitor kept. The extraction holds capacitance only, so
+the fingers share gate, out and vdd with nothing between them, and the merge is exact. As 240
+separate devices they slowed operating points to minutes and stopped one wake-up transient
+(``doc/failures.rst``). The strap resistance, which the extraction leaves out, is measured on the
+drawing and put in series with the pins (below).
+
 Strap widths. Every strap carries the 6 mA budget at the kit's current density at 85 C (Metal2 to
 Metal5 2 mA/um, TopMetal1 15 mA/um, Via 0.4 mA and TopVia1 1.4 mA a cut). The narrowest band,
 4.84 um at each end of the array, carries 9.7 mA on any one of Metal3 to Metal5 and 73 mA on its
