@@ -37,7 +37,7 @@ The runs named in the tables are these:
      - exploratory trim sweeps, ``runs/trim_carry.md`` (Attempts, 3)
      - extracted
    * - M
-     - ``make records`` at commit 08ed34e, ``runs/model_records.md``
+     - ``make records`` at commit 6c6e040, ``runs/model_records.md``
      - model
 
 Pins
@@ -235,7 +235,7 @@ Electrical characteristics
    * - Output impedance
      - 5 mA, 1 kHz / 1 MHz
      - 0.41 / 11 Ohm
-     - 0.55 / 13.9 Ohm (fs_hot)
+     - 0.55 / 14.2 Ohm (fs_hot)
      -
      - M
    * - Load step undershoot
@@ -509,8 +509,7 @@ Model parameters
 ----------------
 
 Every parameter of ``model/gigrail.va`` is fitted at each corner by ``model/fit.py`` from block runs
-of the extracted core and the schematic pass device and capacitors (run M; run S's bench
-``model`` fits the same values).
+of the three extracted leaves (run M; run S's bench ``model`` fits the same values).
 
 .. list-table::
    :header-rows: 1
@@ -528,56 +527,56 @@ of the extracted core and the schematic pass device and capacitors (run M; run S
      - 126.2
      - 90.01
      - 96.25
-     - 97.86
+     - 97.84
    * - I_tail
      - uA
      - 19.30
-     - 17.88
+     - 17.87
      - 19.17
      - 20.86
-     - 20.89
+     - 20.88
    * - R_ea
      - kOhm
-     - 328.4
-     - 273.9
-     - 345.0
-     - 314.4
-     - 358.4
+     - 328.9
+     - 274.1
+     - 345.5
+     - 314.3
+     - 360.8
    * - g_dd
      - uS
-     - -0.290
-     - -0.384
-     - -0.389
-     - -0.461
-     - -0.214
+     - -0.288
+     - -0.383
+     - -0.391
+     - -0.462
+     - -0.189
    * - V_os (code 00000)
      - mV
-     - -10.46
-     - -5.49
-     - -11.93
+     - -10.47
+     - -5.50
+     - -11.94
      - -11.53
-     - -15.19
+     - -15.29
    * - w_0..w_4
      - mV
      - 1.281, 2.558, 5.105, 10.18, 20.27
-     - 1.139, 2.273, 4.536, 9.044, 18.02
+     - 1.139, 2.273, 4.536, 9.043, 18.02
      - 1.482, 2.958, 5.901, 11.76, 23.41
      - 1.433, 2.861, 5.709, 11.38, 22.67
-     - 1.453, 2.901, 5.789, 11.54, 22.99
+     - 1.453, 2.901, 5.79, 11.54, 22.99
    * - C_g / C_gd
      - pF
-     - 5.06 / 0.87
-     - 5.16 / 0.90
-     - 4.85 / 0.86
-     - 5.00 / 0.87
-     - 5.04 / 0.85
+     - 5.12 / 0.95
+     - 5.22 / 0.97
+     - 4.91 / 0.93
+     - 5.06 / 0.94
+     - 5.10 / 0.92
    * - Cc
      - pF
-     - 15.03
-     - 16.53
-     - 16.54
-     - 16.54
-     - 13.53
+     - 15.08
+     - 16.58
+     - 16.59
+     - 16.59
+     - 13.59
    * - Rz
      - kOhm
      - 3.00
@@ -589,7 +588,7 @@ of the extracted core and the schematic pass device and capacitors (run M; run S
      - pF
      - 51.1
      - 56.1
-     - 56.1
+     - 56.2
      - 56.1
      - 46.1
    * - Rb
@@ -601,39 +600,39 @@ of the extracted core and the schematic pass device and capacitors (run M; run S
      - 8.08
    * - I_s (pass device)
      - mA
-     - 0.909
+     - 0.908
      - 0.589
-     - 1.098
-     - 1.144
+     - 1.097
+     - 1.145
      - 1.283
    * - V_T (pass device)
      - mV
-     - 363.2
+     - 363.1
      - 441.3
-     - 373.0
-     - 350.5
+     - 372.9
+     - 350.6
      - 281.7
    * - n (pass device)
      -
-     - 1.168
+     - 1.167
      - 1.125
      - 1.157
      - 1.170
      - 1.203
    * - sigma (DIBL)
      -
-     - -0.0024
+     - -0.0027
      - -0.0015
      - -0.0016
-     - -0.0021
-     - -0.0040
+     - -0.0020
+     - -0.0039
    * - lambda
      - 1/V
-     - 0.303
+     - 0.310
      - 0.376
-     - 0.222
-     - 0.236
-     - 0.288
+     - 0.221
+     - 0.234
+     - 0.285
 
 Layout
 ------

@@ -34,13 +34,17 @@ no current taken from vdd or ib beyond leakage, and back on within 5 us.
 
 ## Results
 
-The core (bias, error amplifier and trim array) is drawn (`layout/gigrail_core.py`), and every
-bench simulates its extraction (C only) with the schematic pass device and capacitors. The figures
-marked "extracted" come from run `2026-12-25-5f3b579` (`signoff run signoff/gigrail.toml` at
-commit 5f3b579), recorded in `runs/2026-12-25-5f3b579.md`, and those marked "model" from the fitted
-Verilog-A model's records at commit 08ed34e (`make records`, `runs/model_records.md`). Worst of the
-five corners (tt, ss_cold, ss_hot, fs_hot, ff_hot) unless the row says otherwise. The core alone
-passes DRC and LVS (`signoff run signoff/gigrail_core.toml`, recorded in the same file).
+The whole macro is drawn: the core, the pass device and the capacitor array, each by its own
+script under `layout/`, and the top cell with its LEF abstract by `layout/gigrail.py`. Every bench
+simulates the three leaves' extractions (C only), with the pass device's fingers merged into one
+device and the strap resistance measured on the drawing in series with the vdd and out pins. The
+figures marked "extracted" come from run `2026-12-26-7f79c16` (`signoff run signoff/gigrail.toml`
+at commit 7f79c16), recorded in `runs/2026-12-26-7f79c16.md`, and those marked "model" from the
+fitted Verilog-A model's records at commit 6c6e040 (`make records`, `runs/model_records.md`).
+Worst of the five corners (tt, ss_cold, ss_hot, fs_hot, ff_hot) unless the row says otherwise.
+Each leaf and the macro pass DRC and LVS, and the macro's LEF passes signoff's check (`signoff
+run` on `signoff/gigrail_core.toml`, `gigrail_pass.toml`, `gigrail_comp.toml` and
+`gigrail_macro.toml` at 7f79c16, recorded in the same file).
 
 | Figure | Limit | Result | Where | From |
 |---|---|---|---|---|
@@ -52,38 +56,42 @@ passes DRC and LVS (`signoff run signoff/gigrail_core.toml`, recorded in the sam
 | Quiescent current, Ib included | at most 100 uA | 82.3 uA | tt | extracted |
 | Load regulation | at most 4 V/A | 1.57 V/A | ss_hot | extracted |
 | Line regulation | at most 3 %/V | 0.64 %/V | fs_hot, 5 mA | extracted |
-| Dropout at 5 mA | at most 300 mV | 284.8 mV | ss_cold | extracted |
+| Dropout at 5 mA | at most 300 mV | 285.7 mV | ss_cold | extracted |
 | DC loop gain, 5 mA | at least 45 dB | 62.6 dB | fs_hot | extracted |
-| Crossover, 5 mA | at least 150 kHz | 836 kHz | ss_hot | extracted |
-| Phase margin, 0/0.5/5 mA | at least 55 deg | 63.7 deg | tt, 0 mA | extracted |
-| Ringing after a tenth more load | at most 5 % | 0.21 % | ff_hot | extracted |
+| Crossover, 5 mA | at least 150 kHz | 829 kHz | ss_hot | extracted |
+| Phase margin, 0/0.5/5 mA | at least 55 deg | 63.9 deg | tt, 0 mA | extracted |
+| Phase margin of the whole extracted macro, 0 mA | at least 55 deg | 64.2 deg | tt | extracted macro |
+| Ringing after a tenth more load | at most 5 % | 0.17 % | ff_hot | extracted |
 | Supply rejection at 1 kHz, 5 mA / 0 mA | at least 30 / 20 dB | 45.1 / 50.2 dB | fs_hot, ss_hot | extracted |
 | Supply rejection at 1 kHz, 5 mA / 0 mA | | 45.3 / 45.8 dB | fs_hot | model |
-| Load step undershoot / release overshoot, codes 00000, 10000, 11111 | at most 200 / 250 mV | 97.8 / 107.3 mV | ss_hot | extracted |
-| Settling after step / release, codes 00000, 10000, 11111 | at most 5 us | 1.36 / 2.15 us | ss_hot | extracted |
-| Line step 1.08 to 1.32 V and back, 5 mA, codes 00000, 10000, 11111 | at most 150 mV | 48.8 mV | ss_hot | extracted |
+| Load step undershoot / release overshoot, codes 00000, 10000, 11111 | at most 200 / 250 mV | 97.9 / 107.9 mV | ss_hot | extracted |
+| Settling after step / release, codes 00000, 10000, 11111 | at most 5 us | 1.37 / 2.15 us | ss_hot | extracted |
+| Line step 1.08 to 1.32 V and back, 5 mA, codes 00000, 10000, 11111 | at most 150 mV | 48.6 mV | ss_hot | extracted |
 | Output noise, 10 Hz to 100 kHz, 5 mA | at most 30 uV | 19.4 uV | tt | extracted |
-| Start-up peak, Ib with vdd or 10 us late, code 10000 / 00000 and 11111 / 10 mismatch samples | at most 660 mV | 630.1 / 647.4 / 629.6 mV | ss_hot, ss_hot, fs_hot | extracted |
-| Start-up settling to 1 %, same cases | at most 50 us | 15.8 / 16.6 / 15.9 us | ss_cold, ss_hot, ss_cold | extracted |
-| Start-up with vdd ramped in 1 us, Ib with vdd or 10 us late: peak / settling | at most 660 mV / 50 us | 605.0 mV / 12.3 us | ff_hot, ss_cold | extracted |
-| Start-up peak with vdd ramped in 2 us | at most 660 mV | 706.8 mV, open | ss_hot | extracted |
+| Start-up peak, Ib with vdd or 10 us late, code 10000 / 00000 and 11111 / 10 mismatch samples | at most 660 mV | 629.9 / 647.2 / 629.4 mV | ss_hot, ss_hot, fs_hot | extracted |
+| Start-up settling to 1 %, same cases | at most 50 us | 15.8 / 16.6 / 16.0 us | ss_cold, ss_hot, ss_cold | extracted |
+| Start-up with vdd ramped in 1 us, Ib with vdd or 10 us late: peak / settling | at most 660 mV / 50 us | 604.9 mV / 12.3 us | ff_hot, ss_cold | extracted |
+| Start-up peak with vdd ramped in 2 us | at most 660 mV | 706.1 mV, open | ss_hot | extracted |
 | Power-down current, vdd and ib pins, bias source on and off | at most 1 uA at tt, 5 uA | 0.032 uA / 1.47 uA | tt / ff_hot | extracted |
-| Wake-up to 1 % after pd falls, 0 and 5 mA / its peak | at most 5 us / 660 mV | 2.29 us / 605.2 mV | ss_hot / ff_hot | extracted |
-| Wake-up at codes 00000 and 11111, after a 0.2 or 1 us pd pulse, after a ramp with pd high, with Ib switched on with pd | at most 5 us | 2.67 / 2.36 / 2.29 / 2.31 us | ss_cold, ss_hot | extracted |
-| Wake-up over 10 mismatch samples: time / peak | at most 5 us / 660 mV | 2.35 us / 607.0 mV | ss_hot | extracted (`signoff sim ... wakeup --corner ss_hot`) |
-| Power-down entry at 0 mA: output below 60 mV / rise above its regulated value | at most 20 us / 10 mV | 7.13 us / 0.79 mV | ss_cold | extracted |
+| Wake-up to 1 % after pd falls, 0 and 5 mA / its peak | at most 5 us / 660 mV | 2.30 us / 605.1 mV | ss_hot / ff_hot | extracted |
+| Wake-up at codes 00000 and 11111, after a 0.2 or 1 us pd pulse, after a ramp with pd high, with Ib switched on with pd | at most 5 us | 2.67 / 2.37 / 2.30 / 2.32 us | ss_cold, ss_hot | extracted |
+| Wake-up over 10 mismatch samples: time / peak | at most 5 us / 660 mV | 2.37 us / 606.8 mV | ss_hot | extracted |
+| Power-down entry at 0 mA: output below 60 mV / rise above its regulated value | at most 20 us / 10 mV | 7.12 us / 0.93 mV | ss_cold | extracted |
 | Gate floor at dropout (error amplifier budget) | at most 0.33 V | 0.398 V, open | ff_hot | extracted |
 | Model against transistors, load step undershoot | at most 15 % | 3.4 % (1.4 to 3.4 %) | ss_cold | model and extracted |
-| Fitted Cc (project row) | 13..17 pF | 13.5..16.5 pF | ff_hot, ss_hot | model fit |
+| Fitted Cc (project row) | 13..17 pF | 13.6..16.6 pF | ff_hot, ss_hot | model fit |
 | Trim register: failed checks / unknown bits after reset | 0 / 0 | 0 / 0 | | Icarus |
 | Trim register flow: route violations, derate | 0, at least 5 % | 0, 5 % | | OpenROAD |
 | Trim register setup / hold slack, slow and fast corners | at least 0 | 15.27 / 0.455 ns, 15.69 / 0.191 ns | | OpenROAD |
 
-Four planted faults are caught in the same run: Cc returned to vss (`cc_to_vss`, phase margin),
-Cc built from one tile of three (`cc_one_tile`, fitted Cc), the trim register reset to 00000
-(`reset_zero`, the self-checking bench), and the bias cut left out of the core's schematic and
-drawing alike (`pd_bias_uncut`, power-down current 38.8 uA at ff_hot). A fourth, a pair finger's drain via dropped from the
-layout (`pair_drain_via`), is caught by LVS in `signoff/gigrail_core.toml`.
+Four planted faults are caught in the same run: Cc's bottom plate on vss, in the capacitor
+array's schematic and drawing alike (`cc_to_vss`, phase margin 15.4 deg at ff_hot), Cc built from
+one tile of three, likewise in both (`cc_one_tile`, fitted Cc 4.5 pF), the trim register reset to
+00000 (`reset_zero`, the self-checking bench), and the bias cut left out of the core's schematic
+and drawing alike (`pd_bias_uncut`, power-down current 38.8 uA at ff_hot). Two layout faults are
+caught by LVS in the leaves' own configurations: a pair finger's drain via dropped
+(`pair_drain_via`, `signoff/gigrail_core.toml`) and a pass finger's drain contact left out
+(`pass_drain_contact`, `signoff/gigrail_pass.toml`).
 
 The open items, with their reasons, are listed in `signoff/pending`. The datasheet
 (`doc/datasheet.rst`) has the full table, the model's parameters at every corner and the main
@@ -91,18 +99,20 @@ curves, and the design note (`doc/design_note.rst`) the reasons for each size.
 
 ## Commands
 
-    make          # the drawn core, then the whole circuit's benches at tt and the results table
-    make test     # the drawn core, unit tests, then signoff run on every configuration in signoff/
+    make          # the drawn macro, then the whole circuit's benches at tt and the results table
+    make test     # the drawn macro, unit tests, then signoff run on every configuration in signoff/
 
-`make gds` draws the core into `build/gds/gigrail_core.gds` and prints the script's own measure of
-the latch-up tie distance and the wide-line spacing. `make records` fits the model at the five
+`make gds` draws the three leaves and the macro into `build/gds/` and its LEF abstract into
+`build/lef/gigrail.lef`, and prints each script's own measure of the latch-up tie distance and
+the wide-line spacing and the measured vdd and out path resistances. `make netlists` writes the
+pass device's extraction with its fingers merged, which the benches simulate. `make records` fits the model at the five
 corners and records the trim transfer, the supply rejection and the output impedance on it in
 `runs/model_records.md`, and writes the tt fit's offset and bit weights into
 `model/gigrail_fit_tt.svh` for the logic bench. `make plots` draws the datasheet's curves from the
 last sign-off run and the records. `python3 tools/logic.py` runs the trim register's
 self-checking Icarus bench, and `bash flow/flow.sh` takes the register through the stock
 OpenROAD flow into `build/flow` (about a minute). `make headroom` records the common-mode window
-runs in `runs/headroom.md`, `make crossings` (with `CORE=` an extracted netlist) runs each block's
+runs in `runs/headroom.md`, `make crossings` (with `CORE=`, `PASS=` and `COMP=` extracted netlists) runs each block's
 shortest bench at the crossings of process, supply, temperature and passives into
 `runs/crossings.md`, and `make tables` builds the gm/ID tables under `build/gmid/`. The crossings,
 the headroom runs, the records and the plots are outside CI.
@@ -115,7 +125,9 @@ the headroom runs, the records and the plots are outside CI.
   `$PDK_ROOT/ihp-sg13g2`.
 - Icarus Verilog (iverilog, vvp) for the trim register's bench, and OpenROAD-flow-scripts in
   `$FLOW_HOME` with OpenROAD and Yosys for its flow.
-- Python 3 with numpy and gdstk (the layout script). The datasheet plots (`tools/plots.py`) also
-  need matplotlib.
+- Python 3 with numpy, scipy and gdstk (the layout scripts and the path-resistance measure). The
+  datasheet plots (`tools/plots.py`) also need matplotlib. `.ci/run` installs these into a virtual
+  environment under `build/venv`.
 - KLayout, which signoff uses for DRC, LVS and extraction, and whose kit PCells draw the devices.
+- Magic, which writes the macro's LEF abstract (`lef write`).
 - GNU make.
