@@ -10,9 +10,11 @@ error amplifier's tail is twice the 10 uA bias current that the user drives into
 In normal operation the output sits within a few millivolts of the reference. The gate rests about
 0.28 V below vdd at no load and falls towards 0.5 V at 5 mA. The whole macro draws 82 uA at tt with
 Ib included. A power-down pin cuts the bias and holds the pass gate at vdd, and the macro wakes
-within 2.3 us. The core (bias, error amplifier and trim) is drawn, and every bench simulates its
-extraction with the schematic pass device and capacitors. Figures below come from that extracted
-core in run ``2026-12-25-5f3b579`` (``runs/2026-12-25-5f3b579.md``) unless another run is named.
+within 2.3 us. The whole macro is drawn, and every bench simulates the extractions of its three
+leaves. Figures below come from run ``2026-12-25-5f3b579`` (``runs/2026-12-25-5f3b579.md``) on the
+extracted core with the schematic pass device and capacitors, unless another run is named. Run
+``2026-12-26-7f79c16`` on the three extracted leaves moved every row's worst value by less than 1 %
+but five small ones, which ``runs/2026-12-26-7f79c16.md`` lists.
 
 This note lists each change from the textbook circuit and why we made it.
 
@@ -50,7 +52,9 @@ Pass device
 
 MP is 2.4 mm/0.3 um in 240 fingers. The worst corner for dropout is fs_hot, where the fast pair
 holds the gate floor at 0.38 V while the slow PMOS is at its weakest. The first cut's 1.8 mm gave
-312 mV of dropout there, and 2.4 mm gives 284.5 mV (284.8 mV worst, at ss_cold).
+312 mV of dropout there, and 2.4 mm gives 284.5 mV (284.8 mV worst, at ss_cold). Drawn, with
+its measured 0.181 Ohm vdd path, it gives 285.4 mV at fs_hot and 285.7 mV at ss_cold (run
+``2026-12-26-7f79c16``).
 
 We chose L = 0.3 um rather than the minimum because the ratio of on-current at fs_hot to
 off-current at ff_hot is best from 0.3 um up. The wider device leaks more at ff_hot, which pushes

@@ -7,12 +7,14 @@ only faults they could show. A second reading of the architecture added one more
 16 cover the work that closed the corners after the first cut: the cases that the review of that
 work showed, and those that its runs found. Rows 17 to 22 cover the model, the trim register and
 its bench. Rows 23 to 27 are the cases that the review of the power-down pin and the whole macro
-showed, and rows 28 and 29 two faults that the start-up records showed at that review. Every fix
+showed, and rows 28 and 29 two faults that the start-up records showed at that review. Row 30
+is a fault that the first runs on the drawn pass device showed. Every fix
 below is in the design or, where the row says so, planned with the drawing of the whole macro, and
 no limit was eased. The runs named are recorded in
 ``runs/``. Figures in the last column without a run name come from ``2026-12-25-1b88c8c`` in rows
-1 to 22 and from ``2026-12-25-5f3b579`` in rows 23 to 29, both on the extracted core with the
-schematic pass device and capacitors. Figures that describe a failing case before its fix come from the schematic runs
+1 to 22 and from ``2026-12-25-5f3b579`` in rows 25 and 27 to 29, both on the extracted core with the
+schematic pass device and capacitors, and from ``2026-12-26-7f79c16`` in rows 23, 24, 26 and 30,
+on the three extracted leaves. Figures that describe a failing case before its fix come from the schematic runs
 named in ``doc/failures.rst``.
 
 .. list-table::
@@ -250,21 +252,26 @@ named in ``doc/failures.rst``.
        a fixed gate floor), and 3 Ohm gives 313 to 318 mV against 300 mV. Extraction is C only, so
        no bench would see it.
      - serious
-     - Planned with the pass device's drawing: at most 1 Ohm from the vdd pin to every MP source,
-       finger Metal1 included, and the drawing script measures its own vdd and out path
-       resistance, which the loaded benches put in series with the pins.
-     - Not built yet: the pass device is still schematic. Row ``dropout`` at fs_hot will carry the
-       measured resistance.
+     - At most 1 Ohm from the vdd pin to every MP source, finger Metal1 included. The pass device's
+       source and drain bands run on Metal3 to Metal5 under TopMetal1, with TopMetal1 spines.
+       ``layout/resistance.py`` measures the paths on the drawing (squares at the maximum sheet
+       resistance at 85 C, cuts included), and the harness puts the macro's measured vdd and out
+       paths in series with the pins.
+     - The macro reads 0.181 Ohm (vdd) and 0.189 Ohm (out) from its pins, the pass leaf alone
+       0.093 and 0.095 Ohm; both scripts fail above 1 Ohm. Row ``dropout`` with the measured paths:
+       285.4 mV at fs_hot, 285.7 mV worst (ss_cold), run ``2026-12-26-7f79c16``.
+       ``tests/test_resistance.py`` holds the measure to known answers.
    * - 24
      - Planted faults once the capacitors are drawn. ``cc_to_vss`` and ``cc_one_tile`` patch
        ``cells/gigrail_comp.spice``; once that block is drawn every bench simulates its extraction,
        the patch moves nothing and the faults check fails.
      - serious
-     - Planned with the capacitors' drawing: each circuit fault patches the schematic and the
-       drawing script alike, with a build that redraws, or moves into the top level. The power-down
-       fault ``pd_bias_uncut`` already does so on the drawn core.
-     - Today ``gigrail_comp`` is schematic and both faults are caught (phase margin 15.0 to 37.6 deg and fitted Cc 4.5 to 5.5 pF). ``pd_bias_uncut``
-       is caught by ``pd_current`` while LVS still matches.
+     - Both faults patch ``cells/gigrail_comp.spice`` and ``layout/gigrail_comp.py`` alike, with a
+       build that redraws the array, so LVS still matches and the extraction carries the fault.
+       ``pd_bias_uncut`` does the same on the drawn core.
+     - Run ``2026-12-26-7f79c16``: ``cc_to_vss`` caught by ``phase_margin`` (15.4 to 39.5 deg),
+       ``cc_one_tile`` by ``model_cc`` (fitted Cc 4.52 to 5.52 pF), ``pd_bias_uncut`` by
+       ``pd_current`` (38.8 uA at ff_hot).
    * - 25
      - pd high with Ib on. A macro that holds ib low in power-down sinks the bias source's 10 uA,
        so the chip draws about 11 uA against the 1 uA budget, while a row on the vdd pin alone
@@ -282,9 +289,12 @@ named in ``doc/failures.rst``.
        devices and would put the model bench near 79 s against 60 s a run, while 24 fingers of
        100 um cost about 1.25 Ohm of Metal1 alone.
      - moderate
-     - Planned with the pass device's drawing: finger count and strap metals chosen together, and
-       the model bench's time step capped or its fit split from its load steps.
-     - Not built yet; ``runs/run_time.md`` holds today's run times.
+     - 240 fingers of 10 um, because the kit's model loses current in wider fingers (2.4 mm in
+       50 um fingers simulated at a twentieth of the current). The model bench's load steps stop
+       6 us after the edge, and its amplifier runs leave the pass device out. The benches simulate
+       the extraction with the fingers merged into one 240-finger device (row 30).
+     - ``runs/run_time.md``: in run ``2026-12-26-7f79c16`` the longest single run of a bench is 31 s
+       (flow 47 s), the model bench 22 s, and the whole models configuration 12 min.
    * - 27
      - Power-down entry at no load with a fast gate pull-up. The gate jumps 0.38 V in about 20 ns
        and Cc pushes charge into the output, which rises 6.1 mV at ss_cold before it falls. A row
@@ -315,3 +325,16 @@ named in ``doc/failures.rst``.
        attempts.
      - Rows ``startup_peak_fast_ramp`` (605.0 mV worst) and ``startup_settle_fast_ramp``
        (12.3 us worst); row ``startup_peak_2us_ramp`` (706.8 mV at ss_hot, open), ``runs/ramp_hold.md``.
+   * - 30
+     - The extracted pass device as 240 separate devices in every bench. Operating points failed
+       their first Newton search and gmin stepping took minutes (the loop bench at ss_hot and no
+       load took 232 s), one point of the ss_cold dropout sweep was solved at the nominal supply,
+       and the wake-up after a 0.2 us pd pulse at tt stopped with a time step too small.
+     - serious
+     - The extraction holds capacitance only, so the fingers share gate, out and vdd with nothing
+       between them. ``layout/pass_netlist.py`` merges them into one device of 240 fingers, with
+       the summed drain and source areas and every wiring capacitor, and the models configuration
+       simulates that netlist. Signoff's LVS matches it to the schematic. The strap resistance is
+       measured apart (row 23).
+     - ``tests/test_pass_netlist.py``; run ``2026-12-26-7f79c16`` (every row but the two pending
+       ones met, no transient operating point); ``doc/failures.rst``.

@@ -1,4 +1,4 @@
-# Run time of the step benches
+# Run time of the benches
 
 "Gigrail architecture" (Verification) plans every run of a bench at one corner within 60 s. On the
 extracted core, with its 591 devices, single runs of the load step, line step and ringing benches
@@ -48,3 +48,43 @@ run folders' file times were:
 
 The whole models configuration took 711 s with the three new benches and two new planted faults,
 against 571 s before without them.
+
+## Three extracted leaves
+
+With the pass device and the capacitor array drawn, "Gigrail design review" (case 14) expected
+the 240 extracted pass fingers to add 41 % to the core's 591 devices and put the model bench near
+79 s. Two changes came with the drawing:
+
+- The model bench's load steps on the model and on the transistors stop 6 us after the 0 to 5 mA
+  edge (`tran ... 7u` in place of the whole 36 us record), past the 5 us settling limit, since the
+  undershoot is over within about a microsecond and the release adds nothing to it. The fit's
+  amplifier runs leave the pass device out (its gate is held), and the pass device's I-V sweep
+  runs one device of each kind in the netlist times its count.
+- The simulated pass device is its extraction with the fingers merged into one 240-finger device
+  (`layout/pass_netlist.py`). As 240 separate devices they slowed operating points to minutes at
+  ss_hot and ss_cold; the loop bench at ss_hot and no load took 232 s and the ringing 141 s in an
+  earlier whole run (`doc/failures.rst`).
+
+In run `2026-12-26-7f79c16` (8 cores, every core busy) the longest single runs, read from the run
+folders' file times, were:
+
+| Bench | Longest run |
+|---|---|
+| flow | 47 s |
+| loadstep | 31 s (ss_cold, code 11111) |
+| ringing | 31 s (ss_cold) |
+| linestep | 29 s (ss_cold) |
+| trim | 27 s (ss_cold, sample 3) |
+| wakeup | 26 s (ss_cold, bias source switched on with pd, 5 mA) |
+| startup | 25 s (ss_cold) |
+| model (fit, model and transistor load steps) | 22 s (ss_cold) |
+| op | 22 s (ss_cold) |
+| entry | 12 s |
+| dropout | 11 s (ss_cold) |
+| trim_carry | 11 s |
+| loop, linereg, psrr, loadreg, noise, pdcurrent | 7 s or less |
+
+The whole models configuration took 12 min 6 s (659 s of rows, 66 s of faults). The leaves' and
+the macro's configurations took 11 s (core), 20 s (pass device), 6 s (capacitor array) and 56 s
+(macro, whose phase margin runs on the flat extraction with the fingers as separate devices; its
+slowest run, tt, took 52 s).
