@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Merges the extracted pass device's fingers into one multi-finger device for simulation.
-
-The extraction holds capacitance only, so the 240 fingers share gate, out and vdd with nothing
-between them, and one device of 240 fingers carries exactly their current. ngspice handled the
-240 separate fingers poorly: operating points fell back on gmin and source stepping, a dc sweep
-solved one point at the wrong supply and a wake-up transient stopped with a time step too small.
-Every wiring capacitor of the extraction is kept, and the drain and source areas are summed on
-the side where each finger has them.
-"""
+"""The extracted pass device with its fingers merged into one multi-finger device, for simulation."""
 
 import argparse
 import re
@@ -33,6 +25,14 @@ def number(text):
 
 
 def merge(text):
+    """One device of as many fingers, with the drain and source areas summed on the side where each
+    finger has them, and every other line (the wiring capacitors) kept.
+
+    The extraction holds capacitance only, so the fingers share gate, out and vdd with nothing
+    between them and the merge is exact. ngspice handled 240 separate fingers poorly: operating
+    points fell back on gmin and source stepping, a dc sweep solved one point at the wrong supply
+    and a wake-up transient stopped with a time step too small.
+    """
     found = SUBCKT.search(text)
     if not found:
         raise NetlistError("no subcircuit gigrail_pass with ports gate out vdd")
@@ -85,7 +85,7 @@ def merge(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", nargs="?", type=Path, default=SOURCE)
     parser.add_argument("target", nargs="?", type=Path, default=TARGET)
     args = parser.parse_args(argv)

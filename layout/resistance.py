@@ -1,10 +1,4 @@
-"""Path resistance of a net on a drawn GDS, from its pin label to the transistor terminals that it feeds.
-
-The metal of the net is found by connectivity from the pin and cut into a Manhattan grid, one grid
-a shape, on the edges of the shape, its cuts and its pin. The total current is spread evenly over
-the source and drain contacts of the net, and the figure is the largest drop divided by that
-current, the pin to the worst terminal.
-"""
+"""Path resistance of a net on a drawn GDS, from its pin label to the transistor terminals it feeds."""
 
 from pathlib import Path
 
@@ -308,6 +302,10 @@ def solve(network, pin, terminals):
 
 def path_resistance(layout, net, within=None):
     """Largest drop from the pin to a terminal of the net per ampere, and where that terminal is.
+
+    The net's metal, found by connectivity from the pin, is cut into a Manhattan grid on the edges
+    of each shape, its cuts and its pin. 1 A is drawn evenly from the net's source and drain
+    contacts, with the pin held at zero.
 
     within, a box (x0, y0, x1, y1), keeps only the terminals whose contacts lie inside it: in the
     macro, the pass device's, which carry the load, and not the core's, which carry microamperes.
