@@ -299,7 +299,7 @@ Metal5 2 mA/um, TopMetal1 15 mA/um, Via 0.4 mA and TopVia1 1.4 mA a cut). The na
 4.84 um at each end of the array, carries 9.7 mA on any one of Metal3 to Metal5 and 73 mA on its
 TopMetal1, and the inner bands are 9.38 um. The spines carry 75 mA. Each source strip carries 5 mA/120,
 42 uA, and each Via1 column of a strip holds several cuts. The widths are set by resistance, not by
-current. Case 11 of the design review allows 1 Ohm from the vdd pin to every MP source, about
+current. The design review (row 23) allows 1 Ohm from the vdd pin to every MP source, about
 10.6 mV of dropout an ohm at fs_hot, and TopMetal1 at 21 mOhm a square over Metal3 to Metal5 keeps
 the path below a fifth of that.
 

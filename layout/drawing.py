@@ -477,19 +477,24 @@ def wide_spacing(cell, level):
     return worst
 
 
-def measure(path):
-    """Both rules on the GDS at path; returns printable lines and whether every figure holds."""
+def top_cell(path, error=LayoutError):
+    """The one top cell of the GDS at path; a missing or unreadable file, or another count, raises error."""
     path = Path(path)
     if not path.is_file():
-        raise RuleError(f"{path}: no such GDS")
+        raise error(f"{path}: no such GDS")
     try:
         library = gdstk.read_gds(str(path))
-    except Exception as error:
-        raise RuleError(f"{path}: unreadable GDS: {error}") from error
+    except Exception as failure:
+        raise error(f"{path}: unreadable GDS: {failure}") from failure
     tops = library.top_level()
     if len(tops) != 1:
-        raise RuleError(f"{path}: {len(tops)} top cells, expected one")
-    top = tops[0]
+        raise error(f"{path}: {len(tops)} top cells, expected one")
+    return tops[0]
+
+
+def measure(path):
+    """Both rules on the GDS at path; returns printable lines and whether every figure holds."""
+    top = top_cell(path, RuleError)
 
     lines = []
     good = True

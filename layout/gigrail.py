@@ -233,26 +233,13 @@ def write_lef(gds, lef, ports):
     return lef
 
 
-LIMIT = 1.0                # ohm from the vdd pin to every pass device source (case 11)
-
-
-def paths(path, box):
-    """The vdd and out path resistances from the macro's pins to the pass device's sources and
-    drains, written for the benches' harness; the vdd path must hold LIMIT."""
-    found = resistance.measure(path, ("vdd", "out"), within=(box.x0, box.y0, box.x1, box.y1))
-    lines = []
-    for net, (value, (x, y)) in found.items():
-        print(f"{net} path, pin to the pass device: {value:.3f} ohm, worst terminal at ({x:.2f}, {y:.2f})")
-        lines.append(f".param r_{net}_path={value:.3f}")
-    written = path.with_name(path.stem + ".paths.spice")
-    written.write_text(f"* written by layout/gigrail.py from its measure of {path.name}\n" + "\n".join(lines) + "\n")
-    held = found["vdd"][0] <= LIMIT
-    print(f"vdd path: limit {LIMIT:g} ohm: {'met' if held else 'MISSED'}")
-    return held
+LIMIT = 1.0                # ohm from the vdd pin to every pass device source, about 10.6 mV of dropout at fs_hot
 
 
 def report(drawing, path):
-    held = paths(path, drawing.pass_outline)
+    box = drawing.pass_outline
+    print("paths from the macro's pins to the pass device:")
+    held = resistance.report(path, "layout/gigrail.py", LIMIT, within=(box.x0, box.y0, box.x1, box.y1))
     ports = [label.text for label in drawing.cell.labels]
     lef = write_lef(path, LEF, ports)
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()

@@ -186,18 +186,8 @@ LIMIT = 1.0                # ohm from the vdd pin to every source, about 10.6 mV
 
 
 def report(drawing, path):
-    """The vdd and out path resistances, written for the benches; the vdd path must hold LIMIT."""
-    paths = resistance.measure(path, ("vdd", "out"))
-    lines = []
-    for net, (value, (x, y)) in paths.items():
-        print(f"{net} path: {value:.3f} ohm, worst terminal at ({x:.2f}, {y:.2f})")
-        lines.append(f".param r_{net}_path={value:.3f}")
-    written = path.with_name(path.stem + ".paths.spice")
-    written.write_text(f"* written by layout/gigrail_pass.py from its measure of {path.name}\n"
-                       + "\n".join(lines) + "\n")
-    held = paths["vdd"][0] <= LIMIT
-    print(f"vdd path: limit {LIMIT:g} ohm: {'met' if held else 'MISSED'}")
-    return held
+    """The vdd and out path resistances, written for the pass device's own bench; the vdd path must hold LIMIT."""
+    return resistance.report(path, "layout/gigrail_pass.py", LIMIT)
 
 
 def main(argv=None):

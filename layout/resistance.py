@@ -8,7 +8,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 from scipy.sparse.linalg import spsolve
 
-from drawing import ACTIV, CONT, LayoutError, METAL, PIN, POLY, TEXT, VIA
+from drawing import ACTIV, CONT, LayoutError, METAL, PIN, POLY, TEXT, VIA, top_cell
 
 # Worst case: the maximum values of the SG13G2 process specification (sections 2.13 and 2.14),
 # sheet resistances raised from 27 C to 85 C by their first-order temperature coefficients. Metals
@@ -52,17 +52,7 @@ def ohms(name):
 # ---- reading the drawing ----
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"{path}: no such GDS")
-    try:
-        library = gdstk.read_gds(str(path))
-    except Exception as error:
-        raise PathError(f"{path}: unreadable GDS: {error}") from error
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise PathError(f"{path}: {len(tops)} top cells, expected one")
-    return tops[0]
+    return top_cell(path, PathError)
 
 
 def manhattan(polygon, layer):
@@ -371,3 +361,18 @@ def measure(path, nets, within=None):
     """{net: (ohms, worst terminal)} for each net on the GDS at path, to its terminals within a box if given."""
     layout = Layout(read(path))
     return {net: path_resistance(layout, net, within) for net in nets}
+
+
+def report(path, script, limit, within=None):
+    """Prints the vdd and out paths, writes them beside the GDS for the benches, and returns
+    whether the vdd path holds limit."""
+    found = measure(path, ("vdd", "out"), within)
+    lines = []
+    for net, (value, (x, y)) in found.items():
+        print(f"{net} path: {value:.3f} ohm, worst terminal at ({x:.2f}, {y:.2f})")
+        lines.append(f".param r_{net}_path={value:.3f}")
+    written = Path(path).with_name(Path(path).stem + ".paths.spice")
+    written.write_text(f"* written by {script} from its measure of {Path(path).name}\n" + "\n".join(lines) + "\n")
+    held = found["vdd"][0] <= limit
+    print(f"vdd path: limit {limit:g} ohm: {'met' if held else 'MISSED'}")
+    return held

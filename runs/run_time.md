@@ -51,7 +51,7 @@ against 571 s before without them.
 
 ## Three extracted leaves
 
-With the pass device and the capacitor array drawn, "Gigrail design review" (case 14) expected
+With the pass device and the capacitor array drawn, "Design review" (row 26) expected
 the 240 extracted pass fingers to add 41 % to the core's 591 devices and put the model bench near
 79 s. Two changes came with the drawing:
 
