@@ -88,3 +88,7 @@ The whole models configuration took 12 min 6 s (659 s of rows, 66 s of faults). 
 the macro's configurations took 11 s (core), 20 s (pass device), 6 s (capacitor array) and 56 s
 (macro, whose phase margin runs on the flat extraction with the fingers as separate devices; its
 slowest run, tt, took 52 s).
+
+The whole of CI (`.ci/run` on a clean clone at commit a8f6eca, with an empty HOME and only
+`/usr/local/bin:/usr/bin:/bin` on PATH, 8 cores) took 14 min 58 s: the models configuration's rows
+651 s and faults 67 s, the four leaf and macro configurations and the unit tests the rest.
