@@ -427,14 +427,18 @@ benches use. The pass device's I-V sweep (V_SG 0 to 0.8 V, V_SD 0.05 to 0.8 V) i
 current between 5 uA and 12 mA, to about 3 % rms. With the gate held, a sense sweep gives g_m1 (the
 slope at the crossing) and I_tail (the tanh through the sink end of the sweep, the side a load step
 drives), a gate sweep gives R_ea, and a supply sweep gives g_dd. Single-bit codes give V_os and the
-five bit weights, so the carry of the 32-code record follows from the weights. AC runs of
-``gigrail_comp`` give Cc and Rz from its gate side and Co and Rb from its out side, because the
-kit's corner libraries move them while the netlist stays. The gate node's AC run at three gate
-levels gives C_g as the charge that the load step's swing moves, since the pass device's gate
-capacitance grows from 3.7 to 6.3 pF over it.
+five bit weights, so the carry of the 32-code record follows from the weights. AC runs of the
+drawn ``gigrail_comp`` give Cc and Rz from the current of its branch between gate and out, and Co
+and Rb from its out side, because the kit's corner libraries move them while the netlist stays.
+What the leaf holds on the gate beyond that branch (its wiring) joins C_g. The gate node's AC run,
+core and pass device together, at three gate levels gives C_g as the charge that the load step's
+swing moves, since the pass device's gate capacitance grows from 3.7 to 6.3 pF over it, and what
+out holds there beyond C_gd (the pass device's drain junctions and wiring) joins Co. The amplifier
+runs hold the gate, so they leave the pass device out.
 
 The command bench ``model`` fits at each corner, runs the 0 to 5 mA load step on the model and on
-the transistors, and prints the fitted parameters and the two undershoots. The model's long
+the transistors, each stopped 6 us after the edge, and prints the fitted parameters and the two
+undershoots. The model's long
 records (``make records``) give the trim transfer over 32 codes, the supply rejection and the
 output impedance at the five corners. The supply rejection at 1 kHz reads within 0.5 dB of the
 transistors at 5 mA and 3 to 5 dB low at no load, because g_dd changes sign between the two gate

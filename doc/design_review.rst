@@ -147,8 +147,9 @@ named in ``doc/failures.rst``.
      - serious
      - Circuit faults go into the blocks that stay schematic (``gigrail_comp``, ``gigrail_pass``),
        or into the layout script with a build that redraws the GDS.
-     - ``cc_to_vss`` patches ``cells/gigrail_comp.spice``. The layout fault ``pair_drain_via``
-       in ``signoff/gigrail_core.toml`` patches ``layout/gigrail_core.py``, redraws the GDS and is
+     - ``cc_to_vss`` patched ``cells/gigrail_comp.spice`` until the array was drawn, and now
+       patches its schematic and drawing alike (row 24). The layout fault ``pair_drain_via`` in
+       ``signoff/gigrail_core.toml`` patches ``layout/gigrail_core.py``, redraws the GDS and is
        caught by LVS.
    * - 14
      - Bench lines written in several places. The headroom runs, the trim procedure and its tests
