@@ -105,21 +105,13 @@ def undershoot(folder):
     """Undershoot in mV on the load step, as the loadstep bench reads it, from a record that may end
     before the release."""
     time, vout, iload = measure.signals(folder, "loadstep.txt", "time", ["vout", "iload"])
-    low, high = iload.min(), iload.max()
-    step = high - low
-    if not step > 1e-3 * np.max(np.abs(iload)):
+    if not iload.max() - iload.min() > 1e-3 * np.max(np.abs(iload)):
         raise BenchError("the load never steps")
-    rise_level = low + measure.EDGE * step
-    fall_level = high - measure.EDGE * step
-    rise = int(np.argmax(iload > rise_level))
-    top = rise + int(np.argmax(iload[rise:] >= fall_level))
-    after = np.nonzero(iload[top:] < fall_level)[0]
-    end = top + int(after[0]) if len(after) else len(time) - 1
-    start = measure.edge_start(iload, rise, low)
+    rise, end, rise_time, _ = measure.pulse_edges(time, iload, "iload", open_end=True)
+    start = measure.edge_start(iload, rise, iload.min())
 
     # the output must have come back and be steady at the end, or the trough may lie beyond it
-    measure.settle_time(time, vout, rise, end, measure.crossing(time, iload, rise, rise_level), time[end],
-                        "load step")
+    measure.settle_time(time, vout, rise, end, rise_time, time[end], "load step")
     return (vout[start] - vout[start:end + 1].min()) * 1e3
 
 

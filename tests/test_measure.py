@@ -329,6 +329,16 @@ class LoadStep(Folder):
         with self.assertRaisesRegex(measure.MeasureError, "come back down"):
             self.figures_of("loadstep")
 
+    def test_open_end_gives_the_last_sample_for_a_missing_release(self):
+        time = self.time
+        iload = ramp(time, self.rise_at, self.width, 0, 5 * MA)
+        rise, end, rise_time, end_time = measure.pulse_edges(time, iload, "iload", open_end=True)
+        self.assertEqual(end, len(time) - 1)
+        self.assertEqual(end_time, time[-1])
+        self.assertAlmostEqual(rise_time, self.rise_at + measure.EDGE * self.width, delta=0.002 * self.width)
+        with self.assertRaisesRegex(measure.MeasureError, "come back down"):
+            measure.pulse_edges(time, iload, "iload")
+
     def test_release_cut_in_its_first_tenth(self):
         self.write(0.04, 0.12, 0.4 * US, 1.2 * US, end=self.fall_at + 0.6 * US)
         with self.assertRaisesRegex(measure.MeasureError, "last tenth"):

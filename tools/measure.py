@@ -179,11 +179,12 @@ def loop(freq, vx, vy, ix, iy):
 
 # transients
 
-def pulse_edges(time, signal, name):
+def pulse_edges(time, signal, name, open_end=False):
     """Indices and times of the up edge and the following down edge of a pulse.
 
     The pulse is taken from where the signal first sits at its low level, so a record may open
-    elsewhere (a supply starting at the corner's level) and move there first.
+    elsewhere (a supply starting at the corner's level) and move there first. With open_end, a
+    record that stops before the down edge gives its last sample in the down edge's place.
     """
     low = signal.min()
     high = signal.max()
@@ -201,6 +202,8 @@ def pulse_edges(time, signal, name):
     top = rise + int(np.argmax(signal[rise:] >= fall_level))
     after = np.nonzero(signal[top:] < fall_level)[0]
     if not len(after):
+        if open_end:
+            return rise, len(signal) - 1, crossing(time, signal, rise, rise_level), time[-1]
         raise MeasureError(f"{name} does not come back down after its rising edge")
     fall = top + int(after[0])
     return rise, fall, crossing(time, signal, rise, rise_level), crossing(time, signal, fall, fall_level)
