@@ -48,8 +48,7 @@ def model_header(corner):
 
 
 def deck(title, corner, params, values, control, extra=()):
-    # The harness sets its own defaults, so the values come again after it, as in a bench deck. It
-    # includes the pass device's measured strap resistances, which must be in place in the work folder.
+    # The harness sets its own defaults, so the values come again after it, as in a bench deck.
     text = "\n".join([
         f"* {title}",
         model_header(corner).rstrip("\n"),
