@@ -24,6 +24,31 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def fingers(text):
+    """The device lines of gigrail_pass as fields, each checked to be a finger between gate, out and
+    vdd, and its other lines."""
+    found = SUBCKT.search(text)
+    if not found:
+        raise NetlistError("no subcircuit gigrail_pass with ports gate out vdd")
+    devices, others = [], []
+    for line in found.group(1).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0].upper() not in "XM":
+            others.append(line.strip())
+            continue
+        if len(fields) < 6:
+            raise NetlistError(f"unreadable device line: {line.strip()}")
+        drain, gate, source, bulk = fields[1:5]
+        if gate != "gate" or bulk != "vdd" or {drain, source} != {"out", "vdd"}:
+            raise NetlistError(f"{fields[0]} is not a finger between gate, out and vdd")
+        devices.append(fields)
+    if not devices:
+        raise NetlistError("gigrail_pass holds no finger")
+    return devices, others
+
+
 def merge(text):
     """One device of as many fingers, with the drain and source areas summed on the side where each
     finger has them, and every other line (the wiring capacitors) kept.
@@ -33,30 +58,13 @@ def merge(text):
     points fell back on gmin and source stepping, a dc sweep solved one point at the wrong supply
     and a wake-up transient stopped with a time step too small.
     """
-    found = SUBCKT.search(text)
-    if not found:
-        raise NetlistError("no subcircuit gigrail_pass with ports gate out vdd")
-    fingers, others = [], []
-    for line in found.group(1).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0][0].upper() in "XM":
-            fingers.append(fields)
-        else:
-            others.append(line.strip())
-    if not fingers:
-        raise NetlistError("gigrail_pass holds no finger")
+    found, others = fingers(text)
 
     # areas and perimeters on the out side (drain) and the vdd side (source)
     sums = {"ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
     shape = None
-    for fields in fingers:
-        if len(fields) < 6:
-            raise NetlistError(f"unreadable device line: {' '.join(fields)}")
-        drain, gate, source, bulk, model = fields[1:6]
-        if gate != "gate" or bulk != "vdd" or {drain, source} != {"out", "vdd"}:
-            raise NetlistError(f"{fields[0]} is not a finger between gate, out and vdd")
+    for fields in found:
+        drain, model = fields[1], fields[5]
         values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
         if "ng" in values or "m" in values:
             raise NetlistError(f"{fields[0]} is not a single finger")
@@ -71,7 +79,7 @@ def merge(text):
             sums[other] += number(values.get(far, "0"))
 
     model, width, length = shape
-    count = len(fingers)
+    count = len(found)
     device = (f"XMP out gate vdd vdd {model} w={number(width) * count * 1e6:.6g}u l={length} ng={count} "
               f"ad={sums['ad'] * 1e12:.6g}p as={sums['as'] * 1e12:.6g}p "
               f"pd={sums['pd'] * 1e6:.6g}u ps={sums['ps'] * 1e6:.6g}u")

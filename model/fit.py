@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "layout"))
 import ngspice  # noqa: E402
+import pass_netlist  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -326,23 +327,14 @@ def pass_fingers(netlist):
     and the sweep ran past 600 s), so the I-V runs one finger of each kind. Fingers differ only in
     orientation and in the end strips' larger areas, which gives four kinds.
     """
-    found = re.search(r"^\.subckt\s+gigrail_pass\s+gate\s+out\s+vdd\s*$(.*?)^\.ends", netlist, re.M | re.S | re.I)
-    if not found:
-        raise FitError("the netlist has no subcircuit gigrail_pass with ports gate out vdd")
+    try:
+        devices, _ = pass_netlist.fingers(netlist)
+    except pass_netlist.NetlistError as error:
+        raise FitError(f"gigrail_pass: {error}") from error
     kinds = {}
-    for line in found.group(1).splitlines():
-        fields = line.split()
-        if not fields or fields[0][0].upper() not in "XM":
-            continue
-        if len(fields) < 6:
-            raise FitError(f"gigrail_pass: unreadable device line: {line.strip()}")
-        drain, gate, source, bulk = fields[1:5]
-        if gate != "gate" or bulk != "vdd" or {drain, source} != {"out", "vdd"}:
-            raise FitError(f"gigrail_pass: {fields[0]} is not a finger between gate, out and vdd")
-        kind = (drain, *fields[5:])
+    for fields in devices:
+        kind = (fields[1], *fields[5:])
         kinds[kind] = kinds.get(kind, 0) + 1
-    if not kinds:
-        raise FitError("gigrail_pass holds no device")
     found = []
     for index, ((drain, *rest), count) in enumerate(kinds.items()):
         node = f"out{index}"
