@@ -101,11 +101,6 @@ def top_via(drawing, x0, y0, x1, y1):
         raise LayoutError(f"no TopVia1 fits in ({x0}, {y0}, {x1}, {y1})")
 
 
-def stack(drawing, lower, x, y, upper=5):
-    """A via stack from metal `lower` to `upper` (at most Metal5) centred on (x, y)."""
-    drawing.via(lower, upper, x, y)
-
-
 def draw(work):
     leaves = {name: Leaf(name) for name in LEAVES}
     core, pass_device, comp = (leaves[name] for name in LEAVES)
@@ -176,11 +171,9 @@ def draw(work):
 
     # out: the spine up to the array's bus and down to the bottom edge
     level, out = pass_device.port("out")
-    comp_out_level, comp_out = comp.port("out")
-    drawing.rect(METAL[6], out.x0, 0.0, out.x1, comp.outline.y0 + 5.0)
+    drawing.rect(METAL[6], out.x0, 0.0, out.x1, comp.outline.y0 + 5.0)     # the middle of the array's 10 um bus
 
     # ports on the edges
-    width = right
     for net in ("ref", "sense", "ib", "pd"):
         level, port = core.port(net)
         drawing.hwire(level, 0.0, port.x1, port.cy, port.y1 - port.y0)
