@@ -5,7 +5,7 @@ CONFIG := signoff/gigrail.toml
 BENCHES := $(shell $(PYTHON) -c "import tomllib; print(*(bench['name'] for bench in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 SIM := build/signoff/gigrail.sim
 
-.PHONY: all gds netlists tables trim-cell test unit signoff headroom crossings records plots clean
+.PHONY: all gds netlists tables trim-cell test unit signoff headroom crossings records startup-curve plots clean
 
 # main job: every bench of the whole circuit at tt, then the results table
 all: gds netlists tables
@@ -49,6 +49,13 @@ crossings:
 records:
 	$(PYTHON) model/records.py --core $(or $(CORE),build/signoff/gigrail/netlists/gigrail_core.spice) \
 		--pass-device $(or $(PASS),build/signoff/gigrail/netlists/gigrail_pass.spice) \
+		--comp $(or $(COMP),build/signoff/gigrail/netlists/gigrail_comp.spice)
+
+# start-up peak and dip against the vdd ramp time at tt and at CORNER (ss_hot unless given), outside CI
+startup-curve:
+	$(PYTHON) tools/startup_curve.py --corner $(or $(CORNER),ss_hot) \
+		--core $(or $(CORE),build/signoff/gigrail/netlists/gigrail_core.spice) \
+		--pass-device $(or $(PASS),build/extracted/gigrail_pass_merged.spice) \
 		--comp $(or $(COMP),build/signoff/gigrail/netlists/gigrail_comp.spice)
 
 # datasheet curves, from the last signoff run and the records

@@ -14,6 +14,7 @@ option numdgt=10
 tran 20n 60u
 let vout = v(out)
 let vdd = v(vdd)
-wrdata startup.txt vout vdd
+let gate = v(xdut.gate)
+wrdata startup.txt vout vdd gate
 .endc
 .end

@@ -1,7 +1,7 @@
 * gigrail_bias: tail mirror, start clamp and power-down
-.subckt gigrail_bias ib pd tail nbias gate vdd vss
+.subckt gigrail_bias ib pd pdn tail nbias biasm gate sense vdd vss
 
-* power-down input, a static CMOS level at vdd; minimum size, pdn drives only two small gates
+* power-down input, a static CMOS level at vdd; minimum size, pdn drives only small gates
 XPDP pdn pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XPDN pdn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -14,46 +14,59 @@ XPDN pdn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMB ib bias vss vss sg13_lv_nmos w=8u l=1u ng=1
 XSW ib pdn bias vss sg13_lv_nmos w=1u l=0.13u ng=1
 XSWP ib pd bias vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMT1 tail bias vss vss sg13_lv_nmos w=8u l=1u ng=1
-XMT2 tail bias vss vss sg13_lv_nmos w=8u l=1u ng=1
-* power-down: the mirror gates to vss, which cuts the tail, the trim units and the clamp's sense leg
 XMBZ bias pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* tail and trim gates behind a switch
+* Until the clamp lets go, biasm is held at vss, so the tail and the trim units take nothing from
+* the gate. An ideal Ib forces its current through the mirror at any vdd, and the pair then pulled
+* the gate to the tail while vdd was too low for any PMOS to lift it.
+XMT1 tail biasm vss vss sg13_lv_nmos w=8u l=1u ng=1
+XMT2 tail biasm vss vss sg13_lv_nmos w=8u l=1u ng=1
+XBSN bias run biasm vss sg13_lv_nmos w=1u l=0.13u ng=1
+XBSZ biasm holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * trim bias isolation: about 60 kOhm into the trim units' gate capacitance keeps switch kick off the tail
-XRN bias nbias vss rhigh w=0.5u l=20u
+XRN biasm nbias vss rhigh w=0.5u l=20u
 
-* start clamp: holds the pass gate at vdd until the tail conducts and the pair has headroom
-* replica of the mirror's diode, on a 0.6 uA sense leg of the bias: on nbias it lagged Ib behind XRN
-* and the trim units' gates, and at sf, 85 C the clamp then never engaged and start-up peaked at 667 mV
-XMKN replica bias vss vss sg13_lv_nmos w=1u l=2u ng=1
+* headroom leg on bias, which is live while the clamp holds
+* It carries its full 0.6 uA only once vdd passes a PMOS diode, an NMOS diode and a saturated sink,
+* 0.62 V at ff_hot to 0.93 V at ss_cold, which is what the mirror and the pair need to work.
 XMKR replica replica vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-* headroom sense: conducts once replica sits a threshold above the tail; its pull-up current returns through the tail
-XMKV ready replica tail vss sg13_lv_nmos w=8u l=4u ng=1
-* weak pull-up, about 0.2 uA at 1.2 V
-XMKU ready vss vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
-* power-down sets ready from pd itself, not from the tail and replica, which float there
-XMKP ready pdn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMKD replica replica knee vss sg13_lv_nmos w=1u l=2u ng=1
+XMKN knee bias vss vss sg13_lv_nmos w=1u l=2u ng=1
 
-* ready as a clean logic level: its low level sits on the tail, where a gate on it still leaks
-* strong NMOS: the inverter's threshold sits well below vdd/2, so the clamp catches the output
-* while it still follows a low vdd; with 0.15 um some mismatch samples let it pass 0.6 V and peak at 665 mV
-XMIP go ready vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMIN go ready vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMGP gob go vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMGN gob go vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* release timer
+* MKH sources three leg currents into hold and MKS sinks one, so hold rises at 1.2 uA once the leg
+* runs at more than a third of its current, and not before. Three rather than two holds hold within
+* 15 mV of vdd in regulation, where MS leaks 31 nA into the gate at ff_hot.
+XMKH hold replica vdd vdd sg13_lv_pmos w=12u l=1u ng=1
+XMKS hold bias vss vss sg13_lv_nmos w=1u l=2u ng=1
+* long: on power-down hold falls over about 0.2 us, so the gate rises slowly and Cc lifts out little
+XMTN hold pd vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+* timer capacitance: a PMOS in accumulation, its well and diffusions on vss, about 1.5 pF from
+* hold = 0 up; an NMOS capacitor is depleted below its threshold and let hold follow the clamp's
+* gate coupling up with vdd
+XMKC vss hold vss vss sg13_lv_pmos w=15u l=8u ng=1
 
-* release timer: once the headroom is there, a copy of the replica current (about 0.6 uA) charges
-* hold, and MS lets go only when hold nears vdd, 0.5 to 0.9 us later. A supply that rises in 1 us
-* is at its top by then; a clamp that let go at once left the gate behind the supply and the
-* output followed it to 790 mV.
-XMKH hsrc replica vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-XMTP hold gob hsrc vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* long: the timer empties in about 0.2 us, so the gate rises slowly enough on power-down that Cc
-* does not lift the output
-XMTN hold gob vss vss sg13_lv_nmos w=0.3u l=4u ng=1
-* timer capacitance, inverted over most of hold's rise
-XMKC vss hold vss vss sg13_lv_nmos w=10u l=8u ng=1
-* clamp: hold low pulls the pass gate to vdd against the pair's 20 uA; 4 um holds the gate near
-* vdd while a 1 us ramp is still low, where 2 um let it sag 0.25 V at ss_hot and the output peak at 658 mV
-XMS gate hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* logic from hold
+* holdb switches late, with hold near vdd: a strong PMOS against a long NMOS. It keeps the output
+* shunt on until MS has nearly let go. The capacitor holds holdb near vdd from vdd = 0, where the
+* PMOS alone is too weak at ss_cold to charge the shunt's gate.
+XHIP holdb hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XHIN holdb hold vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+XCHB vdd holdb cap_cmim w=7u l=7u
+XRIP run holdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XRIN run holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* clamp: hold low pulls the pass gate to vdd from vdd = 0
+* 48/0.3 um in 12 fingers: it must carry Cc * dV/dt in weak inversion while vdd is below a
+* threshold, and 24 um let the output rise past 100 mV on a 1 us ramp at ff_hot. L = 0.3 um keeps
+* its leakage into the gate in regulation at 31 nA at ff_hot, where 0.13 um leaked 93 nA.
+XMS gate hold vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
+
+* output shunt through the sense pin
+* While the clamp holds, the gate rises with vdd and Cc (15 pF against 150 pF on out) lifts the
+* output by up to 110 mV on a 1 us ramp, which then fell back. sense is tied to out and carries no
+* current in regulation, where the shunt is off.
+XSH sense holdb vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 .ends gigrail_bias

@@ -54,7 +54,8 @@ Pins
      - reference, 0.6 V, source resistance up to about 20 kOhm
    * - sense
      - input
-     - output sense, tied to out at the load
+     - output sense, tied to out at the load. While the start clamp holds, a 10/0.13 um NMOS
+       pulls the output to vss through this pin, so it must never be left open
    * - out
      - output
      - regulated output, 0 to 5 mA
@@ -637,11 +638,11 @@ of the three extracted leaves (run M; run S's bench ``model`` fits the same valu
 Layout
 ------
 
-The macro ``gigrail`` is 426.98 by 226.15 um in its LEF abstract (``build/lef/gigrail.lef``,
+The macro ``gigrail`` is 426.98 by 225.59 um in its LEF abstract (``build/lef/gigrail.lef``,
 written by Magic's ``lef write`` from ``build/gds/gigrail.gds``; the GDS outline is 426.98 by
-226.07 um). It holds three drawn leaves: the core, 102.7 by 78.1 um, in the lower left corner; the
+225.51 um). It holds three drawn leaves: the core, 117.0 by 77.5 um, in the lower left corner; the
 pass device, 44.9 by 60.1 um, to its right; and the capacitor array, 427.0 by 134.1 um, over both.
-The lower right corner, about 140 by 170 um, is empty. Metal1 to Metal5, TopMetal1 and the MIM
+The lower right corner, about 125 by 170 um, is empty. Metal1 to Metal5, TopMetal1 and the MIM
 between Metal5 and TopMetal1 are used; TopMetal2 is free over the whole macro.
 
 Pin map (origin at the lower left corner, positions in um):
@@ -680,11 +681,11 @@ Pin map (origin at the lower left corner, positions in um):
    * - vdd
      - bottom
      - TopMetal1, 5 wide
-     - x 126.69..131.69
+     - x 140.98..145.98
    * - out
      - bottom
      - TopMetal1, 5 wide
-     - x 166.63..171.63
+     - x 180.92..185.92
 
 Path resistance from the pins to the pass device, measured on the drawing by
 ``layout/gigrail.py`` at the process specification's maximum sheet and cut resistances at 85 C
@@ -716,7 +717,8 @@ check (``signoff run`` on ``signoff/gigrail_core.toml``, ``gigrail_pass.toml``,
 
 The drawn core. From the bottom up: the code row with the trim switches and inverters, the trim
 array's 48 rows of two legs, a channel of Metal4 tracks with the ports vss, pd, ib, gate and vdd,
-one band with the pair, the bias row, the power-down group, the start clamp with its timer and the
-rhigh, and the mirror under its vdd rail.
+one band with the pair, the bias row, the output shunt, the start clamp with its headroom leg and
+timer, the power-down group and the slew assist, then the mirror under its vdd rail, with XRN in a
+column at its right and the slew assist's and the clamp's MIMs in a column right of the trim array.
 
 .. image:: layout.png

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, closing its corners and adding the power-down pin,
-with its cause and fix.
+Each failure met while building the first cut, closing its corners, adding the power-down pin,
+drawing the macro and redesigning the start-up, with its cause and fix.
 The figures before a fix come from exploratory schematic runs made during sizing, whose scratch
 scripts were not kept. The figures after a fix are those of run ``2026-12-25-66cff7e`` for the
 first cut and of run ``2026-12-25-745aac4-corners`` for the corner work, unless stated. Both are
@@ -143,6 +143,62 @@ Dropout sweep stalled at ss_cold
     ib. A PMOS in parallel (XSWP, gate on pd) conducts from ib's own level, whatever vdd is. On the
     schematic the same sweep then takes 14 s against more than 10 minutes, and reads 284.76 mV
     against 284.62 mV before the power-down pin (scratch runs).
+
+Start-up with a second rising edge
+    The start clamp of run ``2026-12-25-5f3b579`` held the gate only once its inverters switched,
+    near 0.54 V of vdd. Below that the gate lagged vdd by 225 to 320 mV, the pass device conducted
+    in weak inversion and the output followed vdd to 465 mV (tt, 10 us ramp), fell back to 166 mV
+    when the clamp caught it and rose again. 69 of that run's 85 start-up records fell back by more
+    than 20 mV, and at ss_hot a 2 us ramp was never caught (706.8 mV). The peak and settling rows
+    passed and did not see it. The clamp now holds the gate from vdd = 0, a row measures the fall
+    (``startup_dip``), and the attempts that led there are in ``runs/startup_redesign.md``.
+
+The amplifier held the gate down while the clamp held it up
+    With MS's gate tied to vss, the gate still sat near 20 mV until vdd reached 0.35 to 0.45 V,
+    and the output rose to 242 mV (tt, 10 us). An ideal Ib forces its current through the bias
+    diode at any vdd, so the tail and the trim units sank it from the gate through M2. The tail's
+    and trim units' gates now sit behind a switch (XBSN, biasm) that closes at the release.
+
+Wide single fingers in the clamp
+    A 100 um MS in one finger held the gate worse than 16 um did (1 us ramp, tt: 269 mV against
+    138 mV). The kit's model simulates single fingers wider than about 10 um far too weak, as the
+    pass device had shown. MS is drawn in fingers of 4 um.
+
+Cc lifted the held output
+    With the gate held at vdd, the output still rose by about Cc/(Cc + C_out) of vdd's rise,
+    110 mV on a 1 us ramp, and Rb took it back down, which is a dip once it has passed 100 mV.
+    XSH now holds the output at vss through the sense pin while the clamp holds.
+
+The timer ran while vdd was low
+    The release timer started as soon as the replica leg conducted, near 0.4 V, so hold rose while
+    vdd was still low and MS weakened. On the 1 us ramp with Ib the output fell back by 142 to
+    302 mV, and where the timer ran out during the ramp the output followed vdd to 692 to 776 mV.
+    The leg now has an NMOS diode in series, so it runs only once vdd passes 0.62 V (ff_hot) to
+    0.93 V (ss_cold), and hold rises only when the leg carries more than a third of its current.
+
+An inverter chain that started in the wrong state
+    MS driven from hold through two inverters sat at half of vdd at ss_cold until vdd reached
+    0.7 V, where the first inverter's PMOS could not yet charge its output, and the output fell
+    back by 266 mV. MS's gate is hold itself, with a PMOS in accumulation as the timer capacitance,
+    which holds hold at vss from vdd = 0, and the inverter that drives the shunt has a MIM to vdd.
+
+The slew comparator could not be trimmed into its window
+    The planned assist compared a 1/16 copy of M3 with half the tail plus half the trim current
+    plus a trip. An 8/16 um NMOS as the tail's sixteenth carried a sixth of a unit, so the
+    comparator never tripped. With a stack of fifteen 8/1 units and a 12.25 um copy, copy minus
+    reference still moved by 1.4 trip legs over corners and codes, and by a sigma of 0.37 legs over
+    mismatch, so no trip kept half of itself as margin and stayed under 20 mV at ss_hot. The
+    assist is now a feed-forward of the supply's slope, which has no trip.
+
+Clamp leakage into the gate
+    MS at 32/0.13 um leaked 93 nA into the gate at ff_hot in regulation, with hold 36 mV below vdd,
+    nearly twice the 50 nA that the trim budget allows. MS is now 48/0.3 um, and MKH mirrors three
+    leg currents against MKS's one, so hold ends within 15 mV of vdd. It leaks 31 nA.
+
+The shunt let go before the gate was held
+    With holdb switching at hold of about 0.3 V, the output shunt let go on the 1 us ramp at
+    ff_hot while vdd was 0.65 V, and the output fell back by 20.0 mV. holdb's NMOS is now 0.3/4 um,
+    so it switches with hold near vdd.
 
 Testbenches and tools
 ---------------------

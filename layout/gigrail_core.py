@@ -1,27 +1,50 @@
 #!/usr/bin/env python3
-"""Draws gigrail_core (bias, error amplifier and trim array) into build/gds/gigrail_core.gds."""
+"""Draws gigrail_core (bias, error amplifier, trim array and slew assist) into build/gds/gigrail_core.gds."""
 
 import sys
 
 from drawing import (CONT, CONT_M1_PAD, CONT_SIZE, METAL, NWELL, POLY, POLY_PAD, ROOT, SUPPLY, TAP_OFFSET, VIA,
-                     VIA_PAD, VIA_SIZE, WIRE, Drawing, LayoutError, Rect, extend, gate_tap, mos, pcells, script,
-                     strap, strip_nets, strip_via, tie_gate, um)
+                     VIA_PAD, VIA_SIZE, WIRE, Drawing, LayoutError, Rect, extend, gate_tap, mos, pcells, rects_of,
+                     script, strap, strip_nets, strip_via, tie_gate, um)
 
 GDS = ROOT / "build/gds/gigrail_core.gds"
 
-# w and l (um) and fingers, kept equal to cells/gigrail_ea.spice and cells/gigrail_bias.spice
+# w and l (um) and fingers, and the MIMs' w and l, kept equal to cells/gigrail_ea.spice,
+# cells/gigrail_bias.spice and cells/gigrail_assist.spice
 SIZES = {
     "M1": (10, 4, 2), "M2": (10, 4, 2),
     "M3": (200, 2, 20), "M4": (200, 2, 20),
     "MB": (8, 1, 1), "MT": (8, 1, 1),
     "XPDP": (0.6, 0.13, 1), "XPDN": (0.3, 0.13, 1),
     "XSW": (1, 0.13, 1), "XSWP": (1, 0.13, 1), "MBZ": (0.3, 0.13, 1),
-    "MKN": (1, 2, 1), "MKR": (4, 1, 1), "MKV": (8, 4, 1), "MKU": (0.15, 20, 1), "MKP": (0.3, 0.13, 1),
-    "MIP": (0.3, 0.13, 1), "MIN": (1.2, 0.13, 1), "MGP": (0.6, 0.13, 1), "MGN": (0.3, 0.13, 1),
-    "MKH": (4, 1, 1), "MTP": (0.3, 0.13, 1), "MTN": (0.3, 4, 1), "MKC": (10, 8, 1),
-    "MS": (4, 0.13, 1),
+    "XBSN": (1, 0.13, 1), "XBSZ": (1, 0.13, 1),
+    "MKR": (4, 1, 1), "MKH": (12, 1, 1), "MKD": (1, 2, 1), "MKN": (1, 2, 1), "MKS": (1, 2, 1),
+    "MTN": (0.3, 4, 1), "MKC": (15, 8, 1),
+    "XHIP": (2, 0.13, 1), "XHIN": (0.3, 4, 1), "XRIP": (0.3, 0.13, 1), "XRIN": (0.3, 0.13, 1),
+    "MS": (48, 0.3, 12), "XSH": (10, 0.13, 1),
+    "XFD": (0.5, 1, 1), "XFO": (20, 1, 4), "XFP": (0.3, 0.13, 1),
     "XRN": (0.5, 20),
+    "XCHB": (7, 7), "XCS": (16, 16),
 }
+
+# MKS, MKN and MKD left to right in one diffusion, as (drain, source)
+LEG = [("hold", "vss"), ("knee", "vss"), ("replica", "knee")]
+
+# heights in the clamp's band over the NMOS Activ (um)
+BIAS_LINE = -0.5         # Metal2, level with the gate taps under MB, MKS and MKN
+BIASM_LINE = 1.5         # Metal2
+INPUT = 1.9              # poly inputs and the Metal1 between them
+HOLDB_LINE = 2.4         # Metal2
+WELL = 2.6               # PMOS Activ
+VDD_LINE = 3.3           # Metal2
+HOLD_LINE = 3.9          # Metal2
+GATE_LINE = 4.5          # Metal2
+HOLDB_TRACK = 8.0        # Metal4 from XSH over the band to XCHB's plate
+
+WELL_GAP = 1.8           # NW.b1, MKC's well on vss to the wells on vdd
+MIM = (36, 0)
+ISLAND = 1.9             # TopVia1 island beyond a MIM edge, as in the comp leaf
+MIM_GAP = 0.6            # Metal5 beside a plate wider than 10 um
 
 
 def devices():
@@ -31,23 +54,42 @@ def devices():
         raise LayoutError("the matched devices M1/M2, M3/M4 and MB/MT must have equal sizes")
     if pair_ng % 2 or mirror_ng % 2 or SIZES["MB"][2] != 1:
         raise LayoutError("the rows want an even finger count for M1..M4 and one finger for MB and MT")
+    if SIZES["XBSZ"] != SIZES["XBSN"] or SIZES["XBSN"][2] != 1:
+        raise LayoutError("XBSN and XBSZ share one diffusion and must be equal single fingers")
+    if SIZES["MKS"] != SIZES["MKN"] or SIZES["MKD"] != SIZES["MKN"] or SIZES["MKN"][2] != 1:
+        raise LayoutError("MKS, MKN and MKD share one diffusion and must be equal single fingers")
+    replica_w, replica_l, _ = SIZES["MKR"]
+    copies = SIZES["MKH"][0] / replica_w
+    if SIZES["MKH"][1] != replica_l or copies != round(copies) or SIZES["MKH"][2] != 1:
+        raise LayoutError("MKH is drawn as whole copies of MKR's finger")
+    copies = round(copies)
     unit_w, unit_l, _ = SIZES["MB"]
+    switch_w, switch_l, _ = SIZES["XBSN"]
+    leg_w, leg_l, _ = SIZES["MKN"]
+    shunt_w, shunt_l, _ = SIZES["XSH"]
     resistor_w, resistor_l = SIZES["XRN"]
     found = {
         "pair": mos("nmos", pair_w / pair_ng * (2 * pair_ng + 2), pair_l, 2 * pair_ng + 2),
         "mirror": mos("pmos", mirror_w / mirror_ng * (2 * mirror_ng + 2), mirror_l, 2 * mirror_ng + 2),
         "bias_end": mos("nmos", 2 * unit_w, unit_l, 2),
         "bias_mid": mos("nmos", unit_w, unit_l, 1),
+        "switches": mos("nmos", 2 * switch_w, switch_l, 2),
+        "leg": mos("nmos", len(LEG) * leg_w, leg_l, len(LEG)),
+        "replica": mos("pmos", (copies + 1) * replica_w, replica_l, copies + 1),
+        # folded in two, as tall as the pair row
+        "xsh": mos("nmos", shunt_w, shunt_l, 2),
         "xrn": ("rhigh", {"w": um(resistor_w), "l": um(resistor_l), "b": "0"}),
         "ptap": ("ptap1", {}),
         "ntap_bar": ("ntap1", {"w": "4u", "l": "0.78u"}),
         "ntap": ("ntap1", {}),
     }
     for name, kind in (("XPDP", "pmos"), ("XPDN", "nmos"), ("XSW", "nmos"), ("XSWP", "pmos"), ("MBZ", "nmos"),
-                       ("MKN", "nmos"), ("MKR", "pmos"), ("MKV", "nmos"), ("MKU", "pmos"), ("MKP", "pmos"),
-                       ("MIP", "pmos"), ("MIN", "nmos"), ("MGP", "pmos"), ("MGN", "nmos"),
-                       ("MKH", "pmos"), ("MTP", "pmos"), ("MTN", "nmos"), ("MKC", "nmos"), ("MS", "pmos")):
+                       ("MTN", "nmos"), ("MKC", "pmos"), ("XHIP", "pmos"), ("XHIN", "nmos"), ("XRIP", "pmos"),
+                       ("XRIN", "nmos"), ("MS", "pmos"), ("XFD", "pmos"), ("XFO", "pmos"), ("XFP", "pmos")):
         found[name.lower()] = mos(kind, *SIZES[name])
+    for name in ("XCHB", "XCS"):
+        width, length = SIZES[name]
+        found[name.lower()] = ("cmim", {"w": um(width), "l": um(length)})
     return found
 
 
@@ -136,8 +178,23 @@ def pair_row(drawing, x, y):
     # LVS drops a dummy only when its drain, gate and source are one net, so these go to mirr.
     for finger, strip in ((fingers[0], strips[0]), (fingers[-1], strips[-1])):
         tie_gate(drawing, finger, strip)
-    return {"row": row, "buses": buses, "taps": taps, "x0": strips[0].x0, "x1": strips[-1].x1,
-            "top": b_strap.y1}
+    return {"row": row, "buses": buses, "taps": taps, "x0": strips[0].x0, "x1": strips[-1].x1}
+
+
+def sense_shunt(drawing, x, y, rail_top, sense_y):
+    """XSH beside the pair, so that sense stays short, with both fingers on one strap on top."""
+    shunt = drawing.place("xsh", x, y)
+    nets = strip_nets([("sense", "vss")] * 2, "vss")
+    for strip, net in zip(shunt.strips, nets):
+        if net == "vss":
+            extend(drawing, strip, rail_top)
+        else:
+            extend(drawing, strip, sense_y - VIA_SIZE / 2 - 0.05)
+            strip_via(drawing, strip, sense_y)
+            sense_x = strip.cx
+    bar = strap(drawing, shunt.fingers, "top")
+    drawing.cont(bar.cx, bar.cy)
+    return {"sense_x": sense_x, "holdb": (bar.cx, bar.cy), "x1": shunt.activ.x1}
 
 
 def bias_row(drawing, x, y, rail_top, gap=1.2):
@@ -146,13 +203,10 @@ def bias_row(drawing, x, y, rail_top, gap=1.2):
     middle = drawing.place("bias_mid", left.activ.x1 + gap, y)
     right = drawing.place("bias_end", middle.activ.x1 + gap, y)
     tail = ("tail", "vss")
-    rows = [(left, strip_nets([None, tail], "vss"), left.fingers[1]),
-            (middle, strip_nets([("ib", "vss")], "vss"), middle.fingers[0]),
-            (right, strip_nets([tail, None], "tail"), right.fingers[0])]
-
-    # the three gates on one strap
-    gate_strap = strap(drawing, [finger for _, _, finger in rows], "top")
-    for row, nets, _ in rows:
+    rows = [(left, strip_nets([None, tail], "vss")),
+            (middle, strip_nets([("ib", "vss")], "vss")),
+            (right, strip_nets([tail, None], "tail"))]
+    for row, nets in rows:
         for strip, net in zip(row.strips, nets):
             if net == "vss":
                 extend(drawing, strip, rail_top)
@@ -160,18 +214,23 @@ def bias_row(drawing, x, y, rail_top, gap=1.2):
                 ib = strip
     tail_strips = [left.strips[2], right.strips[0]]
 
-    # bias out at the strap's right end, down to Metal3 beside the row
+    # MT1 and MT2 on a strap that passes over MB, out at its right end to Metal3 beside the row
+    gate_strap = strap(drawing, [left.fingers[1], right.fingers[0]], "top")
     tap_x = right.fingers[0].cx
-    bias_x = right.activ.x1 + 0.6
+    biasm_x = right.activ.x1 + 0.6
     drawing.cont(tap_x, gate_strap.cy)
-    drawing.hwire(1, tap_x - CONT_M1_PAD / 2, bias_x + VIA_PAD[1] / 2, gate_strap.cy, CONT_M1_PAD)
-    drawing.via(1, 3, bias_x, gate_strap.cy)
+    drawing.hwire(1, tap_x - CONT_M1_PAD / 2, biasm_x + VIA_PAD[1] / 2, gate_strap.cy, CONT_M1_PAD)
+    drawing.via(1, 3, biasm_x, gate_strap.cy)
+
+    # MB's own gate below, on the bias line
+    bias_x, bias_y = gate_tap(drawing, middle.fingers[0], "bottom")
+    drawing.via(1, 2, bias_x, bias_y, pads=False)
 
     # dummy gates to vss
     for finger, strip in ((left.fingers[0], left.strips[0]), (right.fingers[1], right.strips[2])):
         tie_gate(drawing, finger, strip)
-    return {"tail": tail_strips, "ib": ib, "bias": (bias_x, gate_strap.cy), "x1": right.activ.x1,
-            "top": gate_strap.y1}
+    return {"tail": tail_strips, "ib": ib, "bias_x": bias_x, "biasm": (biasm_x, gate_strap.cy),
+            "x1": right.activ.x1}
 
 
 def inverter(drawing, low_name, high_name, x, y, well_y, input_y, rail_top):
@@ -192,12 +251,184 @@ def inverter(drawing, low_name, high_name, x, y, well_y, input_y, rail_top):
     return high, tap, out
 
 
-def power_down(drawing, x, y, rail_top, ready_y, bias_y):
+def gate_input(drawing, finger, y):
+    """A gate contact at height y over the top of a finger, on a neck as narrow as the finger."""
+    drawing.rect(POLY, finger.x0, finger.y1 - 0.01, finger.x1, y)
+    drawing.poly_contact(finger.cx, y)
+    return finger.cx, y
+
+
+# ---- start clamp ----
+
+def replica_leg(drawing, x, y, rail_top):
+    """MKS, MKN and MKD in one diffusion, and MKH as copies of MKR's finger in one diffusion over it, with
+    MKR's drain straight above MKD's."""
+    leg = drawing.place("leg", x, y)
+    nets = strip_nets(LEG, "hold")
+    strips = dict(zip(nets, leg.strips))
+    sink, tail, diode = leg.fingers
+    extend(drawing, strips["vss"], rail_top)
+    bias_xs = []
+    for finger in (sink, tail):
+        tap_x, tap_y = gate_tap(drawing, finger, "bottom")
+        drawing.via(1, 2, tap_x, tap_y, pads=False)
+        bias_xs.append(tap_x)
+
+    # MKD's diode and MKR's drain on one strip
+    replica = strips["replica"]
+    tap_x, tap_y = gate_tap(drawing, diode, "top")
+    drawing.hwire(1, tap_x, replica.x1, tap_y, CONT_M1_PAD)
+    copies = len(drawing.shape("replica").fingers) - 1
+    mirror_nets = strip_nets([("hold", "vdd")] * copies + [("replica", "vdd")], "hold")
+    top = drawing.place("replica", replica.cx - drawing.shape("replica").strips[-1].cx, y + WELL)
+    drawing.rect(METAL[1], replica.x0, replica.y1 - 0.01, replica.x1, top.strips[-1].y0 + 0.01)
+
+    # all gates on a bar over the top, contacted on MKR's drain
+    end = top.fingers[0].y1
+    drain = top.strips[-1]
+    drawing.rect(POLY, top.fingers[0].x0, end - 0.01, drain.x1 + 0.07, end + POLY_PAD)
+    drawing.cont(drain.cx, end + POLY_PAD / 2)
+    extend(drawing, drain, end + POLY_PAD)
+
+    # hold and vdd to their lines, MKS's drain up beside the well
+    points = {"hold": [], "vdd": []}
+    for strip, net in zip(top.strips, mirror_nets):
+        if net in points:
+            strip_via(drawing, strip, y + (HOLD_LINE if net == "hold" else VDD_LINE))
+            points[net].append(strip.cx)
+    hold = strips["hold"]
+    extend(drawing, hold, y + HOLD_LINE + VIA_SIZE / 2 + 0.05)
+    strip_via(drawing, hold, y + HOLD_LINE)
+    points["hold"].append(hold.cx)
+    return {"bias": bias_xs, "points": points, "pmos": [top.activ], "x1": leg.activ.x1}
+
+
+def release_logic(drawing, x, y, rail_top):
+    """MTN, the inverter from hold to holdb (XHIP over XHIN), the one from holdb to run (XRIP over XRIN) and
+    the switches XBSN and XBSZ, left to right. MTN's drain rises to the hold line past XHIP's input."""
+    input_y = y + INPUT
+    points = {"hold": [], "vdd": []}
+
+    # MTN, on pd from the channel
+    sink = drawing.place("mtn", x, y)
+    vss, hold = sink.strips
+    extend(drawing, vss, rail_top)
+    pd_x, pd_y = gate_tap(drawing, sink.fingers[0], "top")
+    drawing.drop("pd", 1, pd_x, pd_y)
+    extend(drawing, hold, y + HOLD_LINE + VIA_SIZE / 2 + 0.05)
+    strip_via(drawing, hold, y + HOLD_LINE)
+    points["hold"].append(hold.cx)
+
+    # XHIP over XHIN, their drains one strip, the gates joined at the input level
+    high = drawing.place("xhip", hold.cx + 0.45 - drawing.shape("xhip").strips[0].x0, y + WELL)
+    source, drain = high.strips
+    low = drawing.place("xhin", drain.x0 - drawing.shape("xhin").strips[0].x0, y)
+    holdb, low_source = low.strips
+    neck = low.fingers[0].x0 + 0.3
+    drawing.rect(POLY, hold.cx, input_y - POLY_PAD / 2, neck, input_y + POLY_PAD / 2)
+    drawing.rect(POLY, high.fingers[0].x0, input_y, high.fingers[0].x1, high.fingers[0].y0 + 0.01)
+    drawing.rect(POLY, low.fingers[0].x0, low.fingers[0].y1 - 0.01, neck, input_y)
+    drawing.poly_contact(hold.cx, input_y)
+    extend(drawing, low_source, rail_top)
+    out = Rect(drain.x0, holdb.y0, drain.x1, drain.y1)
+    drawing.rect(METAL[1], out.x0, out.y0, out.x1, out.y1)
+    strip_via(drawing, source, y + VDD_LINE)
+    points["vdd"].append(source.cx)
+    strip_via(drawing, drain, y + HOLDB_LINE)
+
+    # well tie over MTN, on the vdd line
+    tie_x = hold.cx - 0.9
+    tie = drawing.place("ntap", tie_x - drawing.shape("ntap").activ.cx, y + VDD_LINE - 0.39)
+    strip_via(drawing, tie.strips[0], y + VDD_LINE)
+    drawing.drop("vdd", 2, tie_x, y + VDD_LINE)
+
+    # XRIP over XRIN on holdb
+    inverter_x = low.activ.x1 + 0.7
+    run_high, holdb_tap, run = inverter(drawing, "xrin", "xrip", inverter_x, y, y + WELL, input_y, rail_top)
+    drawing.hwire(1, out.x0, holdb_tap[0], input_y, CONT_M1_PAD)
+    extend(drawing, run_high.strips[0], y + VDD_LINE + VIA_SIZE / 2 + 0.05)
+    strip_via(drawing, run_high.strips[0], y + VDD_LINE)
+    points["vdd"].append(run_high.strips[0].cx)
+
+    # XBSN from bias to biasm on run, XBSZ from biasm to vss on holdb
+    switches = drawing.place("switches", run.x1 + 0.6, y)
+    bias, biasm, switch_vss = switches.strips
+    extend(drawing, switch_vss, rail_top)
+    extend(drawing, bias, y + BIAS_LINE - VIA_SIZE / 2 - 0.05)
+    strip_via(drawing, bias, y + BIAS_LINE)
+    strip_via(drawing, biasm, biasm.cy)
+    drawing.vwire(2, biasm.cx, biasm.cy, y + BIASM_LINE)
+    run_x, _ = gate_input(drawing, switches.fingers[0], input_y)
+    drawing.hwire(1, run.x0, run_x, input_y, CONT_M1_PAD)
+    holdb_x, _ = gate_input(drawing, switches.fingers[1], input_y)
+    drawing.vwire(1, holdb_x, input_y, y + HOLDB_LINE, 0.2)
+    drawing.via(1, 4, holdb_x, y + HOLDB_LINE)
+    drawing.hwire(2, drain.cx, holdb_x, y + HOLDB_LINE)
+    drawing.vwire(4, holdb_x, y + HOLDB_LINE, y + HOLDB_TRACK)
+    return {"points": points, "bias": [bias.cx], "pmos": [high.activ, run_high.activ, tie.activ],
+            "x1": switches.activ.x1}
+
+
+def clamp_device(drawing, x, y):
+    """MS with its gates on a strap underneath, contacted on the left and taken up to the hold line."""
+    ms = drawing.place("ms", x, y + WELL)
+    bar = strap(drawing, ms.fingers, "bottom")
+    tap_x = ms.activ.x0 - 0.45
+    drawing.rect(POLY, tap_x, bar.y0, bar.x0 + 0.01, bar.y1)
+    drawing.poly_contact(tap_x, bar.cy)
+    drawing.vwire(1, tap_x, bar.cy, y + HOLD_LINE, 0.2)
+    drawing.via(1, 2, tap_x, y + HOLD_LINE, pads=False)
+
+    # sources to vdd, drains to the gate line and down to the channel
+    points = {"hold": [tap_x], "vdd": []}
+    nets = strip_nets([("gate", "vdd")] * SIZES["MS"][2], "vdd")
+    drains = [strip for strip, net in zip(ms.strips, nets) if net == "gate"]
+    for strip, net in zip(ms.strips, nets):
+        if net == "vdd":
+            strip_via(drawing, strip, y + VDD_LINE)
+            points["vdd"].append(strip.cx)
+        else:
+            strip_via(drawing, strip, y + GATE_LINE)
+    drawing.hwire(2, drains[0].x0, drains[-1].x1, y + GATE_LINE)
+    drawing.drop("gate", 2, drains[len(drains) // 2].cx, y + GATE_LINE)
+    return {"points": points, "pmos": [ms.activ], "x1": ms.activ.x1}
+
+
+def timer_capacitor(drawing, x, y, rail_top, hold_y):
+    """MKC on its side in a well of its own on vss. Its gate comes out at the left end on the hold line, and
+    a tie at the right end joins the well to both diffusions."""
+    shape = drawing.shape("mkc", 90)
+    origin_x = x - shape.activ.x0
+    origin_y = rail_top + 0.6 - shape.activ.y0
+    mkc = drawing.place("mkc", origin_x, origin_y, rotation=90)
+    finger = mkc.fingers[0]
+    low, high = mkc.strips
+
+    # gate on hold
+    tap_x = finger.x0 - TAP_OFFSET
+    drawing.rect(POLY, tap_x, hold_y - POLY_PAD / 2, finger.x0 + 0.01, hold_y + POLY_PAD / 2)
+    drawing.poly_contact(tap_x, hold_y)
+    drawing.via(1, 2, tap_x, hold_y, pads=False)
+
+    # tie, diffusions and the vss rail on one Metal1 column at the right end
+    tie = drawing.place("ntap", mkc.activ.x1 + 0.6, mkc.activ.cy - 0.39)
+    column = tie.strips[0]
+    for strip in (low, high):
+        drawing.rect(METAL[1], strip.x0, strip.y0, column.x1, strip.y1)
+    drawing.rect(METAL[1], column.x0, rail_top - 0.01, column.x1, high.y1)
+    well = Rect(mkc.activ.x0 - 0.31, mkc.activ.y0 - 0.31, tie.activ.x1 + 0.24, mkc.activ.y1 + 0.31)
+    drawing.rect(NWELL, well.x0, well.y0, well.x1, well.y1)
+    return {"well": well, "hold_x": tap_x, "x1": well.x1}
+
+
+# ---- power-down and slew assist ----
+
+def power_down(drawing, x, y, rail_top, bias_y):
     """The pd input inverter and the devices that pd and pdn drive: NMOS devices at y, PMOS devices in a well
     of their own above."""
-    well_y = y + 2.6
+    well_y = y + WELL
     pd_y = y + 0.9
-    pdn_y = y + 1.9
+    pdn_y = y + INPUT
     pitch = drawing.shape("xpdn").activ.x1 + 0.6
 
     # input inverter
@@ -214,35 +445,29 @@ def power_down(drawing, x, y, rail_top, ready_y, bias_y):
     drawing.via(2, 3, bias_strip.cx, bias_y)
     drawing.drop("ib", 1, ib_strip.cx, ib_strip.y0 + 0.19)
 
-    # ready pull-up MKP, gate on pdn from the left
-    mkp = drawing.place("mkp", x + 2 * pitch, well_y)
-    finger = mkp.fingers[0]
-    pdn_tap = (mkp.strips[0].x0 - 0.45, pdn_y)
-    drawing.rect(POLY, pdn_tap[0], pdn_y - POLY_PAD / 2, finger.x1, pdn_y + POLY_PAD / 2)
-    drawing.rect(POLY, finger.x0, pdn_y, finger.x1, finger.y0 + 0.01)
-    drawing.poly_contact(*pdn_tap)
-    drawing.hwire(1, pdn.x0, pdn_tap[0], pdn_y, CONT_M1_PAD)
-    extend(drawing, mkp.strips[1], ready_y - 0.145)
-    strip_via(drawing, mkp.strips[1], ready_y)
-
     # vdd, well and tie
-    vdd_y = well_y + 0.7
-    for strip in (high.strips[0], mkp.strips[0]):
-        extend(drawing, strip, vdd_y + 0.145)
-        strip_via(drawing, strip, vdd_y)
-    drawing.hwire(2, high.strips[0].x0, mkp.strips[0].x1, vdd_y)
+    vdd_y = y + VDD_LINE
+    extend(drawing, high.strips[0], vdd_y + 0.145)
+    strip_via(drawing, high.strips[0], vdd_y)
     tie_x = x + pitch + drawing.shape("xpdn").activ.cx
     tie = drawing.place("ntap", tie_x - drawing.shape("ntap").activ.cx, well_y + 1.2)
     drawing.via(1, 2, tie_x, tie.activ.cy, pads=False)
     drawing.vwire(2, tie_x, vdd_y, tie.activ.cy + 0.145)
     drawing.drop("vdd", 2, tie_x, vdd_y)
-    pmos = [high.activ, xswp.activ, mkp.activ, tie.activ]
-    drawing.rect(NWELL, min(r.x0 for r in pmos) - 0.31, well_y - 0.31, max(r.x1 for r in pmos) + 0.31,
-                 max(r.y1 for r in pmos) + 0.31)
+    pmos = [high.activ, xswp.activ, tie.activ]
+    well = Rect(min(r.x0 for r in pmos) - 0.31, well_y - 0.31, max(r.x1 for r in pmos) + 0.31,
+                max(r.y1 for r in pmos) + 0.31)
+    drawing.rect(NWELL, well.x0, well.y0, well.x1, well.y1)
+    drawing.hwire(2, high.strips[0].x0, tie_x + 0.15, vdd_y)
 
-    # bias cut: XSW joins ib to bias under MKP, MBZ pulls bias to vss
+    # bias cut: XSW joins ib to bias with its gate on pdn from the left, MBZ pulls bias to vss
     xsw = drawing.place("xsw", x + 2 * pitch, y)
-    drawing.rect(POLY, xsw.fingers[0].x0, xsw.fingers[0].y1 - 0.01, xsw.fingers[0].x1, pdn_y)
+    finger = xsw.fingers[0]
+    pdn_tap = (xsw.strips[0].x0 - 0.45, pdn_y)
+    drawing.rect(POLY, pdn_tap[0], pdn_y - POLY_PAD / 2, finger.x1, pdn_y + POLY_PAD / 2)
+    drawing.rect(POLY, finger.x0, finger.y1 - 0.01, finger.x1, pdn_y)
+    drawing.poly_contact(*pdn_tap)
+    drawing.hwire(1, pdn.x0, pdn_tap[0], pdn_y, CONT_M1_PAD)
     drawing.drop("ib", 1, xsw.strips[1].cx, xsw.strips[1].cy)
     mbz = drawing.place("mbz", x + pitch, y)
     finger = mbz.fingers[0]
@@ -250,112 +475,141 @@ def power_down(drawing, x, y, rail_top, ready_y, bias_y):
     drawing.rect(POLY, finger.x0, finger.y1 - 0.01, finger.x1, pd_y)
     extend(drawing, mbz.strips[0], rail_top)
     drawing.rect(METAL[1], mbz.strips[1].x0, bias_y - VIA_PAD[1] / 2, xsw.strips[0].x1, mbz.strips[1].y1)
-    drawing.via(1, 2, (mbz.strips[1].x0 + xsw.strips[0].x1) / 2, bias_y, pads=False)
-
-    return {"x1": mkp.activ.x1}
-
-
-def clamp(drawing, x, y, rail_top, ready_y, replica_y, bias_y):
-    """The start clamp with its release timer, XRN and MKC: the NMOS devices and XRN at y, the PMOS devices
-    in one well above and MKC at the right end."""
-    well_y = y + 2.6
-    vdd_y = well_y + 0.7
-    hsrc_y = vdd_y + 0.6
-    gate_y = vdd_y + 1.0
-    input_y = y + 1.9
-
-    # replica leg, MKN under the MKR diode, and MKH beside MKR on the same gate
-    mkn = drawing.place("mkn", x, y)
-    mkr = drawing.place("mkr", mkn.strips[1].cx - drawing.shape("mkr").strips[1].cx, well_y)
-    mkh = drawing.place("mkh", mkr.activ.x1 + 0.7, well_y)
-    extend(drawing, mkn.strips[0], rail_top)
-    drawing.rect(METAL[1], mkn.strips[1].x0, mkn.strips[1].y1 - 0.01, mkn.strips[1].x1, mkr.strips[1].y0 + 0.01)
-    finger = mkr.fingers[0]
-    drawing.rect(POLY, finger.x0, finger.y1 - 0.01, mkh.fingers[0].x1, finger.y1 + POLY_PAD)
-    drawing.cont(mkr.strips[1].cx, finger.y1 + POLY_PAD / 2)
-    extend(drawing, mkr.strips[1], replica_y + 0.145)
-    strip_via(drawing, mkr.strips[1], replica_y)
-    bias_x, _ = gate_tap(drawing, mkn.fingers[0], "bottom")
+    bias_x = (mbz.strips[1].x0 + xsw.strips[0].x1) / 2
     drawing.via(1, 2, bias_x, bias_y, pads=False)
 
-    # ready to go, go to gob
-    first_x = max(mkn.activ.x1 + 1.2, mkh.activ.x1 + 1.0)
-    first, ready_tap, go = inverter(drawing, "min", "mip", first_x, y, well_y, ready_y, rail_top)
-    drawing.via(1, 2, *ready_tap, pads=False)
-    second, go_tap, gob = inverter(drawing, "mgn", "mgp", first.activ.x1 + 1.0, y, well_y, input_y, rail_top)
-    drawing.hwire(1, go.x0, go_tap[0], input_y, CONT_M1_PAD)
+    return {"bias": [bias_x, bias_strip.cx], "pdn_x": pdn_tap[0], "vdd_x": tie_x, "well": well,
+            "x1": xsw.activ.x1}
 
-    # release timer, MTP over MTN with MTP's drain above MTN's
-    timer = drawing.place("mtp", second.activ.x1 + 1.0, well_y)
-    sink = drawing.place("mtn", timer.strips[1].x0 - drawing.shape("mtn").strips[0].x0, y)
-    gob_tap = (timer.strips[0].x0 - 0.45, input_y)
-    neck = sink.fingers[0].x0 + 0.3
-    drawing.rect(POLY, gob_tap[0], input_y - POLY_PAD / 2, neck, input_y + POLY_PAD / 2)
-    drawing.rect(POLY, timer.fingers[0].x0, input_y, timer.fingers[0].x1, timer.fingers[0].y0 + 0.01)
-    drawing.rect(POLY, sink.fingers[0].x0, sink.fingers[0].y1 - 0.01, neck, input_y)
-    drawing.poly_contact(*gob_tap)
-    drawing.hwire(1, gob.x0, gob_tap[0], input_y, CONT_M1_PAD)
-    extend(drawing, timer.strips[0], hsrc_y + 0.145)
-    strip_via(drawing, timer.strips[0], hsrc_y)
-    strip_via(drawing, mkh.strips[1], hsrc_y)
-    drawing.hwire(2, mkh.strips[1].x0, timer.strips[0].x1, hsrc_y)
-    hold = sink.strips[0]
 
-    # clamp device MS on hold
-    ms = drawing.place("ms", timer.activ.x1 + 1.2, well_y)
-    ms_x, ms_y = gate_tap(drawing, ms.fingers[0], "bottom")
-    drawing.rect(METAL[1], hold.x0, ms_y - CONT_M1_PAD / 2, ms_x, ms_y + CONT_M1_PAD / 2)
+def slew_assist(drawing, x, y, pdn_x, vdd_x, well_x0):
+    """XFP, XFD and XFO left to right in one well. XFD and XFO share a strap underneath, which XFD's drain
+    takes together with the slope stack, and XFP's gate comes from pdn on the left."""
+    well_y = y + WELL
+    input_y = y + INPUT
 
-    # weak pull-up MKU, its vss gate on MTN's source strip
-    vss_x = sink.strips[1].cx
-    mku = drawing.place("mku", vss_x - 0.6 - drawing.shape("mku").fingers[0].x0, well_y)
-    if mku.activ.x0 < ms.activ.x1 + 1.0:
-        raise LayoutError("MKU comes too close to MS")
-    finger = mku.fingers[0]
-    drawing.rect(POLY, vss_x - 0.15, finger.y0 - TAP_OFFSET, vss_x + 0.15, finger.y0 + 0.01)
-    drawing.poly_contact(vss_x, finger.y0 - TAP_OFFSET)
-    drawing.vwire(1, vss_x, rail_top, finger.y0 - TAP_OFFSET, 0.2)
-    extend(drawing, mku.strips[1], ready_y - 0.145)
-    strip_via(drawing, mku.strips[1], ready_y)
+    # XFP
+    pull = drawing.place("xfp", x, well_y)
+    pull_vdd, pull_slope = pull.strips
+    finger = pull.fingers[0]
+    tap_x = pull_vdd.x0 - 0.45
+    drawing.rect(POLY, tap_x, input_y - POLY_PAD / 2, finger.x1, input_y + POLY_PAD / 2)
+    drawing.rect(POLY, finger.x0, input_y, finger.x1, finger.y0 + 0.01)
+    drawing.poly_contact(tap_x, input_y)
+    drawing.hwire(1, pdn_x, tap_x, input_y, CONT_M1_PAD)
 
-    # vdd line over the well, with its tie over MKU in the middle of the well (LU.a)
-    pmos = [mkr, mkh, first, second, timer, ms, mku]
-    for device in pmos:
-        if device is not timer:
-            extend(drawing, device.strips[0], vdd_y + 0.145)
-            strip_via(drawing, device.strips[0], vdd_y)
-    extend(drawing, ms.strips[1], gate_y + 0.155)
-    drawing.drop("gate", 1, ms.strips[1].cx, gate_y)
-    left, right = min(d.activ.x0 for d in pmos), max(d.activ.x1 for d in pmos)
-    tie_x = max((left + right) / 2, mku.activ.x0 + 1.0)
-    tie = drawing.place("ntap", tie_x - drawing.shape("ntap").activ.cx, well_y + 1.2)
-    tie_y = tie.activ.cy
-    drawing.via(1, 2, tie_x, tie_y, pads=False)
-    drawing.vwire(2, tie_x, vdd_y, tie_y + 0.145, 0.3)
-    drawing.hwire(2, mkr.strips[0].x0, tie_x + 0.15, vdd_y)
-    drawing.drop("vdd", 2, tie_x, vdd_y)
-    drawing.rect(NWELL, left - 0.31, well_y - 0.31, right + 0.31, max(d.activ.y1 for d in pmos) + 0.31)
+    # XFD and XFO on one strap, 0.7 um apart for pSD.b
+    diode = drawing.place("xfd", pull.activ.x1 + 0.7, well_y)
+    copy = drawing.place("xfo", diode.activ.x1 + 0.7, well_y)
+    bar = strap(drawing, diode.fingers + copy.fingers, "bottom")
+    diode_vdd, slope = diode.strips
+    drawing.cont(slope.cx, bar.cy)
+    extend(drawing, slope, bar.cy)
+    drawing.via(1, 5, slope.cx, bar.cy)
+    extend(drawing, pull_slope, bar.cy)
+    strip_via(drawing, pull_slope, bar.cy)
+    drawing.hwire(2, pull_slope.cx, slope.cx, bar.cy)
 
-    # XRN under MKU, bias end on the left
-    resistor = drawing.place("xrn", vss_x + 1.2 - drawing.shape("xrn", 90).box.x0, y + 0.2, rotation=90)
-    heads = resistor.strips
-    bias_head, nbias_head = heads[0], heads[-1]
-    drawing.via(1, 2, bias_head.cx, bias_head.cy, pads=False)
-    drawing.vwire(2, bias_head.cx, bias_y, bias_head.cy + 0.145)
-    drawing.drop("nbias", 1, nbias_head.cx, nbias_head.cy)
+    # sources to vdd, XFO's drains to the gate line and down to the channel
+    sources = [pull_vdd, diode_vdd]
+    nets = strip_nets([("gate", "vdd")] * SIZES["XFO"][2], "vdd")
+    drains = [strip for strip, net in zip(copy.strips, nets) if net == "gate"]
+    sources += [strip for strip, net in zip(copy.strips, nets) if net == "vdd"]
+    for strip in sources:
+        extend(drawing, strip, y + VDD_LINE + VIA_SIZE / 2 + 0.05)
+        strip_via(drawing, strip, y + VDD_LINE)
+    drawing.hwire(2, vdd_x, sources[-1].cx + 0.15, y + VDD_LINE)
+    for strip in drains:
+        strip_via(drawing, strip, y + GATE_LINE)
+    drawing.hwire(2, drains[0].x0, drains[-1].x1, y + GATE_LINE)
+    drawing.drop("gate", 2, drains[0].cx, y + GATE_LINE)
 
-    # timer capacitance MKC at the right end, gate on hold at its top, the rest on vss
-    mkc = drawing.place("mkc", max(mku.box.x1, resistor.box.x1) + 1.0, rail_top + 0.4)
-    for strip in mkc.strips:
-        extend(drawing, strip, rail_top)
-    top_x, top_y = gate_tap(drawing, mkc.fingers[0], "top")
-    drawing.via(1, 2, top_x, top_y, pads=False)
-    drawing.rect(METAL[1], hold.x0, hold.y0, hold.x1, top_y + 0.145)
-    drawing.via(1, 2, hold.cx, top_y, pads=False)
-    drawing.hwire(2, hold.cx - 0.15, top_x + 0.15, top_y)
+    well = Rect(well_x0, well_y - 0.31, copy.activ.x1 + 0.31, copy.activ.y1 + 0.31)
+    drawing.rect(NWELL, well.x0, well.y0, well.x1, well.y1)
+    return {"slope": (slope.cx, bar.cy), "well": well, "x1": well.x1}
 
-    return {"ready_x1": mku.strips[1].cx + 0.15, "replica_x1": mkr.strips[1].cx + 0.15,
-            "bias_x1": bias_head.cx + 0.15, "x1": mkc.activ.x1, "top": top_y + CONT_M1_PAD / 2}
+
+def trim_isolation(drawing, x, y):
+    """XRN standing up beside the mirror row, biasm at its foot, nbias from its head down to the channel."""
+    shape = drawing.shape("xrn")
+    resistor = drawing.place("xrn", x - shape.box.x0, y + 1.0 - shape.strips[0].cy)
+    foot, head = resistor.strips
+    drawing.via(1, 2, foot.cx, foot.cy, pads=False)
+    drawing.vwire(2, foot.cx, foot.cy - 0.145, y + BIASM_LINE)
+    drawing.drop("nbias", 1, head.cx, head.cy)
+    return {"biasm_x": foot.cx, "x1": resistor.box.x1}
+
+
+# ---- MIM capacitors ----
+
+class Plates:
+    """The MIM, the bottom plate on Metal5 and the top plate on TopMetal1 of a cap_cmim at (x, y)."""
+
+    def __init__(self, drawing, name, x=0.0, y=0.0):
+        def moved(layer):
+            found = rects_of(drawing.devices[name], layer, lambda px, py: (x + px, y + py))
+            if len(found) != 1:
+                raise LayoutError(f"the cmim PCell drew {len(found)} shapes on {layer}, expected one")
+            return found[0]
+
+        self.mim, self.metal5, self.plate = moved(MIM), moved(METAL[5]), moved(METAL[6])
+
+
+def place_mim(drawing, name, x, y):
+    drawing.place(name, x, y)
+    return Plates(drawing, name, x, y)
+
+
+def top_via(drawing, x, y):
+    """One TopVia1 with its Metal5 pad; the TopMetal1 over it is the caller's."""
+    half = 0.21
+    drawing.rect(METAL[5], x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+    drawing.cuts(5, x - half, y - half, x + half, y + half)
+
+
+def plate_up(drawing, plates, x):
+    """The top plate out over the upper MIM edge to a TopVia1 island at x. Returns the island's centre."""
+    island_y = plates.mim.y1 + ISLAND
+    drawing.rect(METAL[6], x - 1.5, plates.plate.y1 - 1.0, x + 1.5, island_y + 0.7)
+    top_via(drawing, x, island_y)
+    return x, island_y
+
+
+def capacitors(drawing, x, slope, holdb_y, turn_y):
+    """XCS at the foot of the core with its slope island under the assist's stack where it can be, and XCHB
+    beside the island over XCS. XCHB's bottom plate rises to the holdb track and its top plate to the vdd
+    track."""
+    slope_x, slope_y = slope
+    margin = -drawing.shape("xcs").box.x0
+    xcs = place_mim(drawing, "xcs", x + margin, margin)
+    island_x = min(max(slope_x, xcs.plate.x0 + 1.5), xcs.plate.x1 - 1.5)
+    _, island_y = plate_up(drawing, xcs, island_x)
+
+    # Metal5 may run along under the channel, where no drop reaches, if the stack is not over XCS.
+    if island_x != slope_x:
+        drawing.vwire(5, island_x, island_y, turn_y + 0.19, 0.38)
+        drawing.hwire(5, min(island_x, slope_x) - 0.19, max(island_x, slope_x) + 0.19, turn_y, 0.38)
+        drawing.vwire(5, slope_x, turn_y - 0.19, slope_y, 0.38)
+    else:
+        drawing.vwire(5, slope_x, island_y, slope_y, 0.38)
+
+    # XCHB's top plate one TopMetal1 space from the island's
+    small = Plates(drawing, "xchb")
+    xchb = place_mim(drawing, "xchb", island_x + 1.5 + 1.64 + 0.1 - small.plate.x0,
+                     xcs.metal5.y1 + MIM_GAP - small.metal5.y0)
+    vdd_x = xchb.plate.cx
+    _, vdd_y = plate_up(drawing, xchb, vdd_x)
+    drawing.drop("vdd", 5, vdd_x, vdd_y)
+    holdb_x = xchb.metal5.x0 + 1.0
+    drawing.vwire(5, holdb_x, xchb.metal5.y1 - 0.5, holdb_y, 0.38)
+    drawing.via(4, 5, holdb_x, holdb_y)
+
+    # XCS's bottom plate up to the vss track beside XCHB
+    vss_x = xcs.metal5.x1 - 0.5
+    if vss_x - 0.19 - xchb.metal5.x1 < MIM_GAP:
+        raise LayoutError("XCS's vss drop comes too close to XCHB")
+    drawing.drop("vss", 5, vss_x, xcs.metal5.y1 - 0.19)
+    return {"holdb_x": holdb_x, "x1": xcs.metal5.x1}
 
 
 def vss_rail(drawing, x0, x1, y):
@@ -774,41 +1028,65 @@ def draw(work):
     trim_x1, trim_top = trim["box"][2], trim["box"][3]
     rail_y = trim_top + 1.5 + sum(width + 0.5 for _, width in TRACKS)
     rail_top = rail_y + 0.8
-    device_y = rail_y + 2.6
+    y = rail_y + 2.6
 
-    # pair, bias, MKV, power-down and the clamp in one band over the vss rail
-    pair = pair_row(drawing, 2.0, device_y)
-    bias = bias_row(drawing, pair["row"].activ.x1 + 2.5, device_y, rail_top)
-    mkv = drawing.place("mkv", bias["x1"] + 2.0, device_y)
-    ready_y = device_y + 1.5
-    replica_y = mkv.fingers[0].y1 + TAP_OFFSET
-    bias_y = device_y - 0.5      # level with MKN's gate contact
-    down = power_down(drawing, mkv.activ.x1 + 1.0, device_y, rail_top, ready_y, bias_y)
-    parts = clamp(drawing, down["x1"] + 1.8, device_y, rail_top, ready_y, replica_y, bias_y)
+    # pair, sense shunt and bias row
+    pair = pair_row(drawing, 2.0, y)
+    shunt = sense_shunt(drawing, pair["row"].activ.x1 + 1.0, y, rail_top, pair["taps"]["sense"][1])
+    bias = bias_row(drawing, shunt["x1"] + 1.2, y, rail_top)
 
-    # bias line under the band, from the strap across to MKN and XRN
-    bias_x, strap_y = bias["bias"]
-    drawing.vwire(3, bias_x, bias_y, strap_y)
-    drawing.via(2, 3, bias_x, bias_y)
-    drawing.hwire(2, bias_x, parts["bias_x1"], bias_y)
+    # start clamp in one well, MKC in a well of its own beside it
+    leg = replica_leg(drawing, bias["biasm"][0] + 0.9, y, rail_top)
+    logic = release_logic(drawing, leg["x1"] + 0.8, y, rail_top)
+    clamp = clamp_device(drawing, logic["x1"] + 1.0, y)
+    groups = [leg, logic, clamp]
+    pmos = [box for group in groups for box in group["pmos"]]
+    well = Rect(min(box.x0 for box in pmos) - 0.31, y + WELL - 0.31, max(box.x1 for box in pmos) + 0.31,
+                max(box.y1 for box in pmos) + 0.31)
+    drawing.rect(NWELL, well.x0, well.y0, well.x1, well.y1)
+    mkc_x = max(well.x1 + WELL_GAP + 0.31, max(group["x1"] for group in groups) + 1.0)
+    timer = timer_capacitor(drawing, mkc_x, y, rail_top, y + HOLD_LINE)
+
+    # power-down and slew assist in one well
+    down = power_down(drawing, timer["x1"] + WELL_GAP + 0.31, y, rail_top, y + BIAS_LINE)
+    assist = slew_assist(drawing, down["x1"] + 1.0, y, down["pdn_x"], down["vdd_x"], down["well"].x0)
+
+    # bias, hold and vdd lines along the band
+    lines = {"bias": [bias["bias_x"]] + leg["bias"] + logic["bias"] + down["bias"], "hold": [timer["hold_x"]],
+             "vdd": []}
+    for group in groups:
+        for net, xs in group["points"].items():
+            lines[net] += xs
+    for net, xs in lines.items():
+        line_y = y + {"bias": BIAS_LINE, "hold": HOLD_LINE, "vdd": VDD_LINE}[net]
+        drawing.hwire(2, min(xs) - 0.15, max(xs) + 0.15, line_y)
+
+    # mirror over the band, at least one NW.b1 space above MKC's well
+    (_, _), (_, band_top) = drawing.cell.bounding_box()
+    mirror = mirror_row(drawing, 2.0, max(band_top + 1.2, timer["well"].y1 + WELL_GAP + 0.31))
+
+    # XRN beyond the mirror row's end, biasm from the bias row's strap along the band to its foot
+    isolation = trim_isolation(drawing, max(mirror["rail"].x1, assist["x1"]) + 0.5, y)
+    biasm_x, strap_y = bias["biasm"]
+    drawing.vwire(3, biasm_x, y + BIASM_LINE, strap_y)
+    drawing.via(2, 3, biasm_x, y + BIASM_LINE)
+    drawing.hwire(2, biasm_x - 0.15, isolation["biasm_x"] + 0.15, y + BIASM_LINE)
+
+    # the MIMs right of the trim array, holdb from XSH over the band to XCHB
+    slope_x, _ = assist["slope"]
+    caps = capacitors(drawing, max(trim_x1 + 1.0, slope_x - 4.0), assist["slope"], y + HOLDB_TRACK,
+                      trim_top + 0.5)
+    holdb_x, holdb_y = shunt["holdb"]
+    drawing.via(1, 4, holdb_x, holdb_y)
+    drawing.vwire(4, holdb_x, holdb_y, y + HOLDB_TRACK)
+    drawing.hwire(4, holdb_x - 0.15, caps["holdb_x"] + 0.15, y + HOLDB_TRACK)
+    vss_rail(drawing, 0.5, max(trim_x1, mirror["x1"] + 1.0, isolation["x1"] + 1.0) - 0.5, rail_y)
 
     # tail line
     tail_y = pair["buses"]["tail"]
-    for strip in bias["tail"] + [mkv.strips[0]]:
+    for strip in bias["tail"]:
         strip_via(drawing, strip, tail_y)
-    drawing.hwire(2, pair["x1"] - 0.2, mkv.strips[0].x1, tail_y, 0.4)
-
-    # MKV gate and drain
-    gate_x, gate_y = gate_tap(drawing, mkv.fingers[0], "top")
-    drawing.via(1, 2, gate_x, gate_y, pads=False)
-    drawing.hwire(2, gate_x, parts["replica_x1"], replica_y)
-    strip_via(drawing, mkv.strips[1], ready_y)
-    drawing.hwire(2, mkv.strips[1].x0, parts["ready_x1"], ready_y)
-
-    # mirror over the band, then the rail under it as wide as the widest row
-    band_top = max(pair["top"], bias["top"], replica_y + WIRE / 2, parts["top"])
-    mirror = mirror_row(drawing, 2.0, band_top + 1.2)
-    vss_rail(drawing, 0.5, max(trim_x1, mirror["x1"] + 1.0, parts["x1"] + 1.0) - 0.5, rail_y)
+    drawing.hwire(2, pair["x1"] - 0.2, bias["tail"][-1].x1, tail_y, 0.4)
 
     # pair to mirror
     for net, x in (("gate", pair["x0"] + 20.0), ("mirr", pair["x0"] + 7.0)):
@@ -817,15 +1095,16 @@ def draw(work):
         drawing.via(2, 3, x, high_y)
         drawing.vwire(3, x, low_y, high_y)
 
-    # ref and sense to the left edge
-    for net, (x, y) in pair["taps"].items():
-        drawing.hwire(2, 0.0, x + 0.15, y)
-        drawing.pin(2, net, 0.0, y - WIRE / 2, 0.6, y + WIRE / 2)
+    # ref and sense to the left edge, sense on to XSH
+    for net, (x, tap_y) in pair["taps"].items():
+        end = shunt["sense_x"] if net == "sense" else x
+        drawing.hwire(2, 0.0, end + 0.15, tap_y)
+        drawing.pin(2, net, 0.0, tap_y - WIRE / 2, 0.6, tap_y + WIRE / 2)
 
     # drops to the channel
     drawing.drop("mirr", 2, pair["x0"] + 2.3, pair["buses"]["mirr"])
     drawing.drop("gate", 2, pair["x0"] + 24.0, pair["buses"]["gate"])
-    drawing.drop("ib", 1, bias["ib"].cx, device_y + 4.0)
+    drawing.drop("ib", 1, bias["ib"].cx, y + 4.0)
     drawing.drop("vss", 1, bias["x1"] + 1.0, rail_y + 0.4)
     drawing.drop("vdd", 1, mirror["rail"].x1 - 1.5, mirror["rail"].cy)
     channel(drawing, trim_top, trim["terminals"])

@@ -606,6 +606,74 @@ class Startup(Folder):
         write_table(self.folder / "startup.txt", ("time", time), [("vout", vout), ("vdd", vdd)])
         self.figures_of("startup")
 
+    # dip
+
+    def write_shape(self, corners):
+        """vout through the given (us, mV) corners, held at the last one, under the 10 us vdd ramp."""
+        time = np.linspace(0, 60 * US, 30001)
+        at, level = zip(*corners)
+        vout = np.interp(time, np.array(at) * US, np.array(level) * 1e-3)
+        vdd = ramp(time, 1 * US, 10 * US, 0, 1.2)
+        write_table(self.folder / "startup.txt", ("time", time), [("vout", vout), ("vdd", vdd)])
+
+    def dip_of(self, corners):
+        self.write_shape(corners)
+        figures, _ = self.figures_of("startup")
+        return figures["dip"]
+
+    def test_monotonic_rise_has_no_dip(self):
+        time = self.write()
+        vout = np.where(time > 3 * US, 0.6 * (1 - np.exp(-(time - 3 * US) / self.tau)), 0.0)
+        vdd = ramp(time, 1 * US, 10 * US, 0, 1.2)
+        write_table(self.folder / "startup.txt", ("time", time), [("vout", vout), ("vdd", vdd)])
+        figures, _ = self.figures_of("startup")
+        self.assertAlmostEqual(figures["dip"], 0.0, delta=1e-6)
+
+    def test_known_dip(self):
+        dip = self.dip_of([(0, 0), (3, 0), (5, 465), (7, 166), (10, 600)])
+        self.assertAlmostEqual(dip, 299.0, delta=0.1)
+
+    def test_larger_of_two_dips_either_order(self):
+        shapes = [
+            [(0, 0), (3, 0), (4, 250), (5, 130), (7, 465), (8, 166), (11, 600)],
+            [(0, 0), (3, 0), (5, 465), (6, 166), (8, 520), (9, 400), (11, 600)],
+        ]
+        for corners in shapes:
+            with self.subTest(corners=corners):
+                self.assertAlmostEqual(self.dip_of(corners), 299.0, delta=0.1)
+
+    def test_settling_after_590_mv_is_no_dip(self):
+        # an overshoot to 640 mV that falls back through 590 mV to 560 mV before it settles
+        self.assertAlmostEqual(self.dip_of([(0, 0), (3, 0), (6, 640), (8, 560), (12, 600)]), 0.0, delta=1e-6)
+
+    def test_fall_below_100_mv_is_no_dip(self):
+        self.assertAlmostEqual(self.dip_of([(0, 0), (2, 80), (3, 20), (6, 600)]), 0.0, delta=1e-6)
+
+    def test_fall_through_100_mv_counts(self):
+        self.assertAlmostEqual(self.dip_of([(0, 0), (3, 0), (4, 300), (5, 40), (8, 600)]), 260.0, delta=0.1)
+
+    def test_low_code_ends_at_its_settling_band(self):
+        # a level of 579 mV (code 00000): the window ends at 573.2 mV, so the 40 mV dip from 575 mV
+        # after it is settling, and the 100 mV dip before it counts
+        shapes = {
+            100.0: [(0, 0), (3, 0), (4, 400), (5, 300), (7, 579)],
+            0.0: [(0, 0), (3, 0), (5, 575), (6, 535), (8, 579)],
+        }
+        for expected, corners in shapes.items():
+            with self.subTest(corners=corners):
+                self.assertAlmostEqual(self.dip_of(corners), expected, delta=0.1)
+
+    def test_rise_that_falls_back_to_rest(self):
+        # passes 100 mV, then falls back to 5 mV for good
+        self.write_shape([(0, 0), (3, 0), (4, 300), (6, 5)])
+        with self.assertRaisesRegex(measure.MeasureError, "ends at 5 mV, below the 100 mV"):
+            self.figures_of("startup")
+
+    def test_never_passes_100_mv(self):
+        self.write_shape([(0, 0), (3, 0), (6, 90)])
+        with self.assertRaisesRegex(measure.MeasureError, "never passes 100 mV"):
+            self.figures_of("startup")
+
 
 # power-down pin
 
@@ -807,6 +875,91 @@ class OperatingPoint(Folder):
         (self.folder / "op_tran.txt").unlink()
         with self.assertRaisesRegex(measure.MeasureError, "cannot read"):
             self.figures_of("op")
+
+
+# power-down current at the end of a power-up from rest
+
+class PowerDown(Folder):
+    final = 32e-9
+
+    def write(self, end=40 * US, tau=2 * US, current_op=0.032, vout_op=1.8e-4):
+        time = np.linspace(0, end, int(round(end / (20e-9))) + 1)
+        # charging current while vdd ramps, then a tail down to the settled leakage
+        current = self.final + 4e-6 * ramp(time, 1 * US, 0.5 * US, 0, 1) * (time < 11 * US)
+        current += 0.5e-6 * np.exp(-np.maximum(time - 11 * US, 0) / tau) * (time >= 11 * US)
+        vout = 0.09 * np.sin(math.pi * np.clip(time / (20 * US), 0, 1)) ** 2 + 2e-4 * (time > 20 * US)
+        write_table(self.folder / "pd_tran.txt", ("time", time), [("vout", vout), ("current", current)])
+        (self.folder / "pd_point.txt").write_text(f"vout = {vout_op:.10e}\ncurrent = {current_op:.10e}\n")
+        return time, current
+
+    def test_known_answer(self):
+        self.write()
+        figures, notes = self.figures_of("pdcurrent")
+        _, table = measure.read_table(self.folder / "pd_tran.txt")
+        late = table["time"] >= table["time"][-1] - measure.SETTLED
+        time, current = table["time"][late], table["current"][late]
+        expected = np.trapezoid(current, time) / (time[-1] - time[0]) * 1e6
+        self.assertEqual(sorted(figures), ["current_difference", "current_tran", "rise"])
+        self.assertClose(figures["rise"], 90.0, 0.001)
+        self.assertClose(figures["current_tran"], 0.032, 0.001)
+        self.assertClose(figures["current_tran"], expected, 1e-6)
+        self.assertAlmostEqual(figures["current_difference"], abs(expected - 0.032), delta=1e-9)
+        self.assertIn("0.18 mV from op", notes[0])
+
+    def test_difference_either_way(self):
+        for current_op in (0.029, 0.035):
+            with self.subTest(current_op=current_op):
+                self.write(current_op=current_op)
+                figures, _ = self.figures_of("pdcurrent")
+                self.assertClose(figures["current_difference"], 0.003, 0.001)
+
+    def test_not_settled(self):
+        # the last two 5 us means differ by about 7 nA, well inside quiescent's 0.1 uA
+        self.write(tau=10 * US)
+        with self.assertRaisesRegex(measure.MeasureError, "power-down current still moves .* run longer"):
+            self.figures_of("pdcurrent")
+
+    def test_record_too_short(self):
+        self.write(end=12 * US)
+        with self.assertRaisesRegex(measure.MeasureError, "shorter than"):
+            self.figures_of("pdcurrent")
+
+    def test_not_from_rest(self):
+        time, current = self.write()
+        write_table(self.folder / "pd_tran.txt", ("time", time),
+                    [("vout", np.full(len(time), 0.38)), ("current", current)])
+        with self.assertRaisesRegex(measure.MeasureError, "does not start from rest"):
+            self.figures_of("pdcurrent")
+
+    def test_missing_operating_point(self):
+        self.write()
+        (self.folder / "pd_point.txt").unlink()
+        with self.assertRaisesRegex(measure.MeasureError, "pd_point.txt: cannot read"):
+            self.figures_of("pdcurrent")
+
+    def test_missing_transient(self):
+        self.write()
+        (self.folder / "pd_tran.txt").unlink()
+        with self.assertRaisesRegex(measure.MeasureError, "pd_tran.txt: cannot read"):
+            self.figures_of("pdcurrent")
+
+    def test_garbled_operating_point(self):
+        self.write()
+        for text, message in [("vout = 1.8e-04\ncurrent = 3.2e-2x\n", "unreadable"),
+                              ("vout = 1.8e-04\n", "no current")]:
+            with self.subTest(text=text):
+                (self.folder / "pd_point.txt").write_text(text)
+                with self.assertRaisesRegex(measure.MeasureError, message):
+                    self.figures_of("pdcurrent")
+
+    def test_garbled_transient(self):
+        self.write()
+        path = self.folder / "pd_tran.txt"
+        lines = path.read_text().splitlines()
+        lines[1500] = lines[1500].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+        with self.assertRaisesRegex(measure.MeasureError, "unreadable number"):
+            self.figures_of("pdcurrent")
 
 
 # command line

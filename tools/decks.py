@@ -9,7 +9,7 @@ TOP = CELLS / "gigrail.spice"
 HARNESS = ROOT / "benches/harness.spice"
 SUPPLY = ROOT / "benches/supply.spice"
 
-CORE_FILES = ["gigrail_bias", "gigrail_ea", "gigrail_trim", "gigrail_core"]
+CORE_FILES = ["gigrail_bias", "gigrail_ea", "gigrail_trim", "gigrail_assist", "gigrail_core"]
 SCHEMATIC_LEAVES = ["gigrail_pass", "gigrail_comp"]
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)

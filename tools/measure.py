@@ -17,6 +17,8 @@ EDGE = 0.01
 TAIL = 0.1
 REST = 1e-3
 LOW_OUTPUT = 0.06
+DIP_FROM = 0.1
+DIP_UNTIL = 0.59
 
 
 class MeasureError(RuntimeError):
@@ -368,6 +370,26 @@ def at_rest(vout, what):
                            f"{vout[0] * 1e3:.4g} mV at its first sample")
 
 
+def dip(vout):
+    """Largest fall of vout below its highest value so far, from the first sample above DIP_FROM
+    until vout first reaches DIP_UNTIL. Falls after that belong to the settling, not the rise.
+
+    At a trim code that regulates below DIP_UNTIL (00000 sits near 579 mV) the window ends instead
+    where vout first enters its final value's settling band.
+    """
+    above = np.nonzero(vout > DIP_FROM)[0]
+    if not len(above):
+        raise MeasureError(f"vout never passes {DIP_FROM * 1e3:g} mV")
+    first = int(above[0])
+    if vout[-1] < DIP_FROM:
+        raise MeasureError(f"vout ends at {vout[-1] * 1e3:.4g} mV, below the {DIP_FROM * 1e3:g} mV that the rise is "
+                           "counted from, so it never started up")
+    until = min(DIP_UNTIL, (1 - EDGE) * vout[-1])
+    end = first + int(np.argmax(vout[first:] >= until))
+    window = vout[first:end + 1]
+    return float(np.max(np.maximum.accumulate(window) - window))
+
+
 def startup(time, vout, vdd):
     target = vdd[-1]
     if not target > 0 or vdd[0] > EDGE * target:
@@ -379,6 +401,7 @@ def startup(time, vout, vdd):
     figures = {
         "peak": vout.max() * 1e3,
         "settle": settle_time(time, vout, rise, end, start, time[end], "start-up") * 1e6,
+        "dip": dip(vout) * 1e3,
     }
     return figures, []
 
@@ -435,10 +458,11 @@ def entry(time, vout, pd):
     return figures, [f"vout before pd rises: {level * 1e3:.6g} mV"]
 
 
-# operating point against the settled end of a start-up
+# operating point against the settled end of a transient
 
 SETTLED = 5e-6
 DRIFT = 0.1e-6
+PD_DRIFT = 1e-9
 POINT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -470,26 +494,29 @@ def average(time, values, start):
     return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def quiescent(time, vout, supply, vout_op, iq_op):
-    """Supply current over the last SETTLED of a start-up, and its distance from the op's figures.
-
-    The record must have settled: the mean current over its last SETTLED may differ by at most
-    DRIFT from that over the SETTLED before.
-    """
-    at_rest(vout, "start-up for iq")
+def settled_current(time, current, drift, what):
+    """Mean current over the last SETTLED of a record, which may differ by at most drift from the
+    mean over the SETTLED before."""
     end = time[-1]
     if end - time[0] < 3 * SETTLED:
         raise MeasureError(f"the record is {end * 1e6:.3g} us long, shorter than {3 * SETTLED * 1e6:.3g} us")
-    late = average(time, supply, end - SETTLED)
+    late = average(time, current, end - SETTLED)
     window = (time >= end - 2 * SETTLED) & (time <= end - SETTLED)
-    earlier = average(time[window], supply[window], end - 2 * SETTLED)
-    if abs(late - earlier) > DRIFT:
-        raise MeasureError(f"the supply current still moves {abs(late - earlier) * 1e6:.3g} uA between the "
-                           f"last two {SETTLED * 1e6:g} us of the start-up: run longer")
+    earlier = average(time[window], current[window], end - 2 * SETTLED)
+    if abs(late - earlier) > drift:
+        raise MeasureError(f"{what} still moves {abs(late - earlier) * 1e6:.3g} uA between the last two "
+                           f"{SETTLED * 1e6:g} us of the record: run longer")
+    return late
+
+
+def quiescent(time, vout, supply, vout_op, iq_op):
+    """Supply current over the last SETTLED of a start-up, and its distance from the op's figures."""
+    at_rest(vout, "start-up for iq")
+    iq = settled_current(time, supply, DRIFT, "the supply current of the start-up") * 1e6
     figures = {
-        "iq": late * 1e6,
+        "iq": iq,
         "iq_op": iq_op,
-        "iq_difference": abs(late * 1e6 - iq_op),
+        "iq_difference": abs(iq - iq_op),
     }
     return figures, [f"vout: {vout[-1]:.6f} V at the end of the start-up, {vout_op:.6f} V from op"]
 
@@ -497,6 +524,26 @@ def quiescent(time, vout, supply, vout_op, iq_op):
 def operating_point(folder):
     vout_op, iq_op = point_values(Path(folder) / "op_point.txt", ["vout", "iq_op"])
     return quiescent(*signals(folder, "op_tran.txt", "time", ["vout", "supply"]), vout_op, iq_op)
+
+
+def power_down(time, vout, current, vout_op, current_op):
+    """Power-down current over the last SETTLED of a power-up from rest with pd high, its distance
+    from the op's figure in uA, and the highest output on the way in mV."""
+    at_rest(vout, "power-up in power-down")
+    # The power-down current is tens of nanoamperes at tt, so quiescent's 0.1 uA drift would pass
+    # a record that has barely begun to settle.
+    tran = settled_current(time, current, PD_DRIFT, "the power-down current") * 1e6
+    figures = {
+        "current_tran": tran,
+        "current_difference": abs(tran - current_op),
+        "rise": vout.max() * 1e3,
+    }
+    return figures, [f"vout: {vout[-1] * 1e3:.4g} mV at the end of the power-up, {vout_op * 1e3:.4g} mV from op"]
+
+
+def pd_current(folder):
+    vout_op, current_op = point_values(Path(folder) / "pd_point.txt", ["vout", "current"])
+    return power_down(*signals(folder, "pd_tran.txt", "time", ["vout", "current"]), vout_op, current_op)
 
 
 def loop_signals(folder):
@@ -521,6 +568,7 @@ KINDS = {
     "startup": lambda folder: startup(*signals(folder, "startup.txt", "time", ["vout", "vdd"])),
     "wakeup": lambda folder: wakeup(*signals(folder, "wakeup.txt", "time", ["vout", "pd"])),
     "entry": lambda folder: entry(*signals(folder, "entry.txt", "time", ["vout", "pd"])),
+    "pdcurrent": pd_current,
 }
 
 

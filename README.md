@@ -18,13 +18,16 @@ no current taken from vdd or ib beyond leakage, and back on within 5 us.
        └───── tail ─────┘                                          ├── Co 50p ── vss
              MT (2 units of MB) ◄── MB ◄── ib (10 uA in)            └── Rb 12k ── vss
              trim: 5-bit offset-binary unit sinks, code t4..t0 on pins
+             start-up: MS holds the gate at vdd from vdd = 0 and XSH holds the output at vss
+             (through sense) until the amplifier has headroom; the slew assist feeds
+             40 x 0.38 pF times dV/dt of vdd into the gate while the supply rises
              pd: cuts the bias, and the start clamp holds the gate at vdd
 ```
 
 | Pin | Direction | Function |
 |---|---|---|
 | ref | input | reference, 0.6 V, from a source of about 20 kOhm |
-| sense | input | Kelvin sense of the output, tied to out at the load |
+| sense | input | Kelvin sense of the output, tied to out at the load; the start clamp pulls the output down through it, so it is never left open |
 | out | output | regulated 0.6 V, 0 to 5 mA |
 | ib | input | bias current, 10 uA into the pin; open in power-down |
 | pd | input | power-down, high powers the macro down; a static CMOS level at vdd, always driven |
