@@ -16,17 +16,19 @@ XSW ib pdn bias vss sg13_lv_nmos w=1u l=0.13u ng=1
 XSWP ib pd bias vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMBZ bias pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* tail and trim gates behind a switch
-* Until the clamp lets go, biasm is held at vss, so the tail and the trim units take nothing from
-* the gate. An ideal Ib forces its current through the mirror at any vdd, and the pair then pulled
-* the gate to the tail while vdd was too low for any PMOS to lift it.
+* tail gates behind a switch
+* Until the clamp lets go, biasm is held at vss, so the tail takes nothing from the gate. An ideal
+* Ib forces its current through the mirror at any vdd, and the pair then pulled the gate to the
+* tail while vdd was too low for any PMOS to lift it. The trim units stay on bias: cut as well,
+* their stacks of four fingers floated whenever the clamp held, and a dropout sweep at ss_cold
+* lost its operating point where the clamp takes over.
 XMT1 tail biasm vss vss sg13_lv_nmos w=8u l=1u ng=1
 XMT2 tail biasm vss vss sg13_lv_nmos w=8u l=1u ng=1
 XBSN bias run biasm vss sg13_lv_nmos w=1u l=0.13u ng=1
 XBSZ biasm holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * trim bias isolation: about 60 kOhm into the trim units' gate capacitance keeps switch kick off the tail
-XRN biasm nbias vss rhigh w=0.5u l=20u
+XRN bias nbias vss rhigh w=0.5u l=20u
 
 * headroom leg on bias, which is live while the clamp holds
 * It carries its full 0.6 uA only once vdd passes a PMOS diode, an NMOS diode and a saturated sink,

@@ -157,7 +157,14 @@ The amplifier held the gate down while the clamp held it up
     With MS's gate tied to vss, the gate still sat near 20 mV until vdd reached 0.35 to 0.45 V,
     and the output rose to 242 mV (tt, 10 us). An ideal Ib forces its current through the bias
     diode at any vdd, so the tail and the trim units sank it from the gate through M2. The tail's
-    and trim units' gates now sit behind a switch (XBSN, biasm) that closes at the release.
+    gates now sit behind a switch (XBSN, biasm) that closes at the release.
+
+The dropout sweep lost its operating point where the clamp takes over
+    With the trim units' gates cut together with the tail's, every trim stack of four fingers
+    carried no current while the clamp held, and the dropout sweep at ss_cold, where the clamp
+    takes over at 0.756 V, solved four points only by ngspice's transient fallback, at the wrong
+    supply (the first whole run of the new start-up). The trim units stay on bias now, and MS
+    carries their 2.2 uA at code 11111. The sweep converges at every point.
 
 Wide single fingers in the clamp
     A 100 um MS in one finger held the gate worse than 16 um did (1 us ramp, tt: 269 mV against
@@ -363,6 +370,13 @@ Wire loads in the macro's schematic
     (200 fF on the gate, 1 pF on out), which are ideal capacitors. They left ``cells/gigrail.spice``,
     and the benches take the wiring from the three leaves' extractions. The design note
     (Layout) compares them with the macro's extracted wiring.
+
+A fault build that failed on a shared temporary file
+    With five planted faults, signoff built two copies of the core and two of the capacitor array
+    at once, and one klayout run stopped because the kit's PCell library could not find
+    ``/tmp/via_stack_code_pre.py``. The library writes its preprocessed modules under fixed names
+    in the temporary folder and deletes them after loading, so parallel runs raced on them. Each
+    klayout run of ``layout/drawing.py`` now gets a temporary folder of its own (``TMPDIR``).
 
 Model and logic
 ---------------

@@ -103,7 +103,12 @@ def pcells(specs, work):
     script.write_text(f"SPECS = {str(spec_file)!r}\nOUT = {str(out)!r}\n" + PCELL_SCRIPT)
     if out.exists():
         out.unlink()
-    env = dict(os.environ, KLAYOUT_PATH=str(tech))
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary
+    # folder and deletes them after loading, so two runs at once (signoff builds its faults in
+    # parallel) raced on those files. Each run gets a temporary folder of its own.
+    temporary = work / "tmp"
+    temporary.mkdir(exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(tech), TMPDIR=str(temporary))
     done = subprocess.run([klayout, "-zz", "-r", str(script)], env=env, capture_output=True, text=True,
                           timeout=600)
     if done.returncode != 0 or not out.is_file():

@@ -365,7 +365,7 @@ def release_logic(drawing, x, y, rail_top):
     drawing.via(1, 4, holdb_x, y + HOLDB_LINE)
     drawing.hwire(2, drain.cx, holdb_x, y + HOLDB_LINE)
     drawing.vwire(4, holdb_x, y + HOLDB_LINE, y + HOLDB_TRACK)
-    return {"points": points, "bias": [bias.cx], "pmos": [high.activ, run_high.activ, tie.activ],
+    return {"points": points, "bias": [bias.cx], "biasm_x": biasm.cx, "pmos": [high.activ, run_high.activ, tie.activ],
             "x1": switches.activ.x1}
 
 
@@ -530,14 +530,14 @@ def slew_assist(drawing, x, y, pdn_x, vdd_x, well_x0):
 
 
 def trim_isolation(drawing, x, y):
-    """XRN standing up beside the mirror row, biasm at its foot, nbias from its head down to the channel."""
+    """XRN standing up beside the mirror row, bias at its foot, nbias from its head down to the channel."""
     shape = drawing.shape("xrn")
     resistor = drawing.place("xrn", x - shape.box.x0, y + 1.0 - shape.strips[0].cy)
     foot, head = resistor.strips
     drawing.via(1, 2, foot.cx, foot.cy, pads=False)
-    drawing.vwire(2, foot.cx, foot.cy - 0.145, y + BIASM_LINE)
+    drawing.vwire(2, foot.cx, foot.cy - 0.145, y + BIAS_LINE)
     drawing.drop("nbias", 1, head.cx, head.cy)
-    return {"biasm_x": foot.cx, "x1": resistor.box.x1}
+    return {"bias_x": foot.cx, "x1": resistor.box.x1}
 
 
 # ---- MIM capacitors ----
@@ -1065,12 +1065,15 @@ def draw(work):
     (_, _), (_, band_top) = drawing.cell.bounding_box()
     mirror = mirror_row(drawing, 2.0, max(band_top + 1.2, timer["well"].y1 + WELL_GAP + 0.31))
 
-    # XRN beyond the mirror row's end, biasm from the bias row's strap along the band to its foot
-    isolation = trim_isolation(drawing, max(mirror["rail"].x1, assist["x1"]) + 0.5, y)
+    # biasm from the bias row's strap to XBSN
     biasm_x, strap_y = bias["biasm"]
     drawing.vwire(3, biasm_x, y + BIASM_LINE, strap_y)
     drawing.via(2, 3, biasm_x, y + BIASM_LINE)
-    drawing.hwire(2, biasm_x - 0.15, isolation["biasm_x"] + 0.15, y + BIASM_LINE)
+    drawing.hwire(2, biasm_x - 0.15, logic["biasm_x"] + 0.15, y + BIASM_LINE)
+
+    # XRN beyond the mirror row's end, the bias line run on to its foot
+    isolation = trim_isolation(drawing, max(mirror["rail"].x1, assist["x1"]) + 0.5, y)
+    drawing.hwire(2, max(lines["bias"]) - 0.15, isolation["bias_x"] + 0.15, y + BIAS_LINE)
 
     # the MIMs right of the trim array, holdb from XSH over the band to XCHB
     slope_x, _ = assist["slope"]

@@ -43,4 +43,19 @@ prints it. Code 10000 unless a code is named.
 | 18 | MKH three replica currents, timer capacitor 15/8 um | MS leaks 29.6 nA at ff_hot (XFO 2.9 nA). Peak 639.6 mV at ff_hot on 2 us, 648.4 mV at code 11111, as the clamp let go at vdd of 0.53 V and the output tracked vdd up into regulation | yes |
 | 19 | A headroom leg of a PMOS diode, an NMOS diode and the sink in series, so hold starts to rise only at vdd of 0.62 V (ff_hot) to 0.93 V (ss_cold) | 80 runs (five corners, 1, 2, 5 and 10 us, Ib with vdd and late, codes 00000 and 11111): peak at most 633.6 mV (ff_hot, 5 us, 11111), dip at most 10.5 mV, settling at most 17.4 us | yes |
 
-The design keeps 19. Its figures on the extracted leaves are in the sign-off run named in the README.
+## After the first whole run
+
+The first whole sign-off run of attempt 19 (`signoff run signoff/gigrail.toml` at commit 31742cf,
+extracted leaves, 25 min 52 s) met every start-up row, but the dropout sweep at ss_cold solved four
+points only by ngspice's transient fallback, at the wrong supply, where the clamp takes over at
+0.756 V. With biasm cut, every trim stack of four fingers carried no current while the clamp held.
+The same run's fault pd_bias_uncut failed to build (a shared temporary file of the kit's PCell
+library, `doc/failures.rst`).
+
+| # | Change | Result | Kept |
+|---|---|---|---|
+| 20 | The trim units back on bias (XRN from bias), the tail alone behind XBSN | The dropout sweep at ss_cold converges at every point (235.6 mV on the schematic). Peaks rise at ff_hot and fs_hot on the 10 us ramp at code 11111, 648.9 and 638.0 mV against 630.3 and 625.6 mV, since the output then tracks vdd up into regulation with the trim units' full imbalance on the gate; every other case moves by a few millivolts | yes |
+| 21 | As 20, with MKD's gate on ref instead of a diode, to hold the release until the leg replicates the pair's headroom | Worse: 661.1 mV at fs_hot, 10 us, 11111. With ref at 0.6 V from the start MKD is a closed switch while vdd is low, so the leg still conducts from vdd of about 0.35 V | no |
+| 22 | As 20, XBSN 0.3/8 and 0.3/30 um so the tail comes up slowly after the release | No change (648.4 and 649.9 mV) | no |
+
+The design keeps 20. Its figures on the extracted leaves are in the sign-off run named in the README.
