@@ -48,5 +48,7 @@ Bload out 0 I=v(demand)*0.5*(1+tanh((v(out)-0.05)/0.01))
 * settled with ib at -4.4 V and the output at 11 mV (a trim read, ff_hot), and once met a nearly
 * singular matrix (fs_hot, code 10000). A nodeset only seeds the search, so the point found is
 * still a solution of the circuit. A transient with initial conditions (uic) would start from the
-* nodeset instead of from rest, so no bench uses them.
-.nodeset v(ib)=0.3 v(out)=0.6
+* nodeset instead of from rest, so no bench uses them. The gate's seed keeps the search near the
+* released clamp: started from hold at zero, one mismatch sample at ss_cold, 27 C and 5 mA failed
+* every stepping method, and ngspice's transient fallback stopped with the clamp still holding.
+.nodeset v(ib)=0.3 v(out)=0.6 v(xdut.gate)=0.6

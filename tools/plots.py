@@ -65,7 +65,7 @@ def loadstep_plot():
 def startup_plot():
     figure, axes = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True)
     for axis, (case, title) in zip(axes, (("tt_ib_delay_0", "tt, Ib with vdd"),
-                                          ("ss_hot_code_31_ib_delay_0_ramp_5e-06", "ss_hot, code 11111, 5 us ramp"))):
+                                          ("ff_hot_code_31_ib_delay_0", "ff_hot, code 11111, Ib with vdd"))):
         time, vout, vdd, gate = measure.signals(folder("startup", case), "startup.txt", "time",
                                                 ["vout", "vdd", "gate"])
         axis.plot(time * 1e6, vdd * 1e3, color="grey", linewidth=0.8, label="vdd")
@@ -87,17 +87,18 @@ def clamp_plot():
     """The gate against vdd while the clamp holds it, on the 1 and 10 us ramps with Ib late."""
     figure, axes = plt.subplots(2, 2, figsize=(9.6, 6.0))
     for row, corner in enumerate(("tt", "ss_hot")):
-        for column, ramp in enumerate(("1e-06", "1e-05")):
+        for column, (case, ramp) in enumerate(((f"{corner}_ib_delay_1e-05_ramp_1e-06", 1e-6),
+                                               (f"{corner}_ib_delay_1e-05", 1e-5))):
             axis = axes[row][column]
-            time, vout, vdd, gate = measure.signals(folder("startup", f"{corner}_ib_delay_1e-05_ramp_{ramp}"),
-                                                    "startup.txt", "time", ["vout", "vdd", "gate"])
+            time, vout, vdd, gate = measure.signals(folder("startup", case), "startup.txt", "time",
+                                                    ["vout", "vdd", "gate"])
             axis.plot(time * 1e6, vdd * 1e3, color="grey", linewidth=0.8, label="vdd")
             axis.plot(time * 1e6, gate * 1e3, label="gate")
             axis.plot(time * 1e6, (vdd - gate) * 1e3, label="vdd - gate")
             axis.plot(time * 1e6, vout * 1e3, label="out")
             axis.axhline(100, color="red", linewidth=0.6, linestyle=":", label="100 mV")
-            axis.set_xlim(0, 1.3 + float(ramp) * 1e6)
-            axis.set_title(f"{corner}, vdd ramped in {float(ramp) * 1e6:g} us")
+            axis.set_xlim(0, 1.3 + ramp * 1e6)
+            axis.set_title(f"{corner}, vdd ramped in {ramp * 1e6:g} us")
             axis.set_xlabel("time (us)")
             axis.set_ylabel("voltage (mV)")
     axes[0][0].legend(fontsize=8)
