@@ -48,10 +48,5 @@ Bload out 0 I=v(demand)*0.5*(1+tanh((v(out)-0.05)/0.01))
 * settled with ib at -4.4 V and the output at 11 mV (a trim read, ff_hot), and once met a nearly
 * singular matrix (fs_hot, code 10000). A nodeset only seeds the search, so the point found is
 * still a solution of the circuit. A transient with initial conditions (uic) would start from the
-* nodeset instead of from rest, so no bench uses them. The seed on the clamp's hold node keeps the
-* search near the released clamp: started from hold at zero, one mismatch sample at ss_cold, 27 C
-* and 5 mA failed every stepping method, and ngspice's transient fallback stopped with the clamp
-* still holding. hold is xbias.hold in the schematic and xbias_hold in the core's extraction, and
-* ngspice ignores, with a warning, the name that the netlist lacks. A seed on the gate instead
-* left a power-down operating point at ss_cold in another state, 1.8 uA away from its transient.
-.nodeset v(ib)=0.3 v(out)=0.6 v(xdut.xcore.xbias.hold)=1.2 v(xdut.xcore.xbias_hold)=1.2
+* nodeset instead of from rest, so no bench uses them.
+.nodeset v(ib)=0.3 v(out)=0.6
