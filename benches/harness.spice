@@ -48,5 +48,9 @@ Bload out 0 I=v(demand)*0.5*(1+tanh((v(out)-0.05)/0.01))
 * settled with ib at -4.4 V and the output at 11 mV (a trim read, ff_hot), and once met a nearly
 * singular matrix (fs_hot, code 10000). A nodeset only seeds the search, so the point found is
 * still a solution of the circuit. A transient with initial conditions (uic) would start from the
-* nodeset instead of from rest, so no bench uses them.
-.nodeset v(ib)=0.3 v(out)=0.6
+* nodeset instead of from rest, so no bench uses them. The seed on the start clamp's hold node
+* keeps the search off the held clamp, where Newton starts it: one trim read of a tt sample at
+* 5 mA failed every stepping method without it, and ngspice's transient fallback stopped with the
+* clamp still holding. hold is xbias.hold in the schematic and xbias_hold in the core's
+* extraction, and ngspice ignores, with a warning, the name that the netlist lacks.
+.nodeset v(ib)=0.3 v(out)=0.6 v(xdut.xcore.xbias.hold)=1.2 v(xdut.xcore.xbias_hold)=1.2
