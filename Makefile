@@ -51,9 +51,9 @@ records:
 		--pass-device $(or $(PASS),build/signoff/gigrail/netlists/gigrail_pass.spice) \
 		--comp $(or $(COMP),build/signoff/gigrail/netlists/gigrail_comp.spice)
 
-# start-up peak and dip against the vdd ramp time at tt and at CORNER (ss_hot unless given), outside CI
+# start-up peak and dip against the vdd ramp time at tt and at CORNER (ff_hot, the highest peaks, unless given), outside CI
 startup-curve:
-	$(PYTHON) tools/startup_curve.py --corner $(or $(CORNER),ss_hot) \
+	$(PYTHON) tools/startup_curve.py --corner $(or $(CORNER),ff_hot) \
 		--core $(or $(CORE),build/signoff/gigrail/netlists/gigrail_core.spice) \
 		--pass-device $(or $(PASS),build/extracted/gigrail_pass_merged.spice) \
 		--comp $(or $(COMP),build/signoff/gigrail/netlists/gigrail_comp.spice)

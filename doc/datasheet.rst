@@ -26,12 +26,12 @@ The runs named in the tables are these:
      - What
      - Netlist
    * - S
-     - ``signoff run signoff/gigrail.toml`` at commit 7f79c16, ``runs/2026-12-26-7f79c16.md``
+     - ``signoff run signoff/gigrail.toml`` at commit fe80811, ``runs/2026-12-26-fe80811.md``
      - extracted (core, pass device and capacitors)
    * - R
      - ``signoff run`` on ``signoff/gigrail_core.toml``, ``gigrail_pass.toml``,
-       ``gigrail_comp.toml`` and ``gigrail_macro.toml`` at commit 7f79c16,
-       ``runs/2026-12-26-7f79c16.md``
+       ``gigrail_comp.toml`` and ``gigrail_macro.toml`` at commit fe80811,
+       ``runs/2026-12-26-fe80811.md``
      - extracted
    * - T
      - exploratory trim sweeps, ``runs/trim_carry.md`` (Attempts, 3)
@@ -139,14 +139,14 @@ Electrical characteristics
      - Run
    * - Output before trim
      - 0 mA
-     - 602.0 mV
-     - 600.5..603.8 mV (16 samples, tt)
+     - 602.1 mV
+     - 600.4..603.7 mV (16 samples, tt)
      - 580..620 mV
      - S
    * - Output after trim
      - 27 C, 1.2 V, 0/0.5/5 mA
-     - 596.7..603.5 mV
-     - 596.5..603.5 mV (10 samples, tt, ss, ff)
+     - 596.8..603.5 mV
+     - 596.6..603.5 mV (10 samples each at tt and ss, 9 at ff; the tenth ff sample is open)
      - 590..610 mV
      - S
    * - Trim step
@@ -158,18 +158,18 @@ Electrical characteristics
    * - Trim step at the 01111 to 10000 carry
      - 27 C, 1.2 V, 10 samples
      -
-     - 1.16..1.29 mV (ss)
+     - 1.12..1.31 mV (ss)
      - 0..1.4 mV
      - S
    * - Trimmed output, 0 to 5 mA change
      - 27 C, 1.2 V
-     - 5.76..5.82 mV
-     - 5.92 mV (ss)
+     - 5.78..5.81 mV
+     - 5.91 mV (ss; one ff sample open)
      - 7 mV
      - S
    * - Quiescent current
      - 0 mA, Ib included
-     - 82.3 uA
+     - 82.9 uA
      -
      - 100 uA
      - S
@@ -187,8 +187,8 @@ Electrical characteristics
      - S
    * - Dropout
      - 5 mA, output 2 % low
-     - 238.8 mV
-     - 285.7 mV (ss_cold)
+     - 238.7 mV
+     - 285.4 mV (fs_hot)
      - 300 mV
      - S
    * - DC loop gain
@@ -199,32 +199,32 @@ Electrical characteristics
      - S
    * - Crossover
      - 5 mA
-     - 1121 kHz
-     - 829 kHz (ss_hot)
+     - 1131 kHz
+     - 833 kHz (ss_hot)
      - 150 kHz
      - S
    * - Phase margin
      - 0, 0.5, 5 mA
-     - 63.9 deg (0 mA)
-     - 63.9 deg (tt, 0 mA)
+     - 63.7 deg (0 mA)
+     - 63.7 deg (tt, 0 mA)
      - 55 deg
      - S
    * - Gain margin
      - 0, 0.5, 5 mA
-     - 20.1 dB (5 mA)
-     - 16.3 dB (ss_cold, 5 mA)
+     - 21.2 dB (5 mA)
+     - 17.0 dB (ss_cold, 5 mA)
      - 10 dB (project row)
      - S
    * - Ringing after a tenth more load
      - 0 to 5 mA staircase
      - below 0.001 %
-     - 0.17 % (ff_hot)
+     - 0.21 % (ff_hot)
      - 5 %
      - S
    * - Supply rejection at 1 kHz
      - 5 mA / 0 mA
-     - 50.0 / 53.9 dB
-     - 45.1 dB (fs_hot) / 50.2 dB (ss_hot)
+     - 50.1 / 53.9 dB
+     - 45.2 dB (fs_hot) / 50.1 dB (ss_hot)
      - 30 / 20 dB
      - S
    * - Supply rejection at 1 kHz
@@ -241,26 +241,26 @@ Electrical characteristics
      - M
    * - Load step undershoot
      - 0 to 5 mA, 1 us edges
-     - 74.3 mV
+     - 74.2 mV
      - 97.9 mV (ss_hot, code 00000)
      - 200 mV
      - S
    * - Release overshoot
      - 5 to 0 mA, 1 us edges
-     - 82.2 mV
-     - 107.9 mV (ss_hot, code 11111)
+     - 82.1 mV
+     - 108.0 mV (ss_hot, code 11111)
      - 250 mV
      - S
    * - Settling to 1 %
      - after step / release
      - 1.17 / 1.79 us
-     - 1.37 / 2.15 us (ss_hot, code 00000)
+     - 1.36 / 2.15 us (ss_hot, code 00000)
      - 5 us
      - S
    * - Line step
      - 1.08 to 1.32 V and back, 5 mA
-     - 36.4 mV
-     - 48.6 mV (ss_hot, code 00000)
+     - 36.2 mV
+     - 48.3 mV (ss_hot, code 00000)
      - 150 mV
      - S
    * - Output noise
@@ -271,50 +271,56 @@ Electrical characteristics
      - S
    * - Start-up peak
      - vdd ramped in 10 us, Ib with vdd / 10 us late
-     - 624.6 / 602.4 mV
-     - 629.9 mV (ss_hot)
+     - 608.6 / 601.9 mV
+     - 630.0 mV (ff_hot)
      - 660 mV
      - S
    * - Start-up peak, trim ends
-     - codes 00000 and 11111
-     - 639.9 mV (11111)
-     - 647.2 mV (ss_hot, 11111)
-     - 660 mV
+     - codes 00000 and 11111, 10 us ramp
+     - 623.1 mV (11111)
+     - 650.3 mV (ff_hot, 11111)
+     - 660 mV (project row)
      - S
    * - Start-up peak over mismatch
-     - 10 samples, fs_hot, ss_cold
+     - 10 samples, ff_hot, 10 us ramp
      -
-     - 629.4 mV (fs_hot)
-     - 660 mV
+     - 635.5 mV
+     - 660 mV (project row)
      - S
    * - Start-up settling to 1 %
-     - from the start of the vdd ramp
-     - 10.1 / 15.6 us
-     - 16.6 us (ss_hot, 00000, Ib late)
+     - from the start of the 10 us ramp, Ib with vdd / late
+     - 10.6 / 15.1 us
+     - 17.2 us (ss_hot, 11111, Ib late)
      - 50 us
      - S
-   * - Start-up peak, fast ramp
-     - vdd ramped in 1 us, Ib with vdd / 10 us late
-     - 603.8 / 603.8 mV
-     - 604.9 mV (ff_hot)
-     - 660 mV (project row)
+   * - Start-up peak, faster ramps
+     - vdd ramped in 1 / 2 / 5 us, Ib with vdd and late
+     - 603.4 / 603.4 / 612.6 mV
+     - 604.4 / 627.5 / 621.4 mV (ff_hot)
+     - 660 mV (project rows)
      - S
-   * - Start-up settling, fast ramp
-     - from the start of the 1 us ramp
-     - 2.0 / 12.2 us
-     - 12.3 us (ss_cold, Ib late)
-     - 50 us (project row)
+   * - Start-up settling, faster ramps
+     - from the start of the 1 / 2 / 5 us ramp
+     - 12.0 / 12.5 / 13.7 us (Ib late)
+     - 12.3 / 12.8 / 14.1 us (ss_cold, Ib late)
+     - 50 us (project rows)
      - S
-   * - Start-up peak, 2 us ramp
-     - vdd ramped in 2 us, Ib with vdd
-     - 603.8 mV
-     - 706.1 mV (ss_hot), open
-     - 660 mV (project row)
+   * - Start-up dip
+     - largest fall while rising, 1, 2, 5 and 10 us, codes 00000, 10000, 11111, 10 samples at ff_hot
+     - 0 mV
+     - 0 mV
+     - 20 mV (project rows)
+     - S
+   * - Gate current of the clamp and slew assist
+     - 0 and 5 mA / over mismatch / 27 C
+     - 0.62 nA
+     - 33.7 / 34.6 / 2.5 nA (ff_hot)
+     - 50 nA (project rows)
      - S
    * - Power-down current
-     - vdd and ib pins, bias source on / off
-     - 0.032 / 0.027 uA
-     - 1.47 uA (ff_hot, on)
+     - vdd and ib pins, bias source on / off, codes 00000, 10000, 11111
+     - 0.031 / 0.026 uA
+     - 1.43 uA (ff_hot, 11111, on)
      - 1 uA at tt, 5 uA (project rows)
      - S
    * - Gate below vdd
@@ -331,13 +337,16 @@ Electrical characteristics
      - S
    * - Model against transistors
      - undershoot, 0 to 5 mA
-     - 2.2 %
-     - 3.4 % (ss_cold)
+     - 2.3 %
+     - 3.5 % (ss_cold)
      - 15 %
      - S
 
 The gate floor misses the error amplifier's budget after three recorded attempts
-(``runs/gate_floor.md``). The dropout row, which the budget serves, is met. The model's supply
+(``runs/gate_floor.md``). The dropout row, which the budget serves, is met. One of the thirty
+trim samples (ff_hot at 27 C, sample 7) gave no value: one of its reads fell back to ngspice's
+transient operating point, which stopped with the start clamp holding, so the trimmed-output rows
+stand open (``signoff/pending``). The model's supply
 rejection at 1 kHz agrees with the transistors' within 0.5 dB at 5 mA and reads 3 to 5 dB low at
 no load (``doc/design_note.rst``, Model).
 
@@ -379,10 +388,10 @@ Trim register
 Power-down
 ----------
 
-Driving pd high cuts the bias and holds the pass gate at vdd, and the output discharges through
-the macro's 12 kOhm bleed. The ib pin is left open, so the bias source may stay on. The trim code
-on t4..t0 is kept. When pd falls, the macro restarts its bias, waits 0.5 to 0.9 us on its start
-clamp and then regulates. The timing below is measured from the middle of pd's 10 ns edge, with
+Driving pd high cuts the bias and holds the pass gate at vdd, and the start clamp's shunt pulls
+the output to vss through the sense pin, beside the macro's 12 kOhm bleed. The ib pin is left
+open, so the bias source may stay on. The trim code on t4..t0 is kept. When pd falls, the macro
+restarts its bias, waits for its headroom leg and release timer and then regulates. The timing below is measured from the middle of pd's 10 ns edge, with
 the bias source a PMOS mirror from vdd and 100 pF of load (run S unless stated, extracted).
 
 .. list-table::
@@ -396,57 +405,67 @@ the bias source a PMOS mirror from vdd and 100 pF of load (run S unless stated, 
      - Limit
    * - Wake-up time to 1 % of the final output
      - 0 / 5 mA, code 10000
-     - 1.69 / 2.09 us
-     - 2.30 us (ss_hot, 5 mA)
+     - 1.59 / 1.99 us
+     - 2.31 us (ss_hot, 5 mA)
      - 5 us
    * - Peak output on wake-up
      - 0 and 5 mA
      - 603.9 mV
-     - 605.1 mV (ff_hot)
+     - 605.0 mV (ss_hot)
      - 660 mV
    * - Wake-up time, trim ends
      - codes 00000 and 11111
-     - 1.76..2.25 us
-     - 2.67 us (ss_cold, 00000, 0 mA)
+     - 1.68..2.17 us
+     - 2.67 us (ss_cold, 11111, 5 mA)
      - 5 us
    * - Wake-up after a pd pulse
      - pulse of 0.2 or 1 us during regulation
-     - 1.38..2.22 us
-     - 2.37 us (ss_hot, 1 us, 5 mA)
+     - 1.51..2.00 us
+     - 2.31 us (ss_hot, 1 us, 5 mA)
      - 5 us
    * - Wake-up after vdd ramped with pd high
      - 10 us ramp, pd released 2 us after
-     - 1.69 / 2.09 us
-     - 2.30 us (ss_hot, 5 mA)
+     - 1.59 / 1.99 us
+     - 2.31 us (ss_hot, 5 mA)
      - 5 us
    * - Wake-up with the bias source switched on with pd
      - 0 / 5 mA
-     - 1.71 / 2.11 us
-     - 2.32 us (ss_hot, 5 mA)
+     - 1.62 / 2.02 us
+     - 2.33 us (ss_hot, 5 mA)
      - 5 us
    * - Wake-up over mismatch
      - 10 samples, ss_hot
      -
-     - 2.37 us / 606.8 mV peak
+     - 2.38 us / 605.8 mV peak
      - 5 us / 660 mV
    * - Entry: output below 60 mV
-     - 0 mA, from pd rising
-     - 4.76 us
-     - 7.12 us (ss_cold)
+     - 0 mA, from pd rising, codes 00000, 10000, 11111
+     - 0.09 us
+     - 0.14 us (ss_hot, 11111)
      - 20 us
    * - Entry: rise of the output above its regulated value
-     - 0 mA
-     - 0.20 mV
-     - 0.93 mV (ss_cold)
+     - 0 mA, codes 00000, 10000, 11111
+     - 0.15 mV
+     - 0.19 mV (ff_hot, 11111)
      - 10 mV
    * - Power-down current, vdd and ib pins
-     - bias source on / off
-     - 0.032 / 0.027 uA
-     - 1.47 uA (ff_hot, on)
+     - bias source on / off, codes 00000, 10000, 11111
+     - 0.031 / 0.026 uA
+     - 1.43 uA (ff_hot, 11111, on)
      - 1 uA at tt, 5 uA
+   * - Power-down current, settled transient against operating point
+     - power-up from rest with pd high
+     - 0.07 nA
+     - 0.11 nA (ss_hot)
+     - 10 nA (project row)
+   * - Output while vdd ramps with pd high
+     - 10 us ramp
+     - 41 mV
+     - 52 mV (ss_hot)
+     - 100 mV (project row)
 
-As the released gate falls, the output dips below ground by up to 28 mV (ss_cold, 5 mA, bias source switched on with pd) for a few
-hundred nanoseconds before it rises.
+As the released gate falls, the output dips below ground by up to 26 mV (ss_cold, 5 mA, bias source
+switched on with pd) for a few hundred nanoseconds before it rises.
 
 Trim procedure
 --------------
@@ -486,9 +505,8 @@ Supply rejection and output impedance against frequency at 0, 0.5 and 5 mA, tt (
 
 .. image:: psrr.png
 
-Output against input at 5 mA (run S, extracted). At ss_cold the start clamp holds the gate at vdd
-below about 0.83 V, where the amplifier's tail has no headroom, so the output drops to zero there
-instead of following the input down.
+Output against input at 5 mA (run S, extracted). Well below the dropout the start clamp takes
+over again, at about 0.757 V at ss_cold, and the output drops to zero there instead of following the input down.
 
 .. image:: dropout.png
 
@@ -497,10 +515,20 @@ model):
 
 .. image:: trim.png
 
-Start-up at tt with Ib present and 10 us late, and at ss_hot with code 11111, the highest peak of
-the locked and trim-end rows (run S, extracted):
+Start-up with vdd ramped in 10 us, at tt with Ib present, and at ff_hot with code 11111, the
+highest peak of the start-up rows, with the pass gate beside the output (run S, extracted):
 
 .. image:: startup.png
+
+The start clamp before Ib arrives: the gate against vdd on the 1 and 10 us ramps at tt and ss_hot,
+Ib 10 us late (run S, extracted):
+
+.. image:: clamp.png
+
+Start-up peak and dip against the ramp time from 0.5 to 20 us, at tt and ff_hot, Ib with vdd and
+10 us late (``make startup-curve``, ``runs/startup_curve.md``, extracted leaves of run S):
+
+.. image:: startup_curve.png
 
 Wake-up at tt and ss_hot, 0 and 5 mA, from pd falling (run S, extracted):
 

@@ -87,64 +87,170 @@ Cc is 15 pF (three 5 pF tiles), not the 80 pF of the reference design. During st
 must follow a supply that rises at 0.12 V/us, and the pair has to supply Cc * dV/dt to move it, so
 the output stands about Cc * dV/dt / g_m1 above its final value while vdd rises. With 80 pF the
 output peaked at 689 mV at tt. With 30 pF the peak was 652 mV at mid-scale, but a die trimmed to
-code 11111 peaked at 670 mV at ff_hot (``doc/failures.rst``). With 15 pF the worst peak is 630 mV
-at mid-scale and 647 mV at code 11111 (ss_hot). A smaller Cc also raises the crossover (836 kHz at
+code 11111 peaked at 670 mV at ff_hot (``doc/failures.rst``). With 15 pF and the slew assist the
+worst start-up peak is 630 mV at mid-scale and 650 mV at code 11111 (ff_hot, run
+``2026-12-26-fe80811``). A smaller Cc also raises the crossover (836 kHz at
 ss_hot, 5 mA) and cuts the settling after a load step to 1.3 us.
 
-Start clamp
------------
+Start-up at any supply ramp
+---------------------------
 
-Without Ib there is no tail current, so the gate follows the output through Cc and MP sits as a
-diode, which would hold the output near vdd - V_SG. MS, a small PMOS from vdd to the gate, holds
-the gate at vdd until the amplifier can take over.
+While vdd ramps from zero, nothing may pull the pass gate below vdd before the loop can regulate,
+and the output must then rise once. A power-on reset in the supplied domain would see a second
+rising edge otherwise. The start-up has three parts: a clamp that holds the gate from vdd = 0,
+a release that waits for the amplifier's headroom, and a slew assist that lifts the gate with vdd
+for the rest of the ramp.
 
-The clamp does not release on Ib alone. With Ib ramping up together with vdd, a clamp that let go
-as soon as Ib flowed left MP fully on while the supply was too low for the mirror to lift the
-gate, and the output followed vdd to 0.69 V. The clamp therefore senses headroom. A replica of the
-mirror's diode (MKR), biased from a sense leg of ib (MKN), sits one V_SG below vdd, and MKV
-compares it with the tail. MKV conducts, and MS lets go, only when the tail conducts and the replica
-is a threshold above it. MKV's weak pull-up current (about 0.2 uA) returns through the tail. With
-Ib present the clamp costs about 0.8 uA, estimated from the mirror ratios.
+The clamp
+~~~~~~~~~
 
-The inverter after MKV has a strong NMOS (MIN 1.2/0.13 um against MIP 0.3/0.13 um), so its
-threshold sits well below vdd/2 and the clamp catches the output while it still follows a low
-vdd. With the first cut's 0.15 um MIN, two of ten mismatch samples at ff_hot let the output pass
-0.6 V and peak at 665 mV.
+MS (48/0.3 um, 12 fingers) pulls the gate to vdd while its own gate, hold, sits at vss. Nothing
+has to switch for that: hold starts at zero with the supply, and MKC, a PMOS in accumulation with
+its well on vss, gives it about 1.5 pF to vss from hold = 0 up, against the 80 fF or so that MS's
+gate couples to vdd. Once Ib flows, MKS also pulls hold down.
 
-The clamp does not let go at once either. A supply switched on by a power switch rises in about
-1 us, and the loop cannot follow a supply that rises faster than about 0.25 V/us. To lift the gate
-with vdd the mirror must push Cc * dV/dt through Cc, and the output stands that current over g_m1
-above its final value until the pair runs out of tail. A clamp that let go as soon as the headroom
-sense saw the tail conduct left the output to follow a 1 us ramp to almost 0.8 V
-(``doc/failures.rst``). MS's gate (hold) is therefore driven by a timer:
+Below its threshold MS conducts in weak inversion. While vdd rises at S it must carry the current
+that the gate's capacitance to out asks for, and the pass device sees whatever gate drive is left:
 
-- A second inverter (MGP, MGN) turns the clamp inverter's output into a clean logic level gob.
-  Ready's low level rests on the tail, 0.22 to 0.28 V, where a gate on it still leaks a few hundred
-  nanoamperes at 85 C, as much as the timer current.
-- With gob low, MTP lets a copy of the replica current (MKH, 4/1 um, about 0.6 uA) charge hold,
-  which carries MKC, a 10/8 um NMOS used as a capacitor. MS lets go gradually as hold nears vdd,
-  0.5 to 0.9 us after the headroom appeared. MKC's gate oxide leaks about 30 nA at tt and 0.3 uA
-  at ff_hot while the macro runs, which MKH supplies.
-- With gob high, MTN empties the timer. It is long (0.3/4 um), so on power-down the gate rises
-  over about 0.2 us and Cc does not lift the output.
+.. math::
 
-MS is 4/0.13 um, twice the first cut, because early in a fast ramp it must hold the gate near vdd
-against the pair while vdd is still low. With 2 um the gate sagged 0.25 V below vdd at ss_hot and a
-1 us ramp peaked at 658 mV.
+   I_{MS} = \frac{W}{L}\Big|_{MS} I_0\, e^{(V_{DD} - V_T)/nU_T} \ge (C_c + C_{g})\, S, \qquad
+   I_{MP} = \frac{W}{L}\Big|_{MP} I_0\, e^{(\delta - V_T)/nU_T}
 
-The timer starts when the replica leg is biased, early in a ramp, so a ramp of about 1.5 to 5 us
-can outlast it while still rising faster than the loop can follow. A 2 us ramp peaks at 707 mV at
-ss_hot, and this row is open (``runs/ramp_hold.md``). A detector that held the timer while vdd
-rose cured it on the schematic, but its keeper left the extracted core without an operating point
-at ss_cold, and the two variants without a keeper failed at ff_hot or slowed the wake-up to 4 us.
+with delta the gate's lag behind vdd. The pass device has 50 times MS's W/L (8000 against 160
+squares), so MS holds delta a few n U_T below vdd itself, and the pass device stays below the
+bleed's 8 uA at 100 mV as long as the gate stands above about 0.1 V on the 10 us ramp and 0.2 V on
+the 1 us ramp. Below that vdd is too low for either device to matter. A narrower MS (24 um) let the
+output pass 100 mV on the 1 us ramp at ff_hot. L = 0.3 um keeps its leakage into the gate in
+regulation at 31 nA at ff_hot, where 0.13 um leaked 93 nA.
 
-MKN's gate sits on ib, not on nbias. nbias reaches Ib through XRN's 60 kOhm and carries the gates
-of the 384 trim fingers, so while Ib ramps it lags, and a replica on it sat near vdd and kept the
-clamp released. At sf, 1.08 V and 85 C, where the fast PMOS replica stands highest above the slow
-NMOS pair's tail, the output then followed vdd and peaked at 667 mV (``doc/failures.rst``).
+The clamp cannot hold the gate against the amplifier. An ideal Ib forces its current through the
+bias diode at any vdd, and the tail then sinks it from the gate through M2 while no PMOS can lift
+it. So the tail's gates (biasm) sit behind XBSN and are held at vss by XBSZ until the release. MB's
+diode, the headroom leg and the trim units stay on bias. The trim units were cut at first as well,
+but then their stacks of four fingers carried no current at all whenever the clamp held, and the
+dropout sweep at ss_cold lost its operating point where the clamp takes over. Left on, they sink
+at most 31 units (2.2 uA at code 11111) from the gate, which MS carries.
 
-Note that the clamp sets the top of the common-mode window at ss_cold. Above a reference of about
-0.78 V it holds the gate at vdd and the output drops to zero (``runs/headroom.md``).
+The gate's rise with vdd lifts the output through Cc, by C_c / (C_c + C_o + C_L) of vdd's rise,
+about 110 mV on a 1 us ramp to 1.2 V, which Rb then takes back down. That is a dip once the output
+has passed 100 mV, so XSH (10/0.13 um) holds the output at vss through the sense pin while the
+clamp holds. sense is tied to out, so a chip must never leave it open, and it carries no current in
+regulation, where XSH is off. XCHB (a 7 um MIM from vdd) keeps holdb, XSH's gate, near vdd from
+vdd = 0, since at ss_cold XHIP cannot charge it below about 0.7 V.
+
+``doc/clamp.png`` shows the gate against vdd on the 1 and 10 us ramps at tt and ss_hot, with Ib
+10 us late (run ``2026-12-26-fe80811``, extracted). It does not hold the gate within 50 mV of vdd
+from vdd = 0. Below about 0.5 V on the 10 us ramp, and 0.7 V on the 1 us ramp, the gate lags vdd
+by up to 0.23 to 0.29 V, because no device in weak inversion there carries (C_c + C_g) S, 20 uA at
+1 V/us. Above that it holds the gate within 10 mV (10 us) and 19 mV (1 us, ss_hot) of vdd, and
+within 4 mV once vdd stands. The lag does not show at the output: the pass device is as weak as MS
+there, and XSH holds the output, which stays below 56 mV (tt) and 76 mV (ss_hot and ff_hot, 1 us)
+until Ib arrives, under the 100 mV from which the dip is counted.
+
+The release
+~~~~~~~~~~~
+
+The headroom leg (MKR, MKD and MKN in series, 0.6 uA from bias) carries its full current only once
+vdd passes a PMOS diode, an NMOS diode and a saturated sink, about 0.62 V at ff_hot, 0.77 V at tt
+and 0.93 V at ss_cold at the full 10 uA of Ib. MKH mirrors three leg currents into hold and MKS
+sinks one, so hold starts to rise once the leg runs at a third of its current, which is lower:
+in the dropout sweep at ss_cold and 5 mA the clamp takes over below 0.76 V, under the 0.82 V where
+the output has already fallen 2 %, and on a 10 us ramp at ff_hot, where Ib ramps with vdd and the
+diodes run at a fraction of their current, hold starts to rise near 0.35 V (schematic). Once it
+rises it does so at
+
+.. math::
+
+   \frac{dV_{hold}}{dt} = \frac{3 I_{leg} - I_{MKS}}{C_{MKC}} \approx \frac{1.2\ \mu A}{1.5\ pF} = 0.8\ V/\mu s
+
+Without Ib the leg carries nothing and hold stays at zero however long vdd stands. holdb switches
+late, when hold is near vdd (a 2/0.13 um PMOS against a 0.3/4 um NMOS), so XSH lets go of the
+output only as MS lets go of the gate. run, the next inverter, then closes XBSN, the tail's gates
+follow bias, and the amplifier pulls the gate down at about I_tail / C_c. With three leg currents
+against one, hold ends within 15 mV of vdd in regulation.
+
+A release that early leaves the output to track vdd less the dropout for the rest of a slow ramp,
+with the amplifier saturated and the gate at its floor. When the output reaches its level the
+amplifier must lift the gate off the floor, and the output overshoots while it does. That is the
+highest start-up peak, on the 10 us ramp at ff_hot and code 11111 (below). A release that waited
+for the pair's headroom did not help: a leg whose NMOS had its gate on ref still conducted from
+0.35 V, and it peaked higher (``runs/startup_redesign.md``, attempt 21).
+
+The slew assist
+~~~~~~~~~~~~~~~
+
+After the release vdd may still be rising, and the gate must rise with it. Without help the mirror
+has to push (C_c + C_g) S into the gate, and the output stands that current over g_m1 above its
+level, 25 to 45 mV on the 10 us ramp with the previous clamp. The assist supplies that current
+itself, from the supply's slope:
+
+.. math::
+
+   I_{FO} = K\, C_S\, \frac{dV_{DD}}{dt}, \qquad K C_S = 40 \times 0.38\ \mathrm{pF} \approx C_c
+
+XFD, a PMOS diode, charges the MIM XCS as vdd rises and XFO copies its current 40 times into the
+gate. XCS and Cc are both MIM, so their ratio holds over process. With vdd steady XFD carries
+nothing and XFO only leaks (3 nA at ff_hot), so the assist takes no supply current and puts nothing
+into the gate in regulation. It has no state at all. In power-down XFP holds slope at vdd.
+
+The plan was a current comparator instead: a copy of M3 against (I_tail + I_trim)/2 plus a trip,
+turning on a PMOS from vdd to the gate. We built it on the schematic and measured its two sides
+with the comparator's input held at mirr (``runs/startup_redesign.md``, attempts 11 to 13). A
+1/16 copy of M3 and a stack of fifteen 8/1 units left -1.0 to +0.36 trip legs of systematic
+difference over corners and codes, and mismatch added a sigma of 0.37 legs, mostly MT's own
+8 um2. A trip that kept half of itself as margin then tripped at up to about 28 mV at ss_hot,
+against the 20 mV that code 11111 allows. The feed-forward needs neither a trip nor a margin, acts
+on the rising line step as well, and is not fooled by a load step, which does not move vdd.
+
+It has two costs. It acts only on a rising supply, which is the direction that lifts the output.
+And XFD's gate lags vdd by about 0.3 V at the end of a fast ramp, so XCS keeps charging for some
+microseconds after vdd stops and XFO keeps lifting the gate. On the 2 us ramp at ff_hot and code
+11111 this pulls the output 26 mV below its final value after the peak. The settling rows
+include that tail.
+
+Start-up figures
+~~~~~~~~~~~~~~~~
+
+Run ``2026-12-26-fe80811`` (extracted leaves, every corner, Ib with vdd and 10 us late) read no
+dip at all: every start-up row's dip is 0 mV, on the 1, 2, 5 and 10 us ramps, at codes 00000 and
+11111, and over ten mismatch samples at ff_hot. The output passes 100 mV only after the release,
+and rises once. The peaks are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp
+     - Code 10000, worst
+     - Codes 00000 and 11111, worst
+   * - 1 us
+     - 604.4 mV (ff_hot, Ib late)
+     -
+   * - 2 us
+     - 627.5 mV (ff_hot)
+     -
+   * - 5 us
+     - 621.4 mV (ff_hot)
+     -
+   * - 10 us
+     - 630.0 mV (ff_hot), 635.5 mV over mismatch
+     - 650.3 mV (ff_hot, 11111)
+
+The settling to 1 % takes at most 17.2 us (ss_hot, 11111, Ib late), against 50 us.
+
+Two shapes in these records are not rows of their own. Before the release the output rises by a
+few tens of millivolts and falls back (45 mV at tt on the 10 us ramp, at most 76 mV before Ib
+arrives), while the gate still lags vdd in weak inversion. That stays under the 100 mV from which
+the dip is counted, far under any logic threshold of the 0.6 V domain, and ``pd_ramp_rise``
+bounds the same shape in power-down. When the ramp ends, the slew assist's current stops and the
+gate settles, and the output steps down by up to about 10 mV (ff_hot, 11111) into its final
+value, inside the settling rows.
+
+``tools/startup_curve.py`` sweeps the ramp from 0.5 to 20 us at tt and ff_hot on the extracted
+leaves and draws the peak and the dip against the ramp time (``doc/startup_curve.png``,
+``runs/startup_curve.md``, on the netlists of run ``2026-12-26-fe80811``). At code 10000 the peak
+stays at or below 612.6 mV at tt and 632.6 mV at ff_hot (15 us ramp) over the whole range, and the
+output never falls back on its way up.
 
 Power-down
 ----------
@@ -167,56 +273,63 @@ In power-down the bias is cut and the clamp holds the pass gate at vdd:
    * - ib (pin)
      - open, at the bias source's compliance; takes no current
      - the switch XSW, XSWP open, MB off
-   * - bias (MB, MT, MKN, XRN)
+   * - bias (MB, MKN, MKS)
      - 0
      - XMBZ
-   * - tail, trim units, replica leg
-     - no current
-     - their gates at 0 (nbias through XRN)
-   * - ready
-     - vdd
-     - XMKP
-   * - go, gob
-     - 0, vdd
-     - the clamp's two inverters
    * - hold
      - 0
      - MTN
+   * - holdb, run
+     - vdd, 0
+     - the two inverters after hold
+   * - biasm (MT)
+     - 0
+     - XBSZ, with XBSN open
+   * - nbias
+     - 0
+     - XMBZ through XRN
+   * - tail, trim units, headroom leg
+     - no current
+     - their gates at 0
    * - gate
      - vdd
      - MS
+   * - slope
+     - vdd
+     - XFP
    * - out
-     - Rb times the pass device's off-current
-     - Rb
+     - 0
+     - XSH through sense, and Rb
 
-The chain that holds the gate (pd, pdn, MKP, ready, the two inverters, MTN, hold, MS) rests on no
-node that the cut bias leaves floating (tail, replica, nbias, mirr). MB's diode connection runs
+The chain that holds the gate (pd, pdn, MTN, hold, MS) rests on no node that the cut bias leaves
+floating (tail, replica, knee, nbias, mirr), and so does the one that holds the output (hold,
+holdb, XSH). MB's diode connection runs
 through the switch XSW, XSWP, so with the switch open MB is off and the ib pin floats up to the bias
 source's compliance and takes no current. A macro that held ib low instead would sink the source's
 10 uA, ten times the budget. The switch is a transmission gate: at a low vdd the NMOS half alone
 barely conducts at ib's 0.45 V (ss_cold), and a dropout sweep then lost its operating point.
 
-The vdd and ib pins together take 0.032 uA at tt and 1.47 uA at worst (ff_hot, bias source on),
-nearly all of it the pass device's off-current. The power-down benches feed ib from a PMOS mirror
-on vdd, so an open ib pin behaves there as on a chip.
+The vdd and ib pins together take 0.031 uA at tt and 1.43 uA at worst (ff_hot, bias source on),
+nearly all of it the pass device's off-current, at every code (run ``2026-12-26-fe80811``). The
+power-down benches feed ib from a PMOS mirror on vdd, so an open ib pin behaves there as on a chip.
+The same current at the settled end of a power-up from rest with pd high differs from the
+operating point's by at most 0.11 nA. While vdd ramps with pd high, the output rises to 33 to
+52 mV (ss_hot highest) before the shunt holds it, because below about 0.4 V nothing holds the
+gate.
 
 Wake-up runs the same sequence as a start-up with Ib late. When pd falls, the switch closes MB's
-diode and XMBZ lets go, so Ib charges the bias node and the tail, the replica leg and, through XRN,
-the trim units start. MKP releases ready, and once the tail conducts and the replica stands a
-threshold above it, MKV pulls ready low and the timer starts. About 0.5 to 0.9 us later MS lets go,
-the amplifier pulls the gate down at about I_tail/Cc, the pass device charges the output and the
-loop takes over. The output is within 1 % of its final value 1.68 us (no load) and 2.08 us (5 mA)
-after pd falls at tt, and 2.29 us at worst (ss_hot, 5 mA), against 5 us. Its highest peak is
-605.2 mV (ff_hot, no load). The slowest case of all is code 00000 at ss_cold (2.67 us), where nbias
-settles through XRN's 60 kOhm and the trim imbalance settles with it.
+diode and XMBZ lets go, so Ib charges the bias node and the headroom leg starts. MTN lets go of
+hold, the leg's mirror charges it, and once hold nears vdd holdb falls: XSH lets go of the output,
+MS of the gate, and run closes XBSN, so the tail starts. The trim units started with the bias,
+through XRN. The
+amplifier pulls the gate down at about I_tail/Cc, the pass device charges the output and the loop
+takes over. The output is within 1 % of its final value 1.59 us (no load) and 1.99 us (5 mA)
+after pd falls at tt, and 2.31 us at worst (ss_hot, 5 mA), against 5 us. Its highest peak is
+605.0 mV (ss_hot, no load). The slowest case of all is code 11111 at ss_cold (2.67 us, 5 mA).
 
-As the released gate falls, Cc pulls the still-empty output below ground by up to 27 mV
-(ss_cold, 5 mA) for a few hundred nanoseconds before the pass device charges it.
-
-On entry, MTN empties the timer over about 0.2 us, so MS lifts the gate gradually and Cc pushes
-little charge into the output: it rises 0.79 mV at worst before Rb and the load capacitance
-take it below 60 mV, 7.13 us after pd rises at worst (ss_cold, where rhigh is highest). A pd
-pulse as short as 0.2 us empties the timer, so the wake-up that follows is a full one.
+On entry MTN (0.3/4 um) empties hold over about 0.2 us, so MS lifts the gate gradually, and holdb
+turns XSH on early in that fall, so the output is pulled down as the gate rises. The output falls below 60 mV within 0.14 us of pd rising (ss_hot, code 11111),
+and rises at most 0.19 mV above its regulated value (ff_hot).
 
 The Verilog-A model's pd turns the transconductor off and pulls the gate to vdd through 1 kOhm.
 It has no bias restart and no timer, so its wake-up is faster than the transistors' and it must
@@ -261,11 +374,12 @@ error amplifier and trim array) is drawn by ``layout/gigrail_core.py``, the pass
 cell by ``layout/gigrail.py``. The leaf scripts take every transistor, tie, rhigh and MIM tile from
 the kit's KLayout PCells and place and wire them by hand, with the placement, the drawing
 primitives and our measure of two kit rules shared in ``layout/drawing.py``. ``make gds`` writes
-``build/gds/gigrail_core.gds`` (102.7 by 78.1 um), ``gigrail_pass.gds`` (44.9 by 60.1 um),
-``gigrail_comp.gds`` (427.0 by 134.1 um) and ``gigrail.gds`` (427.0 by 226.1 um), and the LEF
+``build/gds/gigrail_core.gds`` (117.0 by 77.5 um), ``gigrail_pass.gds`` (44.9 by 60.1 um),
+``gigrail_comp.gds`` (427.0 by 134.1 um) and ``gigrail.gds`` (427.0 by 225.5 um), and the LEF
 abstract ``build/lef/gigrail.lef``, which Magic writes with ``lef write -hide``. The comp block's MIM
-lies between Metal5 and TopMetal1, so the top level keeps the capacitors off the core, whose
-channel drops use Metal5.
+lies between Metal5 and TopMetal1, so the top level keeps the array off the core, whose channel
+drops use Metal5. The core's own two MIMs (XCS and XCHB) sit in a column right of the trim array,
+clear of every route.
 
 Pass device
 ~~~~~~~~~~~
@@ -340,8 +454,9 @@ through Via4 and TopVia1, and its out spine run up to the array's out bus and do
 edge as the out pin. The capacitor array lies over the channel, its gate and vss ports dropping to
 their lines. ref, sense, ib and pd are pins at the left edge, t4 to t0, vdd, out and vss at the
 bottom edge, every pin labelled on metal in the top cell. The lower right corner, about 140 by
-170 um, holds nothing, because the array's seven tiles set the width and the core and the pass device
-need only a third of it. A two-row array of five tiles would square the macro, and is left for a
+170 um, less the 14 um that the core grew by with the start clamp and the slew assist, holds
+nothing, because the array's seven tiles set the width and the core and the pass device need only
+about a third of it. A two-row array of five tiles would square the macro, and is left for a
 later floorplan. The channel lines are 1.2 um (vdd, vss) and 0.5 um (gate) of Metal4, since they carry
 the core's current only, below 0.1 mA, and the gate's charging current.
 
@@ -358,12 +473,17 @@ included.
 
 From the bottom up the core holds the trim array with its code row on the bottom edge (pins t4 to
 t0), a channel of Metal4 tracks (vss, pd, ib, nbias, mirr, gate and vdd, with the ports vss, pd,
-ib, gate and vdd at their left ends), a Metal1 vss rail, one band with the pair, the bias row, MKV,
-the power-down group (the pd inverter, MKP, the bias switch and MBZ), the start clamp with its
-release timer and, at the right end, MKC, and the mirror under its vdd rail. pd enters beside ib
-because the macro's routes to the core's ports all arrive at that edge. Nets leave the rows on Metal5 drops into the
-channel and the trim array's pads come up on Metal3, so the two never cross. ref and sense enter on
-Metal2 at the left edge, next to the pair.
+ib, gate and vdd at their left ends), a Metal1 vss rail, one band with the pair, the bias row, the
+output shunt XSH in two fingers beside the pair, the headroom leg and the timer's MKS in one
+diffusion under MKH's three fingers, MTN and the two inverters after hold with XBSN and XBSZ in one
+diffusion, MS in 12 fingers, MKC on its side in an n-well of its own on vss, the power-down group
+and the slew assist (XFP, XFD, XFO), and the mirror under its vdd rail. MKC's well keeps 1.8 um
+(NW.b1) from every vdd well, which sets the mirror's height. XRN stands in a column right of the
+mirror row, and the MIMs XCS and XCHB in a column right of the trim array. pd enters beside ib
+because the macro's routes to the core's ports all arrive at that edge. Nets leave the rows on
+Metal5 drops into the channel and the trim array's pads come up on Metal3, so the two never cross.
+ref and sense enter on Metal2 at the left edge, next to the pair, so the shunt's path to sense is
+short.
 
 Matching
 ~~~~~~~~
@@ -399,8 +519,8 @@ Every N+ area must lie within 20 um of a substrate tie (LU.b), and every P+ area
 20 um of a well tie (LU.a). The vss rail under the device band carries a ptap every 10 um, 2.6 um
 below the NMOS devices. A ptap runs the whole width of the trim array's top edge and doubles as its
 vss rail, a second runs under the array, and two more sit at the ends of the code row. The mirror's well has an ntap bar every
-10 um in its vdd rail, the clamp's well one ntap at MKU's middle, and the code inverters' well one
-at each end.
+10 um in its vdd rail, the clamp's and the assist's wells their own ntaps, MKC's vss well its own
+tie, and the code inverters' well one at each end.
 
 The script reads back the GDS it wrote and prints its own measure of two rules: the largest
 distance from an N+ area outside a well to a substrate tie, and the smallest space beside each wide
@@ -476,7 +596,21 @@ The start-up records start from rest. Their transient begins at the operating po
 where vdd and Ib are still 0, and never from initial conditions (``uic``), because ngspice then
 takes the harness's nodeset as the starting state. The start-up measure refuses a record whose
 output is above 1 mV at its first sample. The start-up bench takes the ramp time as a parameter,
-10 us for the locked rows and 1 us for the fast-ramp rows.
+10 us for the locked rows and 1, 2 and 5 us for the project's, and records the output, vdd and
+the gate for 40 us. The measure also prints the dip, and a code whose level sits below 590 mV
+ends the dip's window at its own settling band.
+
+The harness seeds the clamp's hold node at 1.2 V, under both of its names (the schematic's and the
+extraction's), and every simulation runs with a 1 TOhm shunt from each node to ground
+(``rshunt``), because Newton starts hold at zero, in the held clamp, and single operating points
+otherwise fell back to a transient that stopped there (``doc/failures.rst``). One trim read of one
+mismatch sample still does, and the trimmed-output rows stand open for it.
+
+The gate bench (``benches/gate.sp``) takes the operating point at 0 and 5 mA, and
+``tools/gate_current.py`` runs it again with a print of every PMOS between vdd and the gate other
+than M4, found in the run's own netlist, schematic or extracted, and prints the sum of their
+currents. The power-down bench also reads its current at the settled end of a power-up from rest
+with pd high, and the highest output on the way.
 
 The harness drives ``pd`` like the trim pins, through 1 kOhm at the corner's digital level, low
 unless a bench sets it. The power-down benches (``wakeup``, ``entry``, ``pdcurrent``) feed ib

@@ -8,13 +8,15 @@ only faults they could show. A second reading of the architecture added one more
 work showed, and those that its runs found. Rows 17 to 22 cover the model, the trim register and
 its bench. Rows 23 to 27 are the cases that the review of the power-down pin and the whole macro
 showed, and rows 28 and 29 two faults that the start-up records showed at that review. Row 30
-is a fault that the first runs on the drawn pass device showed. Every fix
+is a fault that the first runs on the drawn pass device showed. Rows 31 to 36 are the cases of the
+review of the start-up and the current limit, which read the start-up records point by point and
+shorted the output. Every fix
 below is in the design or, where the row says so, planned with the drawing of the whole macro, and
 no limit was eased. The runs named are recorded in
 ``runs/``. Figures in the last column without a run name come from ``2026-12-25-1b88c8c`` in rows
 1 to 22 and from ``2026-12-25-5f3b579`` in rows 25 and 27 to 29, both on the extracted core with the
 schematic pass device and capacitors, and from ``2026-12-26-7f79c16`` in rows 23, 24, 26 and 30,
-on the three extracted leaves. Figures that describe a failing case before its fix come from the schematic runs
+on the three extracted leaves, and from ``2026-12-26-fe80811`` in rows 31 to 36. Figures that describe a failing case before its fix come from the schematic runs
 named in ``doc/failures.rst``.
 
 .. list-table::
@@ -321,11 +323,13 @@ named in ``doc/failures.rst``.
        vdd to 776 to 844 mV at tt, ss_hot, fs_hot and ff_hot (scratch runs of the schematic
        before the power-down pin).
      - serious
-     - The clamp's release waits on a 0.5 to 0.9 us timer and MS is 4/0.13 um. Ramps of about
-       1.5 to 5 us can still outlast the timer, and the 2 us ramp's row is open after four
-       attempts.
-     - Rows ``startup_peak_fast_ramp`` (605.0 mV worst) and ``startup_settle_fast_ramp``
-       (12.3 us worst); row ``startup_peak_2us_ramp`` (706.8 mV at ss_hot, open), ``runs/ramp_hold.md``.
+     - The clamp's release waited on a 0.5 to 0.9 us timer and MS was 4/0.13 um. Ramps of about
+       1.5 to 5 us still outlasted the timer, and the 2 us ramp's row stayed open after four
+       attempts (``runs/ramp_hold.md``). The start-up was then redesigned (row 31): the release
+       waits for the amplifier's headroom and the slew assist carries the gate with the rest of
+       the ramp.
+     - Rows ``startup_peak_fast_ramp``, ``startup_settle_fast_ramp``, ``startup_peak_2us_ramp``
+       and ``startup_peak_5us_ramp``. Peaks 604.4, 627.5, 621.4 mV worst on the 1, 2 and 5 us ramps (ff_hot).
    * - 30
      - The extracted pass device as 240 separate devices in every bench. Operating points failed
        their first Newton search and gmin stepping took minutes (the loop bench at ss_hot and no
@@ -339,3 +343,56 @@ named in ``doc/failures.rst``.
        measured apart (row 23).
      - ``tests/test_pass_netlist.py``; run ``2026-12-26-7f79c16`` (every row but the two pending
        ones met, no transient operating point); ``doc/failures.rst``.
+   * - 31
+     - Start-up from rest on ramps of 1 to 10 us, every corner, Ib with vdd or 10 us late (85
+       records of run ``2026-12-25-5f3b579``). The clamp engaged only at about 0.54 V of vdd. Below
+       that the gate lagged vdd by 225 to 320 mV, the output followed vdd to 465 mV (tt, 10 us),
+       fell back to 166 mV and rose again. 69 records fell back by more than 20 mV, and at ss_hot
+       a 2 us ramp was never caught (706.8 mV).
+     - serious
+     - MS (48/0.3 um) holds the gate from vdd = 0 on a hold node that starts at vss, the tail and
+       trim gates are held at vss until the release, and XSH holds the output while the clamp
+       holds. The release waits for a headroom leg and a timer.
+     - Rows ``startup_dip`` (1, 2, 5 and 10 us, Ib with vdd and late), ``startup_dip_trim_ends``
+       and ``startup_dip_mismatch``; fault ``clamp_pullup_missing``; every dip 0 mV at every corner, ramp, code end and mismatch sample; the fault's dip 82.5 mV at ff_hot.
+   * - 32
+     - A slew comparator with a 20 to 40 mV trip at code 11111. The locked line step lifts the
+       output 47.5 mV at ss_hot and the load release overshoots 66 to 107 mV, so the comparator
+       acts on both, and a trip above the line step's lift sits where code 11111 regulates.
+     - serious
+     - The assist is a feed-forward of the supply's slope, with no trip. It acts on the rising line
+       step as the start ramp does, and a load step does not move vdd.
+     - Locked step rows and ``line_step_trim_ends``, ``undershoot_trim_ends``,
+       ``overshoot_trim_ends``; start-up rows at 00000 and 11111. Line step 48.3 mV worst (ss_hot, 00000), undershoot 97.9 mV and overshoot 108.0 mV (ss_hot), start-up peak 650.3 mV at 11111 (ff_hot).
+   * - 33
+     - Regulation at 0 and 5 mA, every corner and code. M3 carries half the tail plus 1.15 uA, and
+       a 20 mV error adds only 1.1 uA, so a comparator against half the tail stands at its trip.
+     - serious
+     - No comparator. Built on the schematic as planned, a 1/16 copy of M3 against a stack of
+       bias units and a trim unit kept -1.0 to +0.36 trip legs of systematic difference and a
+       sigma of 0.37 legs over mismatch, so no trip kept its margin under 20 mV
+       (``runs/startup_redesign.md``). The feed-forward takes no current in regulation.
+     - Rows ``gate_current``, ``gate_current_27c`` and ``gate_current_mismatch`` (0 and 5 mA, codes
+       00000 and 11111 over mismatch). 33.7 nA worst (ff_hot, 5 mA), 34.6 nA over mismatch, 2.5 nA at 27 C.
+   * - 34
+     - 5 mA at 27 C and 1.2 V over mismatch. Any current into the gate acts as a trim offset of
+       9.1 mV/uA, and ``trim_load_change`` has 1.1 mV of room.
+     - serious
+     - MS is long (L = 0.3 um) and hold ends within 15 mV of vdd, the assist's XFO has no bias
+       current, and the op bench prints their current into the gate.
+     - Rows ``gate_current`` (every corner), ``gate_current_27c``, ``gate_current_mismatch``;
+       ``trim_load_change``, ``vout_trimmed``, ``load_regulation``.
+   * - 35
+     - pd high, ff_hot, bias source on and off. A comparator's inputs lose their currents, its
+       output floats, and a CMOS stage on it can draw far more than 1 uA.
+     - moderate
+     - The assist has no comparator. XFP holds slope at vdd from pdn, and every node of the clamp
+       is held from pd (hold by MTN, holdb and run by their inverters, biasm by XBSZ).
+     - ``pd_current_tt``, ``pd_current`` and the entry rows at codes 00000, 10000 and 11111;
+       ``pd_op_agreement``; ``pd_ramp_rise``. 0.031 uA at tt, 1.43 uA worst (ff_hot, 11111, bias source on); transient against op within 0.11 nA; 52 mV while vdd ramps with pd high (ss_hot).
+   * - 36
+     - A short applied in 1 ns at 5 mA. As out falls, Cc pulls the gate down about 0.45 V and the
+       pass device heads for its unlimited 115 to 313 mA.
+     - moderate
+     - Planned with the current limit, which is not built yet.
+     - None yet; the current limit stands in ``signoff/pending``.

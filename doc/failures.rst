@@ -207,6 +207,21 @@ The shunt let go before the gate was held
     ff_hot while vdd was 0.65 V, and the output fell back by 20.0 mV. holdb's NMOS is now 0.3/4 um,
     so it switches with hold near vdd.
 
+An operating point that fell into the held clamp
+    One mismatch sample of the trim bench (ss_cold, 27 C, 1.2 V, 5 mA) failed every stepping
+    method from the harness's seeds, and ngspice's transient fallback stopped with the clamp still
+    holding and the output at -4 mV. A start-up from rest of the same sample settles at 595.8 mV,
+    so the state was the solver's. Newton starts every internal node at zero, which is the held
+    clamp, and the hold node sits between two current sources. A seed on the gate fixed that
+    sample but moved the failure to another and left a power-down operating point 1.8 uA away from
+    its transient. A seed on hold fixed both but not a tt sample of the op bench, and some dropout
+    sweeps solved the clamp's take-over at 0.756 V (ss_cold) only by the fallback. Every
+    simulation now runs with ``rshunt=1e12``, 1 TOhm from every node to ground, which made each of
+    these converge, the whole dropout sweep included, and adds 0.12 nA to the power-down current
+    at ss_cold. A whole run with the shunt alone still lost one trim read of a tt sample at 5 mA
+    the same way, so the harness seeds hold at 1.2 V as well. The same shunt had been tried against the extracted pass fingers' slow operating
+    points, below, where it did not help; with the fingers merged it no longer meets those.
+
 Testbenches and tools
 ---------------------
 

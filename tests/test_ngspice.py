@@ -21,7 +21,7 @@ class Options(unittest.TestCase):
         return path
 
     def test_models_configuration(self):
-        self.assertEqual(ngspice.config_options().split(), ["pivrel=1e-2"])
+        self.assertEqual(ngspice.config_options().split(), ["pivrel=1e-2", "rshunt=1e12"])
 
     def test_none_given(self):
         self.assertEqual(ngspice.config_options(self.write('kind = "analog"\n')), "")

@@ -80,3 +80,22 @@ class Record(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RecordLength(unittest.TestCase):
+    def point(self, ramp, ib_delay):
+        return startup_curve.Point(None, ib_delay, ramp)
+
+    def test_short_ramps_keep_the_bench_record(self):
+        text = "* deck\ntran 20n 40u\n.end\n"
+        self.assertEqual(startup_curve.record_length(text, self.point(10, 10)), text)
+
+    def test_long_ramp_runs_on(self):
+        text = "* deck\ntran 20n 40u\n.end\n"
+        self.assertIn("tran 20n 50u", startup_curve.record_length(text, self.point(20, 10)))
+        self.assertIn("tran 20n 40u", startup_curve.record_length(text, self.point(20, 0)))
+
+    def test_deck_without_its_record_fails(self):
+        with self.assertRaisesRegex(startup_curve.decks.DeckError, "found 0 tran lines"):
+            startup_curve.record_length("* deck\ntran 20n 60u\n.end\n", self.point(20, 10))
+

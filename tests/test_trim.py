@@ -379,7 +379,8 @@ class Transistors(unittest.TestCase):
         folder = self.work / f"seed{seed}"
         if not folder.is_dir():
             folder.mkdir()
-            header = ngspice.corner_header("tt", 27, mismatch=True, seed=seed)
+            # the configuration's simulator options, as signoff's header carries them
+            header = ngspice.corner_header("tt", 27, mismatch=True, seed=seed, options=ngspice.config_options())
             (folder / "header.spice").write_text(header + ".param vdd=1.2\n.param vdig=1.2\n")
             (folder / "netlist.spice").write_text(decks.leaf_netlist())
         self.runs += 1

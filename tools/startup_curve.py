@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -32,6 +33,8 @@ NETLISTS = {
 }
 
 Point = namedtuple("Point", "corner ib_delay ramp")
+TRAN = re.compile(r"^tran 20n 40u$", re.MULTILINE)
+RECORD_US = 40
 
 
 class CurveError(RuntimeError):
@@ -61,6 +64,16 @@ def folder_name(point):
     return f"{point.corner.name}/ramp_{point.ramp:g}us_ib_delay_{point.ib_delay:g}us"
 
 
+def record_length(text, point):
+    """The deck with its record run on to 20 us past the end of Ib's ramp where its own 40 us end
+    comes sooner, so that the 15 and 20 us ramps settle inside it."""
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise decks.DeckError(f"found {len(found)} tran lines in {DECK.name}, expected one")
+    end = max(RECORD_US, point.ramp + point.ib_delay + 20)
+    return TRAN.sub(f"tran 20n {end:g}u", text)
+
+
 def simulate(point, cells, work):
     """Figures of one start-up, or the reason it could not run."""
     folder = Path(work) / folder_name(point)
@@ -70,7 +83,7 @@ def simulate(point, cells, work):
         header = ngspice.corner_header(corner.process, corner.temp, res=corner.res, cap=corner.cap,
                                        options=ngspice.config_options())
         text = decks.bench_deck(DECK, header, cells, crossings.corner_values(corner, values))
-        ngspice.run(text, folder)
+        ngspice.run(record_length(text, point), folder)
         figures, _ = measure.measure("startup", folder)
         return figures, None
     except (ngspice.SimulationError, decks.DeckError, measure.MeasureError) as error:
@@ -102,7 +115,8 @@ def record(results, netlists, command, picture):
         f"Made by `{command}` at {crossings.revision()}, outside CI, on the core netlist `{netlists['core']}`,",
         f"the pass device netlist `{netlists['pass_device']}` and the capacitor netlist `{netlists['comp']}`.",
         "Each point is one run of benches/startup.sp at trim code 10000 and no load, with vdd ramped from",
-        "zero in the time shown and Ib ramped in the same time, with vdd or 10 us later. The peak is the",
+        "zero in the time shown and Ib ramped in the same time, with vdd or 10 us later. The record runs",
+        "40 us, or 20 us past the end of Ib's ramp where that is later. The peak is the",
         "highest output. The dip is the largest fall below the highest output so far, from 100 mV until",
         f"the output first reaches 590 mV. {picture} draws the peak against the rows' {PEAK_LIMIT} mV",
         f"and the dip against {DIP_LIMIT} mV.",
@@ -145,7 +159,7 @@ def plot(results, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="ss_hot", help="the locked corner run beside tt")
+    parser.add_argument("--corner", default="ff_hot", help="the locked corner run beside tt")
     parser.add_argument("--ramps", default=",".join(f"{ramp:g}" for ramp in RAMPS),
                         help="vdd ramp times in us, with commas between them")
     parser.add_argument("--core", default=NETLISTS["core"], help="the core's extracted netlist")

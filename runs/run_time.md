@@ -92,3 +92,14 @@ slowest run, tt, took 52 s).
 The whole of CI (`.ci/run` on a clean clone at commit a8f6eca, with an empty HOME and only
 `/usr/local/bin:/usr/bin:/bin` on PATH, 8 cores) took 14 min 58 s: the models configuration's rows
 651 s and faults 67 s, the four leaf and macro configurations and the unit tests the rest.
+
+## Start-up at any supply ramp
+
+The start-up redesign added runs: the start-up bench at ramps of 1, 2, 5 and 10 us with Ib with
+vdd and late, at the code ends and over mismatch at two corners (120 runs, against 40 before), the
+gate bench's operating points (60), the power-down current at the code ends with its transient
+(30 runs of 40 us) and a fifth planted fault, whose build redraws and extracts the core. The
+start-up records end at 40 us in place of 60 us, more than twice the slowest settling (17 us). In
+run `2026-12-26-fe80811` (8 cores) the longest single runs read from the run folders' file times
+were 33 s for a start-up (mean 24 s), 34 s for a trim search, 69 s for a line step and 60 s for a
+load step, and the whole models configuration took 18 min (754 s of rows, about 300 s of faults).
