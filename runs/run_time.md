@@ -103,3 +103,8 @@ start-up records end at 40 us in place of 60 us, more than twice the slowest set
 run `2026-12-26-fe80811` (8 cores) the longest single runs read from the run folders' file times
 were 33 s for a start-up (mean 24 s), 34 s for a trim search, 69 s for a line step and 60 s for a
 load step, and the whole models configuration took 18 min (754 s of rows, about 300 s of faults).
+
+The whole of CI (`.ci/run` on a clean clone at commit 4a4cdde, with an empty HOME and only
+`/usr/local/bin:/usr/bin:/bin` on PATH, 8 cores) took 19 min 38 s and exited 0, with the models
+configuration SIGNOFF OPEN on the three pending rows and the four leaf and macro configurations
+SIGNOFF PASS.
