@@ -153,6 +153,29 @@ def rects_of(cell, layer, transform):
     return list(found.values())
 
 
+MIM = (36, 0)
+
+
+class MimPlates:
+    """The MIM, the bottom plate on Metal5 and the top plate on TopMetal1 of a cap_cmim cell placed at (x, y)."""
+
+    def __init__(self, cell, x=0.0, y=0.0):
+        def moved(layer):
+            found = rects_of(cell, layer, lambda px, py: (x + px, y + py))
+            if len(found) != 1:
+                raise LayoutError(f"the cmim PCell drew {len(found)} shapes on {layer}, expected one")
+            return found[0]
+
+        self.mim, self.metal5, self.plate = moved(MIM), moved(METAL[5]), moved(METAL[6])
+
+
+def top_via(drawing, x, y):
+    """One TopVia1 with its Metal5 pad; the TopMetal1 over it is the caller's."""
+    half = 0.21
+    drawing.rect(METAL[5], x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
+    drawing.cuts(5, x - half, y - half, x + half, y + half)
+
+
 class Placed:
     """A placed device: its Metal1 strips and poly fingers in the top cell, left to right."""
 

@@ -3,11 +3,10 @@
 
 import sys
 
-from drawing import METAL, ROOT, Drawing, LayoutError, Rect, pcells, rects_of, script, snap, um
+from drawing import METAL, ROOT, Drawing, LayoutError, MimPlates, Rect, pcells, script, snap, top_via, um
 
 GDS = ROOT / "build/gds/gigrail_comp.gds"
 
-MIM = (36, 0)
 TILE = 57.74                 # cap_cmim w = l, 5 pF under the PCell's 8 pF limit
 UNIT = (2, 1.3)              # rhigh w and l, 1 kOhm
 
@@ -75,17 +74,10 @@ DEVICES = {
 }
 
 
-class Tile:
+class Tile(MimPlates):
     def __init__(self, name, column, row, top, bottom, placed_cell, x, y):
+        super().__init__(placed_cell, x, y)
         self.name, self.column, self.row, self.top, self.bottom = name, column, row, top, bottom
-
-        def moved(layer):
-            found = rects_of(placed_cell, layer, lambda px, py: (x + px, y + py))
-            if len(found) != 1:
-                raise LayoutError(f"the cmim PCell drew {len(found)} shapes on {layer}, expected one")
-            return found[0]
-
-        self.mim, self.metal5, self.plate = moved(MIM), moved(METAL[5]), moved(METAL[6])
 
 
 def span(rect, axis):
@@ -220,13 +212,6 @@ def wire_row(drawing, units, bars):
     if set(ends) != {"gate", "zc", "out"}:
         raise LayoutError("the row must leave on gate, zc and out, not " + ", ".join(sorted(ends)))
     return ends
-
-
-def top_via(drawing, x, y):
-    """One TopVia1 with its Metal5 pad; the TopMetal1 over it is the caller's."""
-    half = 0.21
-    drawing.rect(METAL[5], x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
-    drawing.cuts(5, x - half, y - half, x + half, y + half)
 
 
 # ---- the leaf ----

@@ -4,8 +4,8 @@
 import sys
 
 from drawing import (CONT, CONT_M1_PAD, CONT_SIZE, METAL, NWELL, POLY, POLY_PAD, ROOT, SUPPLY, TAP_OFFSET, VIA,
-                     VIA_PAD, VIA_SIZE, WIRE, Drawing, LayoutError, Rect, extend, gate_tap, mos, pcells, rects_of,
-                     script, strap, strip_nets, strip_via, tie_gate, um)
+                     VIA_PAD, VIA_SIZE, WIRE, Drawing, LayoutError, MimPlates, Rect, extend, gate_tap, mos, pcells,
+                     script, strap, strip_nets, strip_via, tie_gate, top_via, um)
 
 GDS = ROOT / "build/gds/gigrail_core.gds"
 
@@ -42,7 +42,6 @@ GATE_LINE = 4.5          # Metal2
 HOLDB_TRACK = 8.0        # Metal4 from XSH over the band to XCHB's plate
 
 WELL_GAP = 1.8           # NW.b1, MKC's well on vss to the wells on vdd
-MIM = (36, 0)
 ISLAND = 1.9             # TopVia1 island beyond a MIM edge, as in the comp leaf
 MIM_GAP = 0.6            # Metal5 beside a plate wider than 10 um
 
@@ -542,29 +541,9 @@ def trim_isolation(drawing, x, y):
 
 # ---- MIM capacitors ----
 
-class Plates:
-    """The MIM, the bottom plate on Metal5 and the top plate on TopMetal1 of a cap_cmim at (x, y)."""
-
-    def __init__(self, drawing, name, x=0.0, y=0.0):
-        def moved(layer):
-            found = rects_of(drawing.devices[name], layer, lambda px, py: (x + px, y + py))
-            if len(found) != 1:
-                raise LayoutError(f"the cmim PCell drew {len(found)} shapes on {layer}, expected one")
-            return found[0]
-
-        self.mim, self.metal5, self.plate = moved(MIM), moved(METAL[5]), moved(METAL[6])
-
-
 def place_mim(drawing, name, x, y):
     drawing.place(name, x, y)
-    return Plates(drawing, name, x, y)
-
-
-def top_via(drawing, x, y):
-    """One TopVia1 with its Metal5 pad; the TopMetal1 over it is the caller's."""
-    half = 0.21
-    drawing.rect(METAL[5], x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1)
-    drawing.cuts(5, x - half, y - half, x + half, y + half)
+    return MimPlates(drawing.devices[name], x, y)
 
 
 def plate_up(drawing, plates, x):
@@ -594,7 +573,7 @@ def capacitors(drawing, x, slope, holdb_y, turn_y):
         drawing.vwire(5, slope_x, island_y, slope_y, 0.38)
 
     # XCHB's top plate one TopMetal1 space from the island's
-    small = Plates(drawing, "xchb")
+    small = MimPlates(drawing.devices["xchb"])
     xchb = place_mim(drawing, "xchb", island_x + 1.5 + 1.64 + 0.1 - small.plate.x0,
                      xcs.metal5.y1 + MIM_GAP - small.metal5.y0)
     vdd_x = xchb.plate.cx
