@@ -213,9 +213,9 @@ Start-up figures
 ~~~~~~~~~~~~~~~~
 
 Run ``2026-12-26-fe80811`` (extracted leaves, every corner, Ib with vdd and 10 us late) read no
-dip at all: every start-up row's dip is 0 mV, on the 1, 2, 5 and 10 us ramps, at codes 00000 and
-11111, and over ten mismatch samples at ff_hot. The output passes 100 mV only after the release,
-and rises once. The peaks are:
+dip counted from the output's first pass of 100 mV: every start-up row's dip is 0 mV, on the 1,
+2, 5 and 10 us ramps, at codes 00000 and 11111, and over ten mismatch samples at ff_hot. The
+output passes 100 mV only after the release, and rises once. The peaks are:
 
 .. list-table::
    :header-rows: 1

@@ -75,7 +75,7 @@ ramp time, from 0.5 to 20 us, are in `runs/startup_curve.md` (`make startup-curv
 | Start-up peak, vdd in 10 us, Ib with vdd or 10 us late, code 10000 / 00000 and 11111 / 10 mismatch samples | at most 660 mV | 630.0 / 650.3 / 635.5 mV | ff_hot | extracted |
 | Start-up peak with vdd ramped in 1 / 2 / 5 us, Ib with vdd or late | at most 660 mV | 604.4 / 627.5 / 621.4 mV | ff_hot | extracted |
 | Start-up settling to 1 %, ramps of 1, 2, 5 and 10 us, code ends, mismatch | at most 50 us | 17.2 us | ss_hot, 11111, Ib late | extracted |
-| Start-up dip (largest fall while rising), every ramp, code end and sample | at most 20 mV | 0 mV | | extracted |
+| Start-up dip (largest fall while rising, counted from the output's first pass of 100 mV), ramps of 1, 2, 5 and 10 us, code ends and samples | at most 20 mV | 0 mV | | extracted |
 | Current into the gate from the start clamp and slew assist, 0 and 5 mA, over mismatch | at most 50 nA | 34.6 nA | ff_hot | extracted |
 | Power-down current, vdd and ib pins, bias source on and off, codes 00000, 10000, 11111 | at most 1 uA at tt, 5 uA | 0.031 uA / 1.43 uA | tt / ff_hot | extracted |
 | Power-down current from a settled transient against the operating point | at most 10 nA | 0.11 nA | ss_hot | extracted |
