@@ -343,7 +343,7 @@ Electrical characteristics
      - S
 
 Before the start clamp and the output shunt hold, the output rises by up to 76 mV and is pulled
-back to ground (slightly below it on slow ramps), so a fall counted from 0 V exceeds 20 mV.
+back to ground (slightly below it on slow ramps), so a fall counted from 0 V can exceed 20 mV.
 
 The gate floor misses the error amplifier's budget after three recorded attempts
 (``runs/gate_floor.md``). The dropout row, which the budget serves, is met. One of the thirty
